@@ -1,0 +1,119 @@
+* korro_cell: reconfigurable stacked delay cell of the Korro leakage-timed ring.
+* Hand-written. Ports: A X Y K NBYP PBYPB VDDS VSS. Non-inverting, two stages.
+* X is the stage-1 output (the ring's tap, and the previous cell's K); K is
+* the next stage's stage-1 output (the keeper's gate, see below).
+*
+*   N_leak   NBYP=0 PBYPB=0  Y falls through the N-leak stack only (timed edge),
+*                            rises through two on PMOS (fast edge).
+*   P_leak   NBYP=1 PBYPB=1  Y rises through the P-leak stack (timed), falls fast.
+*   Standard NBYP=1 PBYPB=0  both sections bypassed: an ordinary buffer.
+*
+* Timing (N_leak): t_leak = C_Y * S / I_leak, with I_leak the leakage of a
+* stack of cut-off lvt NMOS whose gates are tied to VSS (nothing floats), C_Y
+* the leak node's capacitance and S the swing from VDDS down to the next
+* stage-1 trip. Frequency per um of top leak width: f = I' / (5 c' S)
+* (design review R1): c' is set by the top device's own drain, so the top
+* device is wide, drawn as fingers that share their drains, the bottom device
+* is wider still (only the top drain is on Y), and every other device on Y is
+* of minimum size.
+*
+* Junction geometry on every device (design review R6; kit rules):
+*   outer contacted strip : ad = 0.29*W,  pd = W + 0.58
+*   shared contacted strip: ad = 0.145*W, pd = 0.29   (half of the strip)
+*   uncontacted, series   : ad = 0.105*W, pd = 0.21   (half of a 0.21 um gap)
+* Perimeters exclude the gate edge (BSIM4 default).
+
+.subckt korro_cell A X Y K NBYP PBYPB VDDS VSS
+
+* ---- Stage 1, A -> X: stacked inverter with a long footer (R8) ----------
+* Minimum-width input devices: Y of the previous cell sees four small gates.
+* The PMOS pair is lvt (L = 0.35, the kit's least for lvt), so it trips with
+* A well under a volt below VDDS: the timed swing S stays small (R1).
+* Head (gate VSS, L = 4) and footer (gate VDDS, L = 14) starve the stage:
+* the trip is where the degenerated PMOS pair carries the footer's current.
+* The footer's current grows with VDDS as (VDDS - Vt)^2, so S grows with
+* VDDS by the share that the leak stack's DIBL adds to its current, and the
+* two cancel (R2): t_leak moves under 4% from 1.5 to 1.95 V (cell bench,
+* tt). Their lengths set that slope: a shorter footer or a longer head
+* raises it. They also hold the crowbar while A ramps to about 0.45 uA at
+* 1.8 V, for one leak time in five (R8).
+xmph  ph VSS VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
+xmp1a p1 A ph   VDDS sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0441 as=0.0441 pd=0.21 ps=0.21
+xmp1b X  A p1   VDDS sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
+xmn1a X  A n1   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
+xmn1b n1 A n2   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.0441 pd=0.21 ps=0.21
+xmnf  n2 VDDS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.0441 as=0.1218 pd=0.21 ps=1.0
+
+* ---- Stage 2, X -> Y: pull-up ------------------------------------------
+* P-leak section next to VDDS (not on Y): two cut-off lvt PMOS, gates tied
+* to VDDS, bypassed by xmpb (gate PBYPB, on in N_leak and Standard).
+xmpl1 pl VDDS VDDS VDDS sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.21 pd=2.58 ps=0.21
+xmpl2 pp VDDS pl   VDDS sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.21 as=0.58 pd=0.21 ps=2.58
+xmpb  pp PBYPB VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
+* Two series PMOS, gates X: minimum size, so Y carries one small p+ drain;
+* in N_leak their off-state leakage is the current that opposes the timing
+* leak (kept under 1/20 of it, R6).
+xmp2a p2 X pp VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.1218 pd=0.21 ps=1.0
+xmp2b Y  X p2 VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
+
+* ---- Stage 2, X -> Y: pull-down ----------------------------------------
+* N-leak section on Y: a top lvt NMOS of eight 7 um fingers (four shared
+* drain strips on Y), gates tied to VSS, over a bottom lvt NMOS six times
+* wider (twenty-eight 12 um fingers), gates tied to VSS. The wide bottom device
+* holds the middle node nm near 20 mV, which raises the stack's leakage per
+* um of top width about 1.5-fold over a 1:1 stack's (R1); only the top
+* drains are on Y, and 7 um fingers sit in the kit's leakiest width bin.
+* The price is DIBL: the stack's current rises about 25% from 1.5 to
+* 1.95 V, which the swing's slope cancels (see stage 1).
+xmnl1a Y VSS nm VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=1.015 as=0.735 pd=0.29 ps=0.21
+xmnl1b Y VSS nm VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=1.015 as=0.735 pd=0.29 ps=0.21
+xmnl1c Y VSS nm VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=1.015 as=0.735 pd=0.29 ps=0.21
+xmnl1d Y VSS nm VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=1.015 as=0.735 pd=0.29 ps=0.21
+xmnl1e Y VSS nm VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=1.015 as=0.735 pd=0.29 ps=0.21
+xmnl1f Y VSS nm VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=1.015 as=0.735 pd=0.29 ps=0.21
+xmnl1g Y VSS nm VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=1.015 as=0.735 pd=0.29 ps=0.21
+xmnl1h Y VSS nm VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=1.015 as=0.735 pd=0.29 ps=0.21
+xmnl2a nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
+xmnl2b nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
+xmnl2c nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
+xmnl2d nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
+xmnl2e nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
+xmnl2f nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
+xmnl2g nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
+xmnl2h nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
+xmnl2i nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
+xmnl2j nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
+xmnl2k nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
+xmnl2l nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
+xmnl2m nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
+xmnl2n nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
+xmnl2o nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
+xmnl2p nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
+xmnl2q nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
+xmnl2r nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
+xmnl2s nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
+xmnl2t nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
+xmnl2u nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
+xmnl2v nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
+xmnl2w nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
+xmnl2x nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
+xmnl2y nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
+xmnl2z nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
+xmnl2za nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
+xmnl2zb nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
+* Bypass of the N-leak section, gate NBYP (on in P_leak and Standard).
+* Minimum size standard-Vt: its off leakage adds under 1% to the stack's.
+xmnb Y NBYP nb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
+* Switch, gate X: cuts the leak path while Y is pulled up. Below the
+* stack, so its own drain is not on Y.
+xmn2 nb X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
+
+* Keeper: once the next stage has tripped (K high) while X is still high,
+* pull Y to VSS. This ends the timed edge sharply, so the next stage-1 does
+* not carry its crowbar current through the slow tail of Y (R8), and it
+* never fights the pull-up: X falls before Y is pulled up. Minimum size,
+* one small drain on Y.
+xmk1 Y K  nk  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
+xmk2 nk X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.1218 pd=0.21 ps=1.0
+
+.ends korro_cell

@@ -1,0 +1,68 @@
+* korro_ring: five korro_cell in a ring with one stacked NAND2 (EN, Y5) as the
+* single inverting stage (5 x 2 + 1 = 11 inversions), and the mode decoder.
+* Hand-written. Ports: EN NLEAK PLEAK TAP VDDS VSS.
+*
+*   NLEAK PLEAK   NBYP PBYPB   mode
+*     1     0      0    0      N_leak (the sensor's mode)
+*     0     1      1    1      P_leak
+*     0     0      1    0      Standard
+*     1     1      0    1      both sections leak (reserved)
+*
+* TAP is X3, the stage-1 output of cell 3: high for about three leak times
+* and low for two, one rising edge a period (design review R3). No leak node
+* and not the NAND output is tapped.
+* Each cell's keeper gate K is the next stage's stage-1 output; cell 5's is
+* the NAND output, which rises when Y5 crosses the NAND's trip.
+
+.include korro_cell.spice
+
+.subckt korro_ring EN NLEAK PLEAK TAP VDDS VSS
+
+* ---- the five cells (A X Y K NBYP PBYPB VDDS VSS) ----------------------
+xc1 a1 x1 y1 x2 nbyp pbypb VDDS VSS korro_cell
+xc2 y1 x2 y2 TAP nbyp pbypb VDDS VSS korro_cell
+xc3 y2 TAP y3 x4 nbyp pbypb VDDS VSS korro_cell
+xc4 y3 x4 y4 x5 nbyp pbypb VDDS VSS korro_cell
+xc5 y4 x5 y5 a1 nbyp pbypb VDDS VSS korro_cell
+* Cell 3's X is TAP, and so cell 2's keeper gate.
+
+* ---- stacked NAND2: a1 = not (EN and Y5) -------------------------------
+* Its Y5 branch copies a cell's stage 1 (head, lvt PMOS pair, NMOS pair,
+* footer) so Y5 sees the same load and trip as Y1 to Y4. EN's devices sit
+* in parallel (PMOS) and in series (NMOS) with that branch.
+xnh  nh  VSS VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
+xnp1 np1 y5  nh   VDDS sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0441 as=0.0441 pd=0.21 ps=0.21
+xnp2 a1  y5  np1  VDDS sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
+xnpe a1  EN  VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
+xnn1 a1  y5  nn1  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
+xnn2 nn1 y5  nn2  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.0441 pd=0.21 ps=0.21
+xnne nn2 EN  nn3  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.0441 pd=0.21 ps=0.21
+xnnf nn3 VDDS VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.0441 as=0.1218 pd=0.21 ps=1.0
+
+* ---- decoder on VDDS: NBYP = not NLEAK, PBYPB = PLEAK restored ---------
+* Minimum inverters; the two for PBYPB restore a logic-supply high to VDDS
+* so the PMOS bypass is fully off in P_leak.
+xdp1 nbyp NLEAK VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
+xdn1 nbyp NLEAK VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
+xdp2 plb  PLEAK VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
+xdn2 plb  PLEAK VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
+xdp3 pbypb plb  VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
+xdn3 pbypb plb  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
+
+* ---- estimated wire loads (until the core is drawn) ---------------------
+* Each leak node runs from its cell's two drain strips to the next cell's
+* input gates over about 15 um of metal 1: 1.5 fF. Stage-1 outputs: 0.5 fF.
+cw1 y1 VSS 1.5f
+cw2 y2 VSS 1.5f
+cw3 y3 VSS 1.5f
+cw4 y4 VSS 1.5f
+cw5 y5 VSS 1.5f
+cwa a1 VSS 0.5f
+cwx1 x1 VSS 0.5f
+cwx2 x2 VSS 0.5f
+cwx3 TAP VSS 0.5f
+cwx4 x4 VSS 0.5f
+cwx5 x5 VSS 0.5f
+* ---- end of estimated wire loads ---------------------------------------
+
+.ends korro_ring

@@ -1,0 +1,95 @@
+"""Tests of korro.fit on an exact ln-law data set."""
+
+import math
+
+import numpy as np
+import pytest
+
+from korro.fit import (ZERO_C, FitError, code_to_degrees, code_to_freq, errors_after_trim,
+                       fit_lsq, fit_two_point, freq_to_degrees, trim_from_codes)
+
+A_T = -7000.0                                  # K: about 0.6 eV leakage activation
+B_T = math.log(2e3) - A_T / (27 + ZERO_C)      # F(27 C) = 2 kHz
+TEMPS = np.arange(0.0, 71.0, 10.0)
+FREQS = np.exp(A_T / (TEMPS + ZERO_C) + B_T)
+CODES = np.round(2 * 4e6 / FREQS)
+TOL_C = 1e-6
+
+
+def law_at(t_c):
+    return math.exp(A_T / (t_c + ZERO_C) + B_T)
+
+
+def max_error_c(a_T, b_T):
+    return np.max(np.abs(freq_to_degrees(FREQS, a_T, b_T) - TEMPS))
+
+
+def test_two_point_recovers_law():
+    a_T, b_T = fit_two_point(20.0, law_at(20.0), 60.0, law_at(60.0))
+    assert a_T == pytest.approx(A_T, rel=1e-9)
+    assert b_T == pytest.approx(B_T, rel=1e-9)
+
+
+def test_lsq_recovers_law():
+    a_T, b_T = fit_lsq(TEMPS, FREQS)
+    assert a_T == pytest.approx(A_T, rel=1e-9)
+    assert b_T == pytest.approx(B_T, rel=1e-9)
+
+
+def test_tolerance_catches_wrong_law():
+    assert max_error_c(*fit_two_point(20.0, law_at(20.0), 60.0, law_at(60.0))) < TOL_C
+    for a_bad in (2 * A_T, -A_T):          # factor 2, sign flip; law kept through 20 C
+        b_bad = math.log(law_at(20.0)) - a_bad / (20.0 + ZERO_C)
+        assert max_error_c(a_bad, b_bad) > 1.0
+
+
+def test_round_trips():
+    np.testing.assert_allclose(freq_to_degrees(FREQS, A_T, B_T), TEMPS, rtol=0, atol=TOL_C)
+    assert freq_to_degrees(law_at(37.0), A_T, B_T) == pytest.approx(37.0, abs=TOL_C)
+    assert code_to_freq(4000) == 2e3
+    np.testing.assert_allclose(2 * 4e6 / code_to_freq(CODES), CODES, rtol=1e-12)
+
+
+def test_code_to_degrees_within_quantisation():
+    degrees = code_to_degrees(CODES, A_T, B_T)
+    hotter = freq_to_degrees(2 * 4e6 / (CODES - 0.5), A_T, B_T)    # code half an LSB lower
+    colder = freq_to_degrees(2 * 4e6 / (CODES + 0.5), A_T, B_T)
+    assert np.all((colder <= TEMPS) & (TEMPS <= hotter))
+    assert np.all(np.abs(degrees - TEMPS) <= np.maximum(hotter - degrees, degrees - colder))
+    assert np.max(np.abs(degrees - TEMPS)) < 0.05
+
+
+def test_trim_from_codes():
+    a_T, b_T = trim_from_codes(CODES[2], CODES[6])
+    assert np.max(np.abs(code_to_degrees(CODES, a_T, b_T) - TEMPS)) < 0.1
+
+
+def test_errors_after_trim():
+    assert max(map(abs, errors_after_trim(TEMPS, FREQS))) < TOL_C
+    fast = FREQS.copy()
+    fast[4] *= 1.01                         # 40 C point 1 % fast reads hot
+    errors = errors_after_trim(TEMPS, fast)
+    assert 0.1 < errors[4] < 0.2
+    assert max(abs(e) for i, e in enumerate(errors) if i != 4) < TOL_C
+
+
+@pytest.mark.parametrize("call, words", [
+    (lambda: fit_two_point(20, 1e3, 20, 2e3), "must differ"),
+    (lambda: fit_two_point(20, 0.0, 60, 2e3), "finite and positive"),
+    (lambda: fit_two_point(20, -1e3, 60, 2e3), "finite and positive"),
+    (lambda: fit_two_point(20, math.nan, 60, 2e3), "finite and positive"),
+    (lambda: fit_lsq([20.0], [1e3]), "at least 2 points"),
+    (lambda: fit_lsq([20.0, 20.0], [1e3, 2e3]), "two different temperatures"),
+    (lambda: fit_lsq([20.0, 60.0], [1e3]), "one length"),
+    (lambda: freq_to_degrees(0.0, A_T, B_T), "finite and positive"),
+    (lambda: freq_to_degrees(math.exp(B_T), A_T, B_T), "outside the law"),
+    (lambda: code_to_freq(0), "positive integer"),
+    (lambda: code_to_freq(-3), "positive integer"),
+    (lambda: code_to_freq(math.nan), "positive integer"),
+    (lambda: code_to_freq(2.5), "positive integer"),
+    (lambda: trim_from_codes(0, 398), "positive integer"),
+    (lambda: errors_after_trim(TEMPS[TEMPS != 60], FREQS[TEMPS != 60]), "trim temperature 60"),
+])
+def test_bad_inputs(call, words):
+    with pytest.raises(FitError, match=words):
+        call()
