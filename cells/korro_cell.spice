@@ -29,20 +29,19 @@
 * Minimum-width input devices: Y of the previous cell sees four small gates.
 * The PMOS pair is lvt (L = 0.35, the kit's least for lvt), so it trips with
 * A well under a volt below VDDS: the timed swing S stays small (R1).
-* Head (gate VSS, L = 4) and footer (gate VDDS, L = 14) starve the stage:
-* the trip is where the degenerated PMOS pair carries the footer's current.
-* The footer's current grows with VDDS as (VDDS - Vt)^2, so S grows with
-* VDDS by the share that the leak stack's DIBL adds to its current, and the
-* two cancel (R2): t_leak moves under 4% from 1.5 to 1.95 V (cell bench,
-* tt). Their lengths set that slope: a shorter footer or a longer head
-* raises it. They also hold the crowbar while A ramps to about 0.45 uA at
-* 1.8 V, for one leak time in five (R8).
-xmph  ph VSS VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
+* Head (gate VSS, L = 2) and footer (gate VDDS, L = 20, about 2 uA, the
+* longest the kit bins) starve the stage: the trip is where the degenerated
+* PMOS pair carries the footer's current. The footer's current grows with
+* VDDS as (VDDS - Vt)^2, so S grows with VDDS by about the share that the
+* leak stack's DIBL adds to its current, and the two cancel (R2). The head
+* sets that slope: a longer head raises it (doc/notes.md, ring supply runs).
+* Both also bound the crowbar while A ramps, for one leak time in five (R8).
+xmph  ph VSS VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
 xmp1a p1 A ph   VDDS sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0441 as=0.0441 pd=0.21 ps=0.21
 xmp1b X  A p1   VDDS sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
 xmn1a X  A n1   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
 xmn1b n1 A n2   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.0441 pd=0.21 ps=0.21
-xmnf  n2 VDDS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.0441 as=0.1218 pd=0.21 ps=1.0
+xmnf  n2 VDDS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.0441 as=0.1218 pd=0.21 ps=1.0
 
 * ---- Stage 2, X -> Y: pull-up ------------------------------------------
 * P-leak section next to VDDS (not on Y): two cut-off lvt PMOS, gates tied
@@ -65,42 +64,11 @@ xmp2b Y  X p2 VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=
 * drains are on Y, and 7 um fingers sit in the kit's leakiest width bin.
 * The price is DIBL: the stack's current rises about 25% from 1.5 to
 * 1.95 V, which the swing's slope cancels (see stage 1).
-xmnl1a Y VSS nm VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=1.015 as=0.735 pd=0.29 ps=0.21
-xmnl1b Y VSS nm VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=1.015 as=0.735 pd=0.29 ps=0.21
-xmnl1c Y VSS nm VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=1.015 as=0.735 pd=0.29 ps=0.21
-xmnl1d Y VSS nm VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=1.015 as=0.735 pd=0.29 ps=0.21
-xmnl1e Y VSS nm VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=1.015 as=0.735 pd=0.29 ps=0.21
-xmnl1f Y VSS nm VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=1.015 as=0.735 pd=0.29 ps=0.21
-xmnl1g Y VSS nm VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=1.015 as=0.735 pd=0.29 ps=0.21
-xmnl1h Y VSS nm VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=1.015 as=0.735 pd=0.29 ps=0.21
-xmnl2a nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
-xmnl2b nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
-xmnl2c nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
-xmnl2d nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
-xmnl2e nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
-xmnl2f nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
-xmnl2g nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
-xmnl2h nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
-xmnl2i nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
-xmnl2j nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
-xmnl2k nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
-xmnl2l nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
-xmnl2m nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
-xmnl2n nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
-xmnl2o nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
-xmnl2p nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
-xmnl2q nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
-xmnl2r nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
-xmnl2s nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
-xmnl2t nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
-xmnl2u nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
-xmnl2v nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
-xmnl2w nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
-xmnl2x nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
-xmnl2y nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
-xmnl2z nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
-xmnl2za nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
-xmnl2zb nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=0.29 ps=0.29
+* One instance each, with nf fingers: BSIM4 bins on the finger width W/nf,
+* and one mismatch draw on the whole area is the fingers' mean (it keeps
+* the simulation to two leak devices a cell). ad/as/pd/ps are the totals.
+xmnl1 Y VSS nm VSS sky130_fd_pr__nfet_01v8_lvt w=56 nf=8 l=0.15 ad=8.12 as=5.88 pd=2.32 ps=1.68
+xmnl2 nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=336 nf=28 l=0.15 ad=48.72 as=48.72 pd=8.12 ps=8.12
 * Bypass of the N-leak section, gate NBYP (on in P_leak and Standard).
 * Minimum size standard-Vt: its off leakage adds under 1% to the stack's.
 xmnb Y NBYP nb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
