@@ -11,8 +11,10 @@ Korro system bench: korro_core with korro_ctrl (Icarus, d_cosim) converting once
 *                 were counted (2 x 4 MHz x T, from OUT's analog edges)
 *   count         the code
 * The reference path alone (each clock counted once, R7) is benches/refpath.sp.
-* The run steps from OUT edge to OUT edge and stops at the first edge after
-* done has risen.
+* The run stops when done rises. xtrtol = 7 keeps ngspice's default
+* truncation tolerance with XSPICE devices present (it would cut it to 1);
+* the ring's timing was checked with that tolerance (benches/ring.sp).
+.option xtrtol=7
 .param vth_l = {vddd/2}
 .param vth_s = {vdd/2}
 vdd vdd 0 {vdd}
@@ -73,30 +75,25 @@ bcount count 0 v = v(v0) + 2*v(v1) + 4*v(v2) + 8*v(v3) + 16*v(v4)
 .control
 set num_threads=1
 save v(out) v(count) v(vdone) v(verr)
-* Step from OUT rising edge to OUT rising edge; stop at the first edge after
-* done has risen (at most 40 edges: a stopped ring fails the measures).
-stop when v(out) > 0.9
-tran 10n 2 0 200n
-let k = 1
-let dn = 0
-while k < 40
-  delete all
-  stop when v(out) < 0.9
-  resume
-  delete all
-  stop when v(out) > 0.9
-  resume
-  let k = k + 1
-  let dn = v(vdone)[length(v(vdone)) - 1]
-  if dn > 0.5
-    break
-  end
-end
+* Run until done rises (en then falls and the ring stops), then 200 ns more
+* so the code's bits have settled when they are read.
+stop when v(vdone) > 0.5
+tran 10n 100m 0 200n
 delete all
-let ka = k - 3
-let kb = k - 1
+let t2 = time[length(time) - 1] + 200e-9
+set t2s = "$&t2"
+stop when time > $t2s
+resume
+delete all
+* OUT rising edges so far; the last one is the end of the count and the one
+* two before it its start.
+let ab = v(out) gt 0.9
+let n = length(ab)
+let up = (ab[1,n-1] - ab[0,n-2]) gt 0.5
+let nrise = floor(mean(up) * (n - 1) + 0.5)
+let ka = nrise - 2
 meas tran ta when v(out)=0.9 rise=$&ka
-meas tran tb when v(out)=0.9 rise=$&kb
+meas tran tb when v(out)=0.9 rise=$&nrise
 let tend = time[length(time) - 1]
 meas tran cnt find v(count) at=tend
 meas tran errv find v(verr) at=tend

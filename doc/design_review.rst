@@ -1,0 +1,110 @@
+Korro design review: findings and the runs that cover them
+============================================================
+
+One round of review of the plan, before design work, found R1 to R10; a
+second reading of the plan found cases 1 and 2 (the project's issue 4). The
+plan was fixed accordingly. This table keeps each finding, its failing
+case, the fix and the test or run of this project that covers it. A finding
+whose run does not exist yet says so, and its part stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 8 30 33
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R1
+     - f27_tt at tt, 27 C: the leak stack's own drain capacitance caps f
+       at 0.15 to 0.6 kHz for a symmetric stack; f0_range at fs follows.
+     - high
+     - Plan f = I'/(5 c' S) per um of top width: bottom device six times
+       wider than the top, 7 um top fingers sharing drains, minimum gates
+       on Y, lvt stage-1 PMOS for a small swing. Attempts are in
+       doc/notes.md.
+     - benches/cell.sp (I, C_Y, S of one edge); benches/ring.sp (ring.f_hz:
+       rows f27_tt and f0_range).
+   * - R2
+     - vsupply at 27 C: the stack's DIBL (+27% for the 6:1 stack) passes to
+       f when the swing does not follow VDDS.
+     - high
+     - The stage-1 trip is set by a degenerated lvt PMOS pair against a
+       footer whose current grows as (VDDS - Vt)^2, so S grows with VDDS;
+       head and footer lengths chosen from supply runs (doc/notes.md).
+     - benches/cell.sp at 1.5 and 1.95 V; benches/supply.sp (row vsupply)
+       at every corner.
+   * - R3
+     - code_70c: the NAND output as tap is high for only 10 to 170 ns; the
+       synchroniser misses pulses.
+     - high
+     - TAP is X3, the stage-1 output of cell 3.
+     - benches/ring.sp prints OUT's shortest high and low time (hi_ns,
+       lo_ns); benches/system.sp (row code_70c).
+   * - R4
+     - ripple at 70 C: 10 MHz ripple moves the stage-1 trip and makes
+       stages chatter.
+     - high
+     - korro_header is a low-pass filter: PMOS switch W 0.42 / L 0.6
+       (about 20 kohm at ff, 70 C) and 10.8 pF of MIM capacitance.
+     - benches/ripple.sp (row ripple) also prints out_edges, OUT rising
+       edges per ring period. A header bench printing VDDS/VDD at 10 MHz is
+       not built yet (listed).
+   * - R5
+     - terr at 0 C: gmin = 1e-12 S swamps the picoampere timing current.
+     - high
+     - gmin = 1e-18 in signoff/korro.toml [spice] options, with abstol,
+       chgtol and reltol sized for pA edges (doc/notes.md).
+     - The guard run (f at 0 C, fs, gmin 1e-18 against 1e-17) is not built
+       yet (listed).
+   * - R6
+     - terr at 70 C: n+ junctions on Y add a steeper Arrhenius term; fs is
+       the worst N-to-P leak ratio.
+     - medium
+     - Every device carries ad, as, pd and ps; the top drains share strips.
+     - benches/tempco.py (row terr) at every corner; the one-cell leakage
+       breakdown on Y at 0, 20, 60 and 70 C is not built yet (listed).
+   * - R7
+     - code_70c: an adc_bridge with in_low < in_high passes an unknown
+       state and each reference edge clocks twice.
+     - high
+     - Every adc_bridge has in_low = in_high, half its supply.
+     - benches/refpath.sp: the controller counts an ideal 50 us ring,
+       400 expected (400 at tt).
+   * - R8
+     - idd at tt: the stage-1 crowbar through slow leak edges.
+     - medium
+     - A keeper in each cell ends the edge once the next stage trips (the
+       cell gained ports X and K); head and footer starve stage 1.
+     - benches/current.sp (row idd); benches/cell.sp prints the load's
+       supply current during one edge.
+   * - R9
+     - Standard and reserved settings return plausible codes with err low.
+     - medium
+     - korro_ctrl latches cfg at start; 00 and 11 set err at once, en stays
+       low; counts below 32 set err.
+     - rtl/tb_smoke.sv (all four cfg codes); benches/modes.sp (P_leak,
+       Standard and reserved oscillate). A cfg change mid-run is in the
+       logic bench, not built yet (listed).
+   * - R10
+     - The ripple run costs far more than the CPU budget.
+     - medium
+     - The ripple starts at OUT's third rising edge and two periods are
+       timed; only OUT is saved.
+     - benches/ripple.sp; its CPU time a corner is not recorded yet.
+   * - 1
+     - Trim counts are lost at every reset and cannot be loaded back: the
+       plan's trim ports have no data input.
+     - medium
+     - korro_ctrl has trim_d[19:0]: trim_we writes it into the register
+       chosen by trim_sel; reset clears both.
+     - rtl/tb_smoke.sv: write, read back, reset, reload.
+   * - 2
+     - model_fit: a two-parameter model fitted at the trim points cannot
+       meet 3% if the sensor uses its error budget.
+     - medium
+     - The model is not built yet; its plan takes a curvature term in 1/T
+       fitted from three block runs at other temperatures than 0, 27 and
+       70 C.
+     - Not built yet (listed under model).
