@@ -38,7 +38,7 @@ foreach vs 1.5 1.95
   alter vyf dc = $&vf
   let vh = $vs/2
   stop when time > 25u
-  tran 10n 40m 0 1u
+  tran 10n 40m 0 1u uic
   delete all
   stop when v(xl) > 1.2
   resume

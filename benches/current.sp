@@ -18,7 +18,7 @@ xlp vlog out 0 vlog sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.26 as=0.26 pd=2.
 set num_threads=1
 save v(out) i(vdd)
 stop when v(out) > 0.9
-tran 1u 2 0 20u
+tran 1u 2 0 20u uic
 let k = 1
 while k < 4
   delete all
@@ -36,7 +36,7 @@ let tmx = (c4 - c2) / 2000
 set tmxs = "$&tmx"
 destroy all
 stop when v(out) > 0.9
-tran 100n 2 0 $tmxs
+tran 100n 2 0 $tmxs uic
 let k = 1
 while k < 6
   delete all

@@ -36,7 +36,7 @@ foreach mode 1 2 3
   end
   reset
   stop when v(out) > 0.9
-  tran 1n 2 0 20u
+  tran 1n 2 0 20u uic
   let k = 1
   while k < 4
     delete all
@@ -54,7 +54,7 @@ foreach mode 1 2 3
   set tmxs = "$&tmx"
   destroy all
   stop when v(out) > 0.9
-  tran 1n 2 0 $tmxs
+  tran 1n 2 0 $tmxs uic
   let k = 1
   while k < 5
     delete all

@@ -24,7 +24,7 @@ save v(out)
 * scale only (its figure is not used: a step over about 1/500 of the period
 * mis-times the keeper's snap).
 stop when v(out) > 0.9
-tran 1u 2 0 20u
+tran 1u 2 0 20u uic
 let k = 1
 while k < 4
   delete all
@@ -43,7 +43,7 @@ set tmxs = "$&tmx"
 destroy all
 * Pass 2: step bound 1/1000 of the period; stop at OUT's 6th rising edge.
 stop when v(out) > 0.9
-tran 100n 2 0 $tmxs
+tran 100n 2 0 $tmxs uic
 let k = 1
 while k < 6
   delete all

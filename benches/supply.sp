@@ -23,7 +23,7 @@ save v(out)
 alterparam vsup = 1.5
 reset
 stop when v(out) > 0.9
-tran 1u 2 0 20u
+tran 1u 2 0 20u uic
 let k = 1
 while k < 4
   delete all
@@ -45,7 +45,7 @@ foreach vs 150 165 180 195
   alterparam vsup = $&vv
   reset
   stop when v(out) > 0.9
-  tran 100n 2 0 $tmxs
+  tran 100n 2 0 $tmxs uic
   let k = 1
   while k < 6
     delete all

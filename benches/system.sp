@@ -78,7 +78,7 @@ save v(out) v(count) v(vdone) v(verr)
 * Run until done rises (en then falls and the ring stops), then 200 ns more
 * so the code's bits have settled when they are read.
 stop when v(vdone) > 0.5
-tran 10n 100m 0 200n
+tran 10n 100m 0 200n uic
 delete all
 let t2 = time[length(time) - 1] + 200e-9
 set t2s = "$&t2"
@@ -94,7 +94,7 @@ let nrise = floor(mean(up) * (n - 1) + 0.5)
 let ka = nrise - 2
 meas tran ta when v(out)=0.9 rise=$&ka
 meas tran tb when v(out)=0.9 rise=$&nrise
-let tend = time[length(time) - 1]
+let tend = time[length(time) - 1] - 10e-9
 meas tran cnt find v(count) at=tend
 meas tran errv find v(verr) at=tend
 let ncount = floor(cnt + 0.5)

@@ -29,8 +29,8 @@
 * Minimum-width input devices: Y of the previous cell sees four small gates.
 * The PMOS pair is lvt (L = 0.35, the kit's least for lvt), so it trips with
 * A well under a volt below VDDS: the timed swing S stays small (R1).
-* Head (gate VSS, L = 2) and footer (gate VDDS, L = 20, about 2 uA, the
-* longest the kit bins) starve the stage: the trip is where the degenerated
+* Head (gate VSS, L = 2) and footer (gate VDDS, L = 19, about 2 uA; the
+* kit's ss models fail to converge at L >= 19.9) starve the stage: the trip is where the degenerated
 * PMOS pair carries the footer's current. The footer's current grows with
 * VDDS as (VDDS - Vt)^2, so S grows with VDDS by about the share that the
 * leak stack's DIBL adds to its current, and the two cancel (R2). The head
@@ -41,7 +41,7 @@ xmp1a p1 A ph   VDDS sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0441 as=0.04
 xmp1b X  A p1   VDDS sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
 xmn1a X  A n1   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
 xmn1b n1 A n2   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.0441 pd=0.21 ps=0.21
-xmnf  n2 VDDS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.0441 as=0.1218 pd=0.21 ps=1.0
+xmnf  n2 VDDS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.0441 as=0.1218 pd=0.21 ps=1.0
 
 * ---- Stage 2, X -> Y: pull-up ------------------------------------------
 * P-leak section next to VDDS (not on Y): two cut-off lvt PMOS, gates tied

@@ -37,7 +37,7 @@ xnpe a1  EN  VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xnn1 a1  y5  nn1  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
 xnn2 nn1 y5  nn2  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.0441 pd=0.21 ps=0.21
 xnne nn2 EN  nn3  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.0441 pd=0.21 ps=0.21
-xnnf nn3 VDDS VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.0441 as=0.1218 pd=0.21 ps=1.0
+xnnf nn3 VDDS VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.0441 as=0.1218 pd=0.21 ps=1.0
 
 * ---- decoder on VDDS: NBYP = not NLEAK, PBYPB = PLEAK restored ---------
 * Minimum inverters; the two for PBYPB restore a logic-supply high to VDDS

@@ -78,6 +78,24 @@ inner nodes at false values (a static leak reading of 13 nA where the devices
 carried pA); benches therefore start from a transient with the nodes driven,
 never from .op values.
 
+## Simulator: the keeper's snap taken in one trapezoidal step
+
+With trapezoidal integration, one accepted step of 77 ns carried Y2 from
+1.21 V (at its trip) through the keeper's snap, and Y3 half-way down with it:
+cell 3 skipped its leak edge and that period came out 20% short (supply
+bench, tt, 1.95 V, in signoff's ngspice mode: 1459 Hz, against 1337 Hz in
+the default mode). It also showed as scattered tempco errors of 1 to 3 C in
+single samples. Fix: method = gear in signoff/korro.toml (1338.1 Hz; trtol = 1
+with trapezoidal integration gave 1337.7 Hz); tempco at tt then stays within
+0.09 C from 0 to 70 C.
+
+## Kit: nfet_01v8 at L = 20 does not start at the ss corner
+
+At ss, a 0.42 um nfet_01v8 of L = 19.9 or 20 stops ngspice's first time
+step ("Timestep too small; initial timepoint") in the kit's hs mode, and the
+operating point fails without uic; L = 19 and shorter run (single-device
+runs, ss, 0 C). The footers are L = 19.
+
 ## Benches: ngspice control-language traps met
 
 - `alter` of a supply between runs in one deck gave another oscillation
@@ -89,3 +107,7 @@ never from .op values.
   VVP image runs once); the reference-path check is its own deck.
 - A controller's `done` ends the ring (en falls): a deck that waits for ring
   edges after that runs to its stop time. The system bench stops on `done`.
+- The code read at the instant `done` rises catches its last bit mid-edge
+  (488.48 for 489, system bench, tt, 70 C): it is read 200 ns later.
+- Every transient starts with uic from all nodes at 0 V (power-up), since
+  the operating point at gmin = 1e-18 is unreliable.

@@ -1,0 +1,87 @@
+# Korro: a leakage-timed die-temperature sensor for SKY130
+
+Korro is a die-temperature sensor macro for a wearable health-monitoring SoC,
+on SKY130's 1.8 V devices, for the skin-temperature and battery-charging
+loops: after a two-point trim at 20 and 60 C it is specified to ±2.0 C from
+0 to 70 C, at 1.5 to 1.95 V. A ring of five reconfigurable stacked delay
+cells oscillates at a frequency set by the subthreshold leakage of stacks of
+cut-off transistors whose gates are tied to a rail, so ln F = a_T/T + b_T.
+A controller counts a 4 MHz reference over two ring periods; the product
+code fits a_T and b_T from the two trim counts and converts codes to degrees.
+
+```
+ VDD ──► korro_header ──VDDS──► korro_ring (5 × korro_cell + enable NAND) ──TAP = X3──► korro_squarer ──OUT──► korro_ctrl (SystemVerilog)
+ EN ───►  (PMOS switch + 10.8 pF  NLEAK, PLEAK ──► decoder ─► NBYP, PBYPB            (starved Schmitt,        4 MHz reference, 20-bit count
+           MIM low-pass, clamp)                                                       VDD isolation NOR)       of two ring periods, trim registers
+                    └──────────────────────── korro_core (cells/korro_core.spice) ─────────────────────┘
+```
+
+The cell (cells/korro_cell.spice) is the technique that sets Korro apart. Its
+second stage pulls its output Y down only through a stack of two cut-off lvt
+NMOS, whose gates are tied to VSS. A narrow top device sits over a bottom
+device six times wider. The stack is bypassed by a switch in the P_leak and
+Standard configurations. A keeper ends each timed edge once the next stage
+has tripped. A starved first stage sets the timed swing, and the swing grows
+with the supply by as much as the stack's DIBL does, so the two cancel.
+
+## Results
+
+Figures are from the schematic (no layout is drawn yet), by `signoff sim` or
+`signoff run` on signoff/korro.toml, each with the corner that made it. The
+locked limits are in signoff/korro.limits.toml; what is not met or not built
+is in signoff/pending with its best figure.
+
+| Row | Limit | Figure | Run, corner |
+|---|---|---|---|
+| f27_tt | 1 to 3 kHz | 1307 Hz | ring bench, tt, 27 C, 1.8 V |
+| f0_range | >= 8 Hz | see signoff/pending | ring bench, every corner, 0 C |
+| idd | <= 1.0 uA | 0.36 uA (first-cut sizes) | current bench, tt, 27 C, 1.8 V |
+| vsupply | <= 8 % | 2.6 % at tt | supply bench, tt, 27 C; other corners in signoff/pending |
+| code_70c | ±1 LSB | see below | system bench, tt, 70 C, 1.8 V |
+| logic_checks, logic_failures, logic_reset_x | >= 20, 0, 0 | 65, 0, 0 | rtl/tb_smoke.sv in Icarus |
+
+The whole circuit converting once at 27 C, typical (core on transistors,
+controller in d_cosim), and the same at 70 C for code_70c:
+
+    signoff sim signoff/korro.toml system --corner tt --at temp=27
+    signoff sim signoff/korro.toml system --corner tt --at temp=70
+
+## Set up, run, test
+
+    make setup        # the Python package korro (product code) and pytest
+    make demo         # the whole circuit converting once at 27 C, typical
+    make test         # pytest on the product code and the controller's bench
+
+`make check` (what .ci/run calls) runs the tests and then `signoff run` on
+every configuration in signoff/. The project needs the machine's `signoff`
+command, its sign-off tool: only a run whose last line is SIGNOFF PASS is
+signed off. Until every row is met and every part built, its last line is
+SIGNOFF OPEN, with the open items listed in signoff/pending. The
+project also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, and the
+SKY130 kit under PDK_ROOT.
+
+## Layout of the project
+
+| Folder | What |
+|---|---|
+| cells/ | hand-written SPICE, one block a file: korro_cell, korro_ring, korro_header, korro_squarer, korro_core |
+| rtl/ | korro_ctrl.sv (controller), korro_ctrl_cosim.sv (d_cosim wrapper), tb_smoke.sv (self-checking bench), Makefile |
+| benches/ | plain ngspice decks: cell, ring, supply, ripple, startup, current, system, modes, refpath; tempco.py (command bench) |
+| korro/ | product code: waveform frequency (korro.waveform), ln-law fit and conversion (korro.fit), `korro` command |
+| tests/ | pytest; tests/cases/ holds inputs written by tests/cases/make_cases.py |
+| signoff/ | korro.toml (configuration), korro.limits.toml (locked copy), pending (open items) |
+| doc/ | design_review.rst (findings and their runs), notes.md (design failures, causes, fixes) |
+
+## Product code
+
+    korro freq WAVEFORM --lo 0.6 --hi 1.2      # ring frequency from an ngspice wrdata file
+    korro degrees --trim CODE20 CODE60 CODE     # degrees C from a code, after two-point trim
+
+A missing, garbled or truncated waveform, or a stopped ring, is an error with
+a message, never a number.
+
+## Reference
+
+The technique follows "A Temperature Monitor Circuit with Small Voltage
+Sensitivity using a Topology Reconfigurable Ring Oscillator" (Kishimoto,
+Ishihara and Onodera, Kyoto University), sections II to IV.
