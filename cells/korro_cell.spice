@@ -51,9 +51,11 @@ xmpl2 pp VDDS pl   VDDS sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.21 as=0.58 p
 xmpb  pp PBYPB VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
 * Two series PMOS, gates X: minimum size, so Y carries one small p+ drain;
 * in N_leak their off-state leakage is the current that opposes the timing
-* leak (kept under 1/20 of it, R6).
-xmp2a p2 X pp VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.1218 pd=0.21 ps=1.0
-xmp2b Y  X p2 VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
+* leak (kept under 1/20 of it, R6). High-Vt: at fs, 70 C a standard-Vt pair
+* leaks 0.5 nA against the stack's 0.8 nA and stalls the ring; the hvt pair
+* leaks 2.3 pA there (doc/notes.md).
+xmp2a p2 X pp VDDS sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.0441 as=0.1218 pd=0.21 ps=1.0
+xmp2b Y  X p2 VDDS sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
 
 * ---- Stage 2, X -> Y: pull-down ----------------------------------------
 * N-leak section on Y: a top lvt NMOS of eight 7 um fingers (four shared

@@ -89,6 +89,14 @@ single samples. Fix: method = gear in signoff/korro.toml (1338.1 Hz; trtol = 1
 with trapezoidal integration gave 1337.7 Hz); tempco at tt then stays within
 0.09 C from 0 to 70 C.
 
+## fs: the opposing PMOS leakage stalls the ring (R6)
+
+At fs, 27 C the ring stopped with Y2 held at 1.45 V (ring bench, fs): the
+two standard-Vt pull-up PMOS in series, off with gates at VDDS, leaked as
+much as the N-leak stack. Device runs at fs, 70 C, Y at 1.45 V: stack
+0.77 nA, standard-Vt pair 0.50 nA, high-Vt pair (0.42/0.15) 2.3 pA, high-Vt
+pair at L = 0.5 0.05 pA. Fix: the pull-up pair is high-Vt.
+
 ## Kit: nfet_01v8 at L = 20 does not start at the ss corner
 
 At ss, a 0.42 um nfet_01v8 of L = 19.9 or 20 stops ngspice's first time
