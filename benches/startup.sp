@@ -58,15 +58,18 @@ while j < 9
   let j = j + 1
 end
 let tsteady = (r[7] - r[4]) / 3
-let periods = -1
+* No steady full-swing period within the run: 99, far over any limit.
+let periods = 99
 let j = 0
 while j < 7
-  let pj = r[j + 1] - r[j]
-  meas tran omin min v(out) from=r[j] to=r[j + 1]
-  meas tran omax max v(out) from=r[j] to=r[j + 1]
-  let full = (omin < 0.1 * v(vdd)[0]) * (omax > 0.9 * v(vdd)[0])
-  if abs(pj - tsteady) < 0.1 * tsteady
-    if full > 0.5
+  let ra = r[j]
+  let rb = r[j + 1]
+  let pj = rb - ra
+  meas tran omin min v(out) from=ra to=rb
+  meas tran omax max v(out) from=ra to=rb
+  let full = (omin lt 0.1 * v(vdd)[0]) * (omax gt 0.9 * v(vdd)[0])
+  if abs(pj - tsteady) lt 0.1 * tsteady
+    if full gt 0.5
       let periods = (r[j] - ten) / tsteady
       break
     end

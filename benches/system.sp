@@ -11,10 +11,7 @@ Korro system bench: korro_core with korro_ctrl (Icarus, d_cosim) converting once
 *                 were counted (2 x 4 MHz x T, from OUT's analog edges)
 *   count         the code
 * The reference path alone (each clock counted once, R7) is benches/refpath.sp.
-* The run stops when done rises. xtrtol = 7 keeps ngspice's default
-* truncation tolerance with XSPICE devices present (it would cut it to 1);
-* the ring's timing was checked with that tolerance (benches/ring.sp).
-.option xtrtol=7
+* The run stops when done rises.
 .param vth_l = {vddd/2}
 .param vth_s = {vdd/2}
 vdd vdd 0 {vdd}

@@ -26,22 +26,35 @@ with the supply by as much as the stack's DIBL does, so the two cancel.
 
 ## Results
 
-Figures are from the schematic (no layout is drawn yet), by `signoff sim` or
-`signoff run` on signoff/korro.toml, each with the corner that made it. The
-locked limits are in signoff/korro.limits.toml; what is not met or not built
-is in signoff/pending with its best figure.
+All figures are on the schematic (no layout is drawn yet). They come from
+`signoff run signoff/korro.toml` of 2026-12-24, 05:22 UTC, made before
+trtol = 1 was added to the simulator options (doc/notes.md); the system
+figure at tt is from `signoff sim` the same day. The locked limits are in
+signoff/korro.limits.toml. What is not met or not built is in signoff/pending,
+with its best figure.
 
-| Row | Limit | Figure | Run, corner |
+| Row | Limit | Figure | Bench, corners |
 |---|---|---|---|
-| f27_tt | 1 to 3 kHz | 1307 Hz | ring bench, tt, 27 C, 1.8 V |
-| f0_range | >= 8 Hz | see signoff/pending | ring bench, every corner, 0 C |
-| idd | <= 1.0 uA | 0.36 uA (first-cut sizes) | current bench, tt, 27 C, 1.8 V |
-| vsupply | <= 8 % | 2.6 % at tt | supply bench, tt, 27 C; other corners in signoff/pending |
-| code_70c | ±1 LSB | see below | system bench, tt, 70 C, 1.8 V |
-| logic_checks, logic_failures, logic_reset_x | >= 20, 0, 0 | 65, 0, 0 | rtl/tb_smoke.sv in Icarus |
+| f27_tt | 1 to 3 kHz | 1299 Hz | ring, tt, 27 C, 1.8 V |
+| f0_range | >= 8 Hz | 33.8 Hz (ss, 1.5 V) to 1378 Hz (ff, 1.95 V) | ring, every corner, 0 C |
+| vsupply | <= 8 % | 3.1 % tt, 4.7 % ss, 5.6 % ff, 7.6 % sf, **16.5 % fs (open)** | supply, every corner, 27 C |
+| terr | ±2.0 C | -0.08 to +0.21 C | tempco, every corner, 0 to 70 C, 1.8 V |
+| terr_mismatch | ±2.5 C | within ±0.11 C but for two points read 9% fast (1.13 and 1.40 C); rerun alone with trtol = 1, one of them reads right (doc/notes.md) | tempco, tt, 30 samples |
+| ripple | <= 1 % | 0.001 to 0.09 %, one OUT edge a period | ripple, every corner, 70 C, 1.8 V |
+| startup | <= 3 periods | 0 to 0.89 periods; **fs, 0 C, 1.5 V open** | startup, every corner, 0 and 70 C, 1.5 and 1.95 V |
+| code_70c | ±1 LSB | -0.69 to +0.47 LSB | system, every corner, 70 C, 1.8 V |
+| idd | <= 1.0 uA | 0.32 uA | current, tt, 27 C, 1.8 V |
+| logic_checks, logic_failures, logic_reset_x | >= 20, 0, 0 | 65, 0, 0 | logic (rtl/tb_smoke.sv in Icarus) |
+| model_fit, flow_* | | not built | |
 
-The whole circuit converting once at 27 C, typical (core on transistors,
-controller in d_cosim), and the same at 70 C for code_70c:
+At tt and 1.8 V the ring runs at 180 Hz at 0 C and 16.3 kHz at 70 C. Its
+code at 70 C is 493, one code is 0.04 C there, and the tempco error at tt is
+within ±0.09 C. Design benches that no row uses, run by hand at tt: refpath
+counts 400 of 400, and modes gives P_leak 698 Hz, Standard 7.6 MHz and
+reserved 753 Hz (first-cut sizes).
+
+The whole circuit converting once, with the core on transistors and the
+controller in d_cosim:
 
     signoff sim signoff/korro.toml system --corner tt --at temp=27
     signoff sim signoff/korro.toml system --corner tt --at temp=70

@@ -87,7 +87,10 @@ bench, tt, 1.95 V, in signoff's ngspice mode: 1459 Hz, against 1337 Hz in
 the default mode). It also showed as scattered tempco errors of 1 to 3 C in
 single samples. Fix: method = gear in signoff/korro.toml (1338.1 Hz; trtol = 1
 with trapezoidal integration gave 1337.7 Hz); tempco at tt then stays within
-0.09 C from 0 to 70 C.
+0.09 C from 0 to 70 C. Gear alone still let 2 of 240 mismatch tempco points
+read 9% fast (sample 30 at 40 C: 3381.5 Hz); with trtol = 1 as well, or with
+half the step bound, the same point reads 3093.2 and 3093.4 Hz. Both gear and
+trtol = 1 are now in the options (the XSPICE benches use trtol = 1 anyway).
 
 ## fs: the opposing PMOS leakage stalls the ring (R6)
 
@@ -96,6 +99,31 @@ two standard-Vt pull-up PMOS in series, off with gates at VDDS, leaked as
 much as the N-leak stack. Device runs at fs, 70 C, Y at 1.45 V: stack
 0.77 nA, standard-Vt pair 0.50 nA, high-Vt pair (0.42/0.15) 2.3 pA, high-Vt
 pair at L = 0.5 0.05 pA. Fix: the pull-up pair is high-Vt.
+
+## fs: open, the leak stack's middle node remembers how long it waited
+
+With the high-Vt pull-up the ring runs at fs, but at 448 Hz at 27 C and
+1.8 V (ring bench, fs), against about 1.1 kHz that one cell's edge predicts
+(cell bench, fs: t_leak 210 us at 1.5 V, 162 us at 1.95 V, S = 0.36 to 0.42 V),
+and it falls 16.5% from 1.5 to 1.95 V (supply bench, fs) while the cell's
+edge speeds up 30%.
+
+Cause, from a ring run at fs, 27 C that saved every node: the five leak
+times of one period are 219, 399, 487, 543 and 584 us, growing with the time
+each cell waited, Y high, before its edge. While X is low the switch below
+the stack is off, so the middle node nm (and nb) float up on the stack's own
+leakage. When the edge starts, nm can fall only through the cut-off bottom
+device, and until it has, the top device sees a negative VGS. The one-cell
+bench waits 20 us and misses this. At tt it is smaller but present: the
+ring's mean leak time is 1/(5 x 1299 Hz) = 154 us at 1.8 V, where the cell
+bench gives 108 us at 1.5 V and 92 us at 1.95 V. The supply balance found
+above was tuned with this memory in place.
+
+Planned fix (not made yet): in N_leak, tie nb to VSS all the time (an NMOS
+beside the switch, gate = not NBYP from a local inverter), so every edge
+starts from the same nm; the switch still opens the stack in P_leak and
+Standard. Head and footer must then be tuned again for vsupply, and the
+one-cell bench must wait as long as the ring does.
 
 ## Kit: nfet_01v8 at L = 20 does not start at the ss corner
 
