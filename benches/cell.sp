@@ -21,12 +21,12 @@ vsup vdds 0 {vdd}
 vld vddl 0 {vdd}
 vin in 0 pulse(0 {vdd} 1u 20n 20n 20u 1)
 rin in a0 10k
-xdrv a0 xd a 0 vdds 0 vdds 0 korro_cell
-xdut a x y xl 0 0 vdds 0 korro_cell
-xload y xl y2 x2 0 0 vddl 0 korro_cell
-xl2 y2 x2 y3 0 0 0 vddl 0 korro_cell
+xdrv a0 xd a 0 vdds 0 0 vdds 0 korro_cell
+xdut a x y xl 0 vdds 0 vdds 0 korro_cell
+xload y xl y2 x2 0 vddl 0 vddl 0 korro_cell
+xl2 y2 x2 y3 0 0 vddl 0 vddl 0 korro_cell
 vyf yf 0 {vdd-0.25}
-xst 0 xs yf 0 0 0 vdds 0 korro_cell
+xst 0 xs yf 0 0 vdds 0 vdds 0 korro_cell
 .control
 set num_threads=1
 save v(a) v(y) v(x) v(xl) i(vyf) i(vld)

@@ -1,12 +1,14 @@
 * korro_cell: reconfigurable stacked delay cell of the Korro leakage-timed ring.
-* Hand-written. Ports: A X Y K NBYP PBYPB VDDS VSS. Non-inverting, two stages.
-* X is the stage-1 output (the ring's tap, and the previous cell's K); K is
-* the next stage's stage-1 output (the keeper's gate, see below).
+* Hand-written. Ports: A X Y K NBYP NTIE PBYPB VDDS VSS. Non-inverting, two
+* stages. X is the stage-1 output (the ring's tap, and the previous cell's K);
+* K is the next stage's stage-1 output (the keeper's gate, see below). NTIE
+* is high in N_leak only (the ring's decoder): it ties the leak stack's foot
+* to VSS so that every timed edge starts from the same inner node voltages.
 *
-*   N_leak   NBYP=0 PBYPB=0  Y falls through the N-leak stack only (timed edge),
+*   N_leak   NBYP=0 PBYPB=0 NTIE=1 Y falls through the N-leak stack only (timed edge),
 *                            rises through two on PMOS (fast edge).
-*   P_leak   NBYP=1 PBYPB=1  Y rises through the P-leak stack (timed), falls fast.
-*   Standard NBYP=1 PBYPB=0  both sections bypassed: an ordinary buffer.
+*   P_leak   NBYP=1 PBYPB=1 NTIE=0 Y rises through the P-leak stack (timed), falls fast.
+*   Standard NBYP=1 PBYPB=0 NTIE=0 both sections bypassed: an ordinary buffer.
 *
 * Timing (N_leak): t_leak = C_Y * S / I_leak, with I_leak the leakage of a
 * stack of cut-off lvt NMOS whose gates are tied to VSS (nothing floats), C_Y
@@ -23,7 +25,7 @@
 *   uncontacted, series   : ad = 0.105*W, pd = 0.21   (half of a 0.21 um gap)
 * Perimeters exclude the gate edge (BSIM4 default).
 
-.subckt korro_cell A X Y K NBYP PBYPB VDDS VSS
+.subckt korro_cell A X Y K NBYP NTIE PBYPB VDDS VSS
 
 * ---- Stage 1, A -> X: stacked inverter with a long footer (R8) ----------
 * Minimum-width input devices: Y of the previous cell sees four small gates.
@@ -71,12 +73,31 @@ xmp2b Y  X p2 VDDS sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.0441
 * the simulation to two leak devices a cell). ad/as/pd/ps are the totals.
 xmnl1 Y VSS nm VSS sky130_fd_pr__nfet_01v8_lvt w=56 nf=8 l=0.15 ad=8.12 as=5.88 pd=2.32 ps=1.68
 xmnl2 nm VSS nb VSS sky130_fd_pr__nfet_01v8_lvt w=336 nf=28 l=0.15 ad=48.72 as=48.72 pd=8.12 ps=8.12
+* Middle-node reset, gate A: holds nm at VSS while the cell waits (A high,
+* X low, Y held high) and lets go as the edge starts (A snaps low when the
+* previous keeper fires). nm's own time constant (its ~0.4 pF over the
+* bottom device's conductance) is as long as a leak time, so without it nm
+* drifted towards its Y-high level for as long as the cell waited, and
+* each leak time depended on the wait before it: cell 1, pulled up just
+* before its edge, took 219 us where cells 2 to 5 took 380 us (ring run at
+* fs, 27 C, doc/notes.md). Reset, every edge starts from nm = 0. Minimum
+* size; its gate adds 0.6 fF to the previous cell's C_Y.
+xmnr nm A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
 * Bypass of the N-leak section, gate NBYP (on in P_leak and Standard).
 * Minimum size standard-Vt: its off leakage adds under 1% to the stack's.
 xmnb Y NBYP nb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
-* Switch, gate X: cuts the leak path while Y is pulled up. Below the
-* stack, so its own drain is not on Y.
+* Switch, gate X: cuts the pull-down while Y is pulled up, which the
+* bypassed modes (P_leak, Standard) need. Below the stack, so its own drain
+* is not on Y.
 xmn2 nb X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
+* Foot tie, gate NTIE (N_leak only): keeps nb at VSS while Y is held high.
+* With nb left floating there, the middle node nm rose on the stack's own
+* leakage for as long as the cell waited, and the next edge could start
+* only once nm had leaked back down through the cut-off bottom device: each
+* leak time grew with the wait before it (doc/notes.md, fs). Tied, the
+* stack carries its nA from the pull-up while Y is high, and nm sits where
+* it will be when the edge starts. Minimum size: it carries only leakage.
+xmnt nb NTIE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
 
 * Keeper: once the next stage has tripped (K high) while X is still high,
 * pull Y to VSS. This ends the timed edge sharply, so the next stage-1 does

@@ -2,11 +2,11 @@
 * single inverting stage (5 x 2 + 1 = 11 inversions), and the mode decoder.
 * Hand-written. Ports: EN NLEAK PLEAK TAP VDDS VSS.
 *
-*   NLEAK PLEAK   NBYP PBYPB   mode
-*     1     0      0    0      N_leak (the sensor's mode)
-*     0     1      1    1      P_leak
-*     0     0      1    0      Standard
-*     1     1      0    1      both sections leak (reserved)
+*   NLEAK PLEAK   NBYP PBYPB NTIE  mode
+*     1     0      0    0     1    N_leak (the sensor's mode)
+*     0     1      1    1     0    P_leak
+*     0     0      1    0     0    Standard
+*     1     1      0    1     0    both sections leak (reserved)
 *
 * TAP is X3, the stage-1 output of cell 3: high for about three leak times
 * and low for two, one rising edge a period (design review R3). No leak node
@@ -18,12 +18,12 @@
 
 .subckt korro_ring EN NLEAK PLEAK TAP VDDS VSS
 
-* ---- the five cells (A X Y K NBYP PBYPB VDDS VSS) ----------------------
-xc1 a1 x1 y1 x2 nbyp pbypb VDDS VSS korro_cell
-xc2 y1 x2 y2 TAP nbyp pbypb VDDS VSS korro_cell
-xc3 y2 TAP y3 x4 nbyp pbypb VDDS VSS korro_cell
-xc4 y3 x4 y4 x5 nbyp pbypb VDDS VSS korro_cell
-xc5 y4 x5 y5 a1 nbyp pbypb VDDS VSS korro_cell
+* ---- the five cells (A X Y K NBYP NTIE PBYPB VDDS VSS) -----------------
+xc1 a1 x1 y1 x2 nbyp ntie pbypb VDDS VSS korro_cell
+xc2 y1 x2 y2 TAP nbyp ntie pbypb VDDS VSS korro_cell
+xc3 y2 TAP y3 x4 nbyp ntie pbypb VDDS VSS korro_cell
+xc4 y3 x4 y4 x5 nbyp ntie pbypb VDDS VSS korro_cell
+xc5 y4 x5 y5 a1 nbyp ntie pbypb VDDS VSS korro_cell
 * Cell 3's X is TAP, and so cell 2's keeper gate.
 
 * ---- stacked NAND2: a1 = not (EN and Y5) -------------------------------
@@ -48,6 +48,14 @@ xdp2 plb  PLEAK VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xdn2 plb  PLEAK VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
 xdp3 pbypb plb  VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
 xdn3 pbypb plb  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
+
+* NTIE = NOR(NBYP, PBYPB): high in N_leak only, where it ties each cell's
+* leak stack foot to VSS. Not in the reserved mode 11, where Y rises on the
+* P-leak stack and a tied N-leak stack would oppose it.
+xdp4 nt1  nbyp  VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
+xdp5 ntie pbypb nt1  VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.1218 pd=0.21 ps=1.0
+xdn4 ntie nbyp  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
+xdn5 ntie pbypb VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
 
 * ---- estimated wire loads (until the core is drawn) ---------------------
 * Each leak node runs from its cell's two drain strips to the next cell's
