@@ -27,12 +27,15 @@ whose run does not exist yet says so, and its part stands in signoff/pending.
      - benches/cell.sp (I, C_Y, S of one edge); benches/ring.sp (ring.f_hz:
        rows f27_tt and f0_range).
    * - R2
-     - vsupply at 27 C: the stack's DIBL (+27% for the 6:1 stack) passes to
-       f when the swing does not follow VDDS.
+     - vsupply at 27 C: the stack's DIBL passes to f when the swing does not
+       follow VDDS.
      - high
-     - The stage-1 trip is set by a degenerated lvt PMOS pair against a
-       footer whose current grows as (VDDS - Vt)^2, so S grows with VDDS;
-       head and footer lengths chosen from supply runs (doc/notes.md).
+     - The stack's current is nearly linear in its drain voltage at every
+       corner (I ~ Y^0.9), so the swing must grow nearly in proportion to
+       VDDS: the stage-1 trip is a degenerated lvt PMOS pair against a
+       footer, with a long head (L = 12) whose drop grows with VDDS; an
+       lvt keeper snaps each edge crisply; a foot tie keeps the stack's
+       middle node from remembering each cell's wait. Runs in doc/notes.md.
      - benches/cell.sp at 1.5 and 1.95 V; benches/supply.sp (row vsupply)
        at every corner.
    * - R3

@@ -100,30 +100,68 @@ much as the N-leak stack. Device runs at fs, 70 C, Y at 1.45 V: stack
 0.77 nA, standard-Vt pair 0.50 nA, high-Vt pair (0.42/0.15) 2.3 pA, high-Vt
 pair at L = 0.5 0.05 pA. Fix: the pull-up pair is high-Vt.
 
-## fs: open, the leak stack's middle node remembers how long it waited
+## fs: the leak stack's middle node remembered how long it waited
 
-With the high-Vt pull-up the ring runs at fs, but at 448 Hz at 27 C and
+With the high-Vt pull-up the ring ran at fs, but at 448 Hz at 27 C and
 1.8 V (ring bench, fs), against about 1.1 kHz that one cell's edge predicts
 (cell bench, fs: t_leak 210 us at 1.5 V, 162 us at 1.95 V, S = 0.36 to 0.42 V),
-and it falls 16.5% from 1.5 to 1.95 V (supply bench, fs) while the cell's
-edge speeds up 30%.
+it fell 16.5% from 1.5 to 1.95 V (supply bench, fs), and at fs, 0 C, 1.5 V
+no period came within 10% of the steady one in the first seven (startup
+bench).
 
 Cause, from a ring run at fs, 27 C that saved every node: the five leak
-times of one period are 219, 399, 487, 543 and 584 us, growing with the time
+times of one period were 219, 399, 487, 543 and 584 us, growing with the time
 each cell waited, Y high, before its edge. While X is low the switch below
-the stack is off, so the middle node nm (and nb) float up on the stack's own
-leakage. When the edge starts, nm can fall only through the cut-off bottom
-device, and until it has, the top device sees a negative VGS. The one-cell
-bench waits 20 us and misses this. At tt it is smaller but present: the
-ring's mean leak time is 1/(5 x 1299 Hz) = 154 us at 1.8 V, where the cell
-bench gives 108 us at 1.5 V and 92 us at 1.95 V. The supply balance found
-above was tuned with this memory in place.
+the stack is off, so the middle node nm (and nb) floated up on the stack's own
+leakage. When the edge started, nm could fall only through the cut-off bottom
+device, and until it had, the top device saw a negative VGS. The one-cell
+bench waits 20 us and missed this. At tt it was smaller but present, and the
+supply balance of the first cut was tuned with this memory in place.
 
-Planned fix (not made yet): in N_leak, tie nb to VSS all the time (an NMOS
-beside the switch, gate = not NBYP from a local inverter), so every edge
-starts from the same nm; the switch still opens the stack in P_leak and
-Standard. Head and footer must then be tuned again for vsupply, and the
-one-cell bench must wait as long as the ring does.
+- Attempt 1: a foot tie (NMOS from nb to VSS, gate NTIE, high in N_leak
+  only, from a NOR in the ring's decoder). Ring bench, fs: 579 Hz; leak times
+  219, 368, 380, 381, 379 us. Cells 2 to 5 now start from nm's steady level;
+  cell 1, pulled up just before its edge, starts from a lower nm.
+- Attempt 2: also a reset of nm to VSS while A is high, so that every cell
+  starts alike. Ring bench, fs: 902 Hz; supply bench, fs: 4.5%; startup, fs,
+  0 C, 1.5 V: 0.81 periods. But the supply bench at the other corners went
+  to 13.5% (tt), 20.9% (sf) and 41.8% (ff): each edge now began by charging
+  nm's 0.4 pF from Y through the top device at VGS = 0 (ff, 1.5 V: Y fell
+  0.5 V in the first tenth of the edge), a step that grows with the supply.
+  The reset was dropped; the tie stays (attempts 3 to 5 below, which carry
+  on this numbering).
+
+## vsupply: the trip's slope against the stack's shape (R2, second round)
+
+Without the middle node's memory the supply balance of the first cut was
+gone. Runs by hand with the signoff decks (ring bench, 1.5 and 1.95 V, 27 C,
+schematic), frequency change from 1.5 to 1.95 V:
+
+| cell | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| first cut (memory in nm) | 3.1% | 4.7% | 5.6% | 7.6% | 16.5% |
+| tie + reset (attempt 2) | +14% | +2.1% | +52% | +23% | -0.3% (4.5% over four supplies) |
+| tie, head L = 2 (attempt 3) | +0.2% | -3% | +2.3% | +10% | -13% |
+| tie, lvt keeper, head L = 2 | +13% | | | +22% | -1% |
+| tie, lvt keeper, head L = 8 | -0.5% | | | +9.2% | -12% |
+| tie, lvt keeper 1 um, head L = 8 (attempt 4) | +7.9% | | | +11.8% | +2.2% |
+| tie, lvt keeper 1 um, head L = 12 (attempt 5, chosen) | +0.2% | -5.4% | +6.0% | +4.9% | -6.4% |
+| tie, lvt keeper 2 um, head L = 12 | +16% | +2.2% | +57% | +16% | +17% |
+
+What the runs showed: (1) The stack's current against its drain voltage has
+the same shape at every corner, only the scale moves, and it is nearly
+linear (I ~ Y^0.9; DC runs of the stack alone at tt, ff, sf, fs, ss). A leak
+time C_Y x integral dY/I(Y) from the trip to VDDS then holds over supply when
+the swing S grows nearly in proportion to VDDS, at whatever level the trip
+sits. (2) The trip is P-referenced (the lvt pair against the footer), with S
+growing only 13 to 17% for 30% more supply (waveform runs, tt, sf, fs): the
+head's drop, which grows with the supply, is the lever, hence a longer head.
+(3) At fs and ss the next stage's X crept from 0.2 to 0.5 V before a minimum
+standard-Vt keeper snapped, for up to a third of the leak time and longer at
+higher supply; this, not the trip, made fs fall with supply. An lvt keeper
+device 1 um wide snaps at about 0.2 V; at 2 um its own leakage, a single
+device with full DIBL, takes over. The skew between corners (sf against
+fs) fell from about 22% to 10 to 11% with the keeper.
 
 ## Kit: nfet_01v8 at L = 20 does not start at the ss corner
 
