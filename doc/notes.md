@@ -145,8 +145,18 @@ schematic), frequency change from 1.5 to 1.95 V:
 | tie, lvt keeper, head L = 2 | +13% | | | +22% | -1% |
 | tie, lvt keeper, head L = 8 | -0.5% | | | +9.2% | -12% |
 | tie, lvt keeper 1 um, head L = 8 (attempt 4) | +7.9% | | | +11.8% | +2.2% |
-| tie, lvt keeper 1 um, head L = 12 (attempt 5, chosen) | +0.2% | -5.4% | +6.0% | +4.9% | -6.4% |
+| tie, lvt keeper 1 um, head L = 12 (attempt 5) | +0.2% | -5.4% | +6.0% | +4.9% | -6.4% |
 | tie, lvt keeper 2 um, head L = 12 | +16% | +2.2% | +57% | +16% | +17% |
+| tie, lvt keeper 1 um at L = 0.25, head L = 12 | | | -8.3% | | -11% |
+| tie, lvt keeper 1 um at L = 0.25, head L = 8 (attempt 6, chosen) | +0.4% | -2.8% | -1.3% | +3.6% | -4.5% |
+
+Over the supply bench's four supplies, (max - min) / f(1.8 V): attempt 5
+gave 2.6% tt, 6.1% ss, 7.3% ff, 5.1% sf and 8.35% fs (supply bench,
+`signoff run`, schematic; ring runs with head L = 11 traded it for 9.3% at
+ff and 7.2% at fs). Attempt 6, ring runs by hand at 1.5, 1.65, 1.8 and
+1.95 V: 2.7% tt, 4.4% ss, 3.7% ff, 4.0% sf, 7.0% fs; the curves are
+U-shaped at the slow-N corners (fs: 529, 501, 494, 505 Hz). The figures of
+record are the supply bench's in the README.
 
 What the runs showed: (1) The stack's current against its drain voltage has
 the same shape at every corner, only the scale moves, and it is nearly
@@ -160,7 +170,8 @@ head's drop, which grows with the supply, is the lever, hence a longer head.
 standard-Vt keeper snapped, for up to a third of the leak time and longer at
 higher supply; this, not the trip, made fs fall with supply. An lvt keeper
 device 1 um wide snaps at about 0.2 V; at 2 um its own leakage, a single
-device with full DIBL, takes over. The skew between corners (sf against
+device with full DIBL, takes over; at L = 0.25 (1 um) it no longer lifts ff
+at 1.95 V. The skew between corners (sf against
 fs) fell from about 22% to 10 to 11% with the keeper.
 
 ## Kit: nfet_01v8 at L = 20 does not start at the ss corner
