@@ -19,39 +19,40 @@ code fits a_T and b_T from the two trim counts and converts codes to degrees.
 The cell (cells/korro_cell.spice) is the technique that sets Korro apart. Its
 second stage pulls its output Y down only through a stack of two cut-off lvt
 NMOS, whose gates are tied to VSS. A narrow top device sits over a bottom
-device six times wider. The stack is bypassed by a switch in the P_leak and
-Standard configurations. A keeper ends each timed edge once the next stage
-has tripped. A starved first stage sets the timed swing, and the swing grows
-with the supply by as much as the stack's DIBL does, so the two cancel.
+device six times wider, whose foot is tied to VSS in N_leak. The stack is
+bypassed by a switch in the P_leak and Standard configurations. A keeper
+ends each timed edge once the next stage has tripped. The stack's current
+grows nearly in proportion to its drain voltage at every corner, so a
+starved first stage makes the timed swing grow nearly in proportion to the
+supply, and the leak time holds from 1.5 to 1.95 V (doc/notes.md).
 
 ## Results
 
 All figures are on the schematic (no layout is drawn yet). They come from
-`signoff run signoff/korro.toml` of 2026-12-24, 05:22 UTC, made before
-trtol = 1 was added to the simulator options (doc/notes.md); the system
-figure at tt is from `signoff sim` the same day. The locked limits are in
+`signoff run signoff/korro.toml` in .ci/run on a clean clone of commit
+acf8696, 2026-12-24 (09:30 to 10:52 UTC); the system figure at 27 C is from
+`make demo` on the same commit. The locked limits are in
 signoff/korro.limits.toml. What is not met or not built is in signoff/pending,
 with its best figure.
 
 | Row | Limit | Figure | Bench, corners |
 |---|---|---|---|
-| f27_tt | 1 to 3 kHz | 1299 Hz | ring, tt, 27 C, 1.8 V |
-| f0_range | >= 8 Hz | 33.8 Hz (ss, 1.5 V) to 1378 Hz (ff, 1.95 V) | ring, every corner, 0 C |
-| vsupply | <= 8 % | 3.1 % tt, 4.7 % ss, 5.6 % ff, 7.6 % sf, **16.5 % fs (open)** | supply, every corner, 27 C |
-| terr | ±2.0 C | -0.08 to +0.21 C | tempco, every corner, 0 to 70 C, 1.8 V |
-| terr_mismatch | ±2.5 C | within ±0.11 C but for two points read 9% fast (1.13 and 1.40 C); rerun alone with trtol = 1, one of them reads right (doc/notes.md) | tempco, tt, 30 samples |
-| ripple | <= 1 % | 0.001 to 0.09 %, one OUT edge a period | ripple, every corner, 70 C, 1.8 V |
-| startup | <= 3 periods | 0 to 0.89 periods; **fs, 0 C, 1.5 V open** | startup, every corner, 0 and 70 C, 1.5 and 1.95 V |
-| code_70c | ±1 LSB | -0.69 to +0.47 LSB | system, every corner, 70 C, 1.8 V |
-| idd | <= 1.0 uA | 0.32 uA | current, tt, 27 C, 1.8 V |
+| f27_tt | 1 to 3 kHz | 1396 Hz | ring, tt, 27 C, 1.8 V |
+| f0_range | >= 8 Hz | 38.4 Hz (ss, 1.5 V) to 1314 Hz (ff, 1.95 V) | ring, every corner, 0 C |
+| vsupply | <= 8 % | 2.7 % tt, 4.3 % ss, 3.7 % ff, 4.0 % sf, 7.1 % fs | supply, every corner, 27 C |
+| terr | ±2.0 C | -0.07 to +0.07 C | tempco, every corner, 0 to 70 C, 1.8 V |
+| terr_mismatch | ±2.5 C | -0.015 to +0.005 C | tempco, tt, 30 samples |
+| ripple | <= 1 % | 0.009 to 0.083 % | ripple, every corner, 70 C, 1.8 V |
+| startup | <= 3 periods | 0 to 0.91 periods | startup, every corner, 0 and 70 C, 1.5 and 1.95 V |
+| code_70c | ±1 LSB | -0.66 (sf) to +0.64 (tt) LSB | system, every corner, 70 C, 1.8 V |
+| idd | <= 1.0 uA | 0.31 uA | current, tt, 27 C, 1.8 V |
 | logic_checks, logic_failures, logic_reset_x | >= 20, 0, 0 | 65, 0, 0 | logic (rtl/tb_smoke.sv in Icarus) |
 | model_fit, flow_* | | not built | |
 
-At tt and 1.8 V the ring runs at 180 Hz at 0 C and 16.3 kHz at 70 C. Its
-code at 70 C is 493, one code is 0.04 C there, and the tempco error at tt is
-within ±0.09 C. Design benches that no row uses, run by hand at tt: refpath
-counts 400 of 400, and modes gives P_leak 698 Hz, Standard 7.6 MHz and
-reserved 753 Hz (first-cut sizes).
+At tt, 27 C and 1.8 V the whole circuit converts once to code 5731 against
+a reference count of 5730.9 for the two periods it counted (+0.08 LSB;
+`make demo`, 48 minutes on one core). The stretch rows (error within 1.0 C,
+vsupply within 3% at tt) are met on the schematic too.
 
 The whole circuit converting once, with the core on transistors and the
 controller in d_cosim:
