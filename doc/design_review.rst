@@ -33,7 +33,7 @@ whose run does not exist yet says so, and its part stands in signoff/pending.
      - The stack's current is nearly linear in its drain voltage at every
        corner (I ~ Y^0.9), so the swing must grow nearly in proportion to
        VDDS: the stage-1 trip is a degenerated lvt PMOS pair against a
-       footer, with a long head (L = 12) whose drop grows with VDDS; an
+       footer, with a long head (L = 8) whose drop grows with VDDS; an
        lvt keeper snaps each edge crisply; a foot tie keeps the stack's
        middle node from remembering each cell's wait. Runs in doc/notes.md.
      - benches/cell.sp at 1.5 and 1.95 V; benches/supply.sp (row vsupply)

@@ -135,15 +135,16 @@ supply balance of the first cut was tuned with this memory in place.
 
 Without the middle node's memory the supply balance of the first cut was
 gone. Runs by hand with the signoff decks (ring bench, 1.5 and 1.95 V, 27 C,
-schematic), frequency change from 1.5 to 1.95 V:
+schematic), frequency change from 1.5 to 1.95 V (the first row is the
+supply bench's four-supply figure, (max - min) / f(1.8 V), for comparison):
 
 | cell | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | first cut (memory in nm) | 3.1% | 4.7% | 5.6% | 7.6% | 16.5% |
 | tie + reset (attempt 2) | +14% | +2.1% | +52% | +23% | -0.3% (4.5% over four supplies) |
 | tie, head L = 2 (attempt 3) | +0.2% | -3% | +2.3% | +10% | -13% |
-| tie, lvt keeper, head L = 2 | +13% | | | +22% | -1% |
-| tie, lvt keeper, head L = 8 | -0.5% | | | +9.2% | -12% |
+| tie, lvt keeper 0.42 um, head L = 2 | +13% | | | +22% | -1% |
+| tie, lvt keeper 0.42 um, head L = 8 | -0.5% | | | +9.2% | -12% |
 | tie, lvt keeper 1 um, head L = 8 (attempt 4) | +7.9% | | | +11.8% | +2.2% |
 | tie, lvt keeper 1 um, head L = 12 (attempt 5) | +0.2% | -5.4% | +6.0% | +4.9% | -6.4% |
 | tie, lvt keeper 2 um, head L = 12 | +16% | +2.2% | +57% | +16% | +17% |
@@ -166,13 +167,15 @@ the swing S grows nearly in proportion to VDDS, at whatever level the trip
 sits. (2) The trip is P-referenced (the lvt pair against the footer), with S
 growing only 13 to 17% for 30% more supply (waveform runs, tt, sf, fs): the
 head's drop, which grows with the supply, is the lever, hence a longer head.
-(3) At fs and ss the next stage's X crept from 0.2 to 0.5 V before a minimum
+(3) At fs the next stage's X crept from 0.2 to 0.5 V before a minimum
 standard-Vt keeper snapped, for up to a third of the leak time and longer at
-higher supply; this, not the trip, made fs fall with supply. An lvt keeper
-device 1 um wide snaps at about 0.2 V; at 2 um its own leakage, a single
-device with full DIBL, takes over; at L = 0.25 (1 um) it no longer lifts ff
-at 1.95 V. The skew between corners (sf against
-fs) fell from about 22% to 10 to 11% with the keeper.
+higher supply (waveform runs, fs, 1.95 V: 116 of 391 us); this, not the
+trip, made fs fall with supply. With the K device lvt and 1 um wide
+(L = 0.15, head L = 8) that creep took 29 of 430 us. At 2 um its own
+leakage, a single device with full DIBL, takes over; at L = 0.25 (1 um) it
+lifts ff less from 1.8 to 1.95 V (+2.4% against +5.6%, ring runs). The skew
+between corners (sf against fs) fell from about 22% to 10 to 11% with the
+keeper.
 
 ## Kit: nfet_01v8 at L = 20 does not start at the ss corner
 
