@@ -1,7 +1,4 @@
 * korro_core: the Korro sensor core, the block that is drawn as one row.
-* Hand-written. Ports: VDD VSS EN NLEAK PLEAK OUT.
-* Header (power gate and VDDS filter), ring (five leak-timed cells and the
-* enable NAND), squarer (starved Schmitt and isolation gate).
 
 .include korro_header.spice
 .include korro_ring.spice

@@ -1,9 +1,4 @@
 * korro_header: power-gating header and supply filter of the Korro core.
-* Hand-written. Ports: EN VDD VDDS VSS.
-* EN (from the 1.6 to 1.95 V logic supply) is restored on VDD; a long PMOS
-* switch from VDD to VDDS forms with C_VDDS a low-pass filter against supply
-* ripple (design review R4); an NMOS clamp holds VDDS at VSS while EN is low,
-* so every ring node starts from 0 V.
 
 .subckt korro_header EN VDD VDDS VSS
 

@@ -1,18 +1,4 @@
-* korro_ring: five korro_cell in a ring with one stacked NAND2 (EN, Y5) as the
-* single inverting stage (5 x 2 + 1 = 11 inversions), and the mode decoder.
-* Hand-written. Ports: EN NLEAK PLEAK TAP VDDS VSS.
-*
-*   NLEAK PLEAK   NBYP PBYPB NTIE  mode
-*     1     0      0    0     1    N_leak (the sensor's mode)
-*     0     1      1    1     0    P_leak
-*     0     0      1    0     0    Standard
-*     1     1      0    1     0    both sections leak (reserved)
-*
-* TAP is X3, the stage-1 output of cell 3: high for about three leak times
-* and low for two, one rising edge a period (design review R3). No leak node
-* and not the NAND output is tapped.
-* Each cell's keeper gate K is the next stage's stage-1 output; cell 5's is
-* the NAND output, which rises when Y5 crosses the NAND's trip.
+* korro_ring: five korro_cell and one stacked NAND2 (EN, Y5) in a ring, with the mode decoder
 
 .include korro_cell.spice
 
@@ -27,9 +13,11 @@ xc5 y4 x5 y5 a1 nbyp ntie pbypb VDDS VSS korro_cell
 * Cell 3's X is TAP, and so cell 2's keeper gate.
 
 * ---- stacked NAND2: a1 = not (EN and Y5) -------------------------------
-* Its Y5 branch copies a cell's stage 1 (head, lvt PMOS pair, NMOS pair,
-* footer) so Y5 sees the same load and trip as Y1 to Y4. EN's devices sit
-* in parallel (PMOS) and in series (NMOS) with that branch.
+* Y5 branch: the cell's stage-1 pair and footer, so Y5 sees the same gate
+* load as Y1 to Y4. Head L = 2, not the cell's L = 8: the ring's supply
+* balance was set with it; with L = 8 the supply change went 7.1 to 8.6% at
+* fs, 2.7 to 3.9% at tt and 4.0 to 2.5% at sf (supply bench, doc/notes.md).
+* EN's devices sit in parallel (PMOS) and in series (NMOS) with the branch.
 xnh  nh  VSS VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
 xnp1 np1 y5  nh   VDDS sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0441 as=0.0441 pd=0.21 ps=0.21
 xnp2 a1  y5  np1  VDDS sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.0441 pd=1.0 ps=0.21

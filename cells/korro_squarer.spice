@@ -1,10 +1,4 @@
 * korro_squarer: starved Schmitt-trigger squarer with an output isolation gate.
-* Hand-written. Ports: IN OUT EN VDD VDDS VSS.
-* IN is the ring's TAP (X3, on VDDS, edges of tens of ns). A six-transistor
-* Schmitt trigger on VDDS, starved by long devices whose gates sit at the
-* rails (no bias circuit, nothing to start up), then an inverter, then a
-* NOR on VDD that holds OUT low while EN is low. OUT = not TAP when enabled:
-* one rising edge a ring period.
 
 .subckt korro_squarer IN OUT EN VDD VDDS VSS
 

@@ -1,38 +1,5 @@
 `timescale 1ns/1ps
-// korro_ctrl -- measurement controller of the Korro die-temperature sensor.
-//
-// Runs in the reference clock domain (clk, 4 MHz). One run:
-//
-//   IDLE --start rise--> POWER  en=1 for 128 reference cycles (bias settles)
-//                        SETTLE skip 3 ring rising edges (oscillator start-up)
-//                        COUNT  count clk cycles from ring edge k (the 4th)
-//                               to edge k+2: two ring periods
-//                        DONE   en=0, count held, done=1 until the next start
-//
-//   count = 2 * f_ref / F_ring, within 1 LSB (2 kHz ring -> 4000).
-//
-// cfg is latched on the start edge: 01 N_leak (nleak=1), 10 P_leak (pleak=1);
-// 00 (Standard) and 11 (reserved) raise err at once and go to DONE with
-// count 0 and en never set.
-//
-// err (cleared by the next start) on:
-//   time-out  no ring rising edge for 2^20 clk cycles in SETTLE or COUNT;
-//   overflow  count reaches 2^20-1 (it saturates there);
-//   short     final count below 32 (ring faster than 250 kHz: a fault).
-// Any error drops en and ends the run in DONE.
-//
-// ring is asynchronous: two synchroniser flops, then a rising-edge detector.
-// Every edge sees the same latency, so the period count is exact to the
-// quantisation of the edge to the clock (+-1 LSB).
-// start may come from another clock domain: it is synchronised the same way,
-// so a start pulse must be at least one clk period wide. A start that is
-// already high when reset releases counts as a rising edge.
-// trim_we / trim_sel / trim_d are synchronous to clk (trim_we one cycle).
-//
-// rst_n asserts asynchronously and releases synchronously (two-flop reset
-// synchroniser). Every output is a flop with a reset value: no output is
-// unknown after reset, and en / nleak / pleak, which drive the analog core,
-// cannot glitch.
+// korro_ctrl: counts the 4 MHz reference over two ring periods of the Korro core, and holds its two trim counts.
 
 module korro_ctrl (
   input  logic        clk,       // reference clock, 4 MHz

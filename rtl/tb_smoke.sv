@@ -1,14 +1,5 @@
 `timescale 1ns/1ps
-// tb_smoke -- self-checking Icarus bench for korro_ctrl.
-//
-// 4 MHz reference, ideal square-wave ring. Checks: outputs known after reset,
-// the run sequence and its timing, the count against 2*f_ref*T_ring (+-1 LSB)
-// for N_leak and P_leak, start ignored while busy, cfg 00/11 errors, ring
-// time-out, count overflow, short-period error, trim write/readback and reset
-// clear, reset during a run. Prints "checks = N", "failures = M",
-// "unknown_outputs = U"; exits non-zero when M > 0 or U > 0.
-//
-//   make -C rtl smoke
+// tb_smoke: self-checking Icarus bench of korro_ctrl on an ideal square-wave ring.
 
 module tb_smoke;
 

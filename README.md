@@ -26,6 +26,40 @@ grows nearly in proportion to its drain voltage at every corner, so a
 starved first stage makes the timed swing grow nearly in proportion to the
 supply, and the leak time holds from 1.5 to 1.95 V (doc/notes.md).
 
+## Blocks, ports and modes
+
+| Block (file) | Ports | What |
+|---|---|---|
+| korro_cell (cells/korro_cell.spice) | A X Y K NBYP NTIE PBYPB VDDS VSS | Non-inverting two-stage cell. X: stage-1 output (the tap, and the previous cell's K). Y: leak node. K: the next stage's X, the keeper's gate. |
+| korro_ring (cells/korro_ring.spice) | EN NLEAK PLEAK TAP VDDS VSS | Five cells and a stacked NAND2 (EN, Y5): eleven inversions. TAP = X3, high for about three leak times and low for two. |
+| korro_header (cells/korro_header.spice) | EN VDD VDDS VSS | EN restored on VDD; PMOS switch VDD to VDDS with 10.8 pF of MIM: a low-pass filter; clamp holds VDDS at VSS while EN is low. |
+| korro_squarer (cells/korro_squarer.spice) | IN OUT EN VDD VDDS VSS | Starved Schmitt trigger on VDDS, inverter, NOR on VDD holding OUT low while EN is low. OUT = not TAP. |
+| korro_core (cells/korro_core.spice) | VDD VSS EN NLEAK PLEAK OUT | Header, ring and squarer: the drawn block. |
+| korro_ctrl (rtl/korro_ctrl.sv) | clk rst_n start cfg[1:0] ring trim_we trim_sel trim_d[19:0] -> en nleak pleak busy done err count[19:0] trim20[19:0] trim60[19:0] | The counting controller, 4 MHz reference domain. |
+
+Modes (korro_ring's decoder; korro_ctrl's cfg):
+
+| cfg | NLEAK PLEAK | NBYP PBYPB NTIE | Mode | Timed edge |
+|---|---|---|---|---|
+| 01 | 1 0 | 0 0 1 | N_leak, the sensor's mode | Y falls through the N-leak stack; rises through two on PMOS |
+| 10 | 0 1 | 1 1 0 | P_leak | Y rises through the P-leak stack; falls fast |
+| 00 | 0 0 | 1 0 0 | Standard (controller: err at once) | none: an ordinary buffer ring |
+| 11 | 1 1 | 0 1 0 | reserved (controller: err at once) | both edges leak |
+
+Controller sequence: IDLE; on a start rise, POWER (en = 1 for 128 reference
+cycles); SETTLE (3 ring rises skipped); COUNT (reference cycles from ring rise
+k to k+2: count = 2 f_ref / F within 1 LSB); DONE (en = 0, count held, done = 1
+until the next start). cfg is latched at start. err (cleared by the next
+start): cfg 00 or 11; no ring edge for 2^20 cycles; count at 2^20 - 1; count
+below 32. ring and start pass two synchroniser flops; rst_n asserts at once
+and releases through two flops; every output is a flop with a reset value.
+trim_we (one cycle) writes trim_d into trim20 (trim_sel = 0) or trim60.
+
+In ngspice the controller runs in d_cosim (rtl/korro_ctrl_cosim.sv), with one
+input vector din[27:0] = {trim_d, trim_sel, trim_we, ring, cfg, start, rst_n,
+clk} and one output vector {count, err, done, busy, pleak, nleak, en},
+followed by trim20 and trim60, each most significant bit first.
+
 ## Results
 
 All figures are on the schematic (no layout is drawn yet). They come from
