@@ -2,8 +2,8 @@ Korro design review: findings and the runs that cover them
 ============================================================
 
 One round of review of the plan, before design work, found R1 to R10; a
-second reading of the plan found cases 1 and 2 (the project's issue 4). The
-plan was fixed accordingly. This table keeps each finding, its failing
+second reading of the plan found cases 1 and 2; a review of the first cut as
+built found S1 to S6. The plan was fixed accordingly. This table keeps each finding, its failing
 case, the fix and the test or run of this project that covers it. A finding
 whose run does not exist yet says so, and its part stands in signoff/pending.
 

@@ -199,3 +199,25 @@ runs, ss, 0 C). The footers are L = 19.
   (488.48 for 489, system bench, tt, 70 C): it is read 200 ns later.
 - Every transient starts with uic from all nodes at 0 V (power-up), since
   the operating point at gmin = 1e-18 is unreliable.
+
+## The NAND's head (design review S3)
+
+The NAND's Y5 branch has the cell's stage-1 pair and footer but a head of
+L = 2, where the cells' is L = 8 (the cells' head moved from 2 to 8 during
+the supply balance, the NAND's did not). Supply bench, 27 C, schematic,
+(max - min) / f(1.8 V) over 1.5, 1.65, 1.8 and 1.95 V:
+
+| NAND head | tt | sf | fs | run |
+|---|---|---|---|---|
+| L = 2 (as built) | 2.7% | 4.0% | 7.1% | `signoff run`, CI run of acf8696 |
+| L = 8 (the cell's) | 3.9% | 2.5% | 8.6% | `signoff sim ... supply`, ada0d91 with the NAND head at L = 8 |
+
+At fs with L = 8 the frequencies were 495, 466, 456 and 464 Hz: the
+1.5 V point rises further over the rest. One edge in five with the shorter
+head (a smaller head drop, so a swing that grows less with supply) offsets
+part of that at fs and costs 1.5 points at sf. The ring's supply balance
+was set with L = 2 in the NAND, and with L = 8 the row vsupply (8%) fails
+at fs. L = 2 stays; the layout draws the NAND's head apart from the cell's
+stage 1. A rebalance with one head everywhere is left for a later change
+of the cell (it moves every corner; doc/notes.md, "vsupply: the trip's slope
+against the stack's shape").
