@@ -16,7 +16,8 @@ xc5 y4 x5 y5 a1 nbyp ntie pbypb VDDS VSS korro_cell
 * Y5 branch: the cell's stage-1 pair and footer, so Y5 sees the same gate
 * load as Y1 to Y4. Head L = 2, not the cell's L = 8: the ring's supply
 * balance was set with it; with L = 8 the supply change went 7.1 to 8.6% at
-* fs, 2.7 to 3.9% at tt and 4.0 to 2.5% at sf (supply bench, doc/notes.md).
+* fs, 2.7 to 3.9% at tt and 4.0 to 2.5% at sf (supply bench; Korro design
+* notes, "The NAND's head").
 * EN's devices sit in parallel (PMOS) and in series (NMOS) with the branch.
 xnh  nh  VSS VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
 xnp1 np1 y5  nh   VDDS sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0441 as=0.0441 pd=0.21 ps=0.21

@@ -23,7 +23,7 @@ whose run does not exist yet says so, and its part stands in signoff/pending.
      - Plan f = I'/(5 c' S) per um of top width: bottom device six times
        wider than the top, 7 um top fingers sharing drains, minimum gates
        on Y, lvt stage-1 PMOS for a small swing. Attempts are in
-       doc/notes.md.
+       the design notes, "f27_tt: frequency ceiling of the leak node".
      - benches/cell.sp (I, C_Y, S of one edge); benches/ring.sp (ring.f_hz:
        rows f27_tt and f0_range).
    * - R2
@@ -35,7 +35,8 @@ whose run does not exist yet says so, and its part stands in signoff/pending.
        VDDS: the stage-1 trip is a degenerated lvt PMOS pair against a
        footer, with a long head (L = 8) whose drop grows with VDDS; an
        lvt keeper snaps each edge crisply; a foot tie keeps the stack's
-       middle node from remembering each cell's wait. Runs in doc/notes.md.
+       middle node from remembering each cell's wait. Runs in the design
+       notes, "vsupply: the trip's slope against the stack's shape".
      - benches/cell.sp at 1.5 and 1.95 V; benches/supply.sp (row vsupply)
        at every corner.
    * - R3
@@ -58,7 +59,8 @@ whose run does not exist yet says so, and its part stands in signoff/pending.
      - terr at 0 C: gmin = 1e-12 S swamps the picoampere timing current.
      - high
      - gmin = 1e-18 in signoff/korro.toml [spice] options, with abstol,
-       chgtol and reltol sized for pA edges (doc/notes.md).
+       chgtol and reltol sized for pA edges (design notes, "Simulator:
+       time step and tolerances for picoampere edges").
      - The guard run (f at 0 C, fs, gmin 1e-18 against 1e-17) is not built
        yet (listed).
    * - R6

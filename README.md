@@ -24,7 +24,7 @@ bypassed by a switch in the P_leak and Standard configurations. A keeper
 ends each timed edge once the next stage has tripped. The stack's current
 grows nearly in proportion to its drain voltage at every corner, so a
 starved first stage makes the timed swing grow nearly in proportion to the
-supply, and the leak time holds from 1.5 to 1.95 V (doc/notes.md).
+supply, and the leak time holds from 1.5 to 1.95 V (Korro design notes, "vsupply: the trip's slope against the stack's shape").
 
 ## Blocks, ports and modes
 

@@ -219,5 +219,5 @@ part of that at fs and costs 1.5 points at sf. The ring's supply balance
 was set with L = 2 in the NAND, and with L = 8 the row vsupply (8%) fails
 at fs. L = 2 stays; the layout draws the NAND's head apart from the cell's
 stage 1. A rebalance with one head everywhere is left for a later change
-of the cell (it moves every corner; doc/notes.md, "vsupply: the trip's slope
-against the stack's shape").
+of the cell (it moves every corner; section "vsupply: the trip's slope against the
+stack's shape" above).
