@@ -1,0 +1,85 @@
+Korro VDDS bench: the header's settling and DC drop, and the squarer's OUT swing, in the core
+* The set-up of benches/ring.sp (korro_core at the corner's VDD, EN, NLEAK
+* and PLEAK from vddd through 1 kohm, OUT into an inverter on vddd). EN rises
+* at 2 us; VDDS starts clamped at 0 V. OUT's first rise comes with EN (TAP
+* starts low). Counted run: a coarse pass to OUT's 3rd rising edge gives the
+* period T (rise 2 to 3); the run then stops at OUT's 4th rising edge with
+* the step bounded to T/500. Steady window: OUT rise 3 to rise 4.
+* Prints:
+*   t90_ns       EN (vddd/2) to VDDS at 90% of VDD
+*   tset_ns      EN to VDDS within 1% of VDD of its steady mean
+*   drop_mv      VDD less VDDS's mean over the steady window
+*   droop_mv     VDDS's peak-to-peak over the steady window
+*   out_lo_v, out_hi_v   OUT's lowest and highest level over that window
+*   out_swing    (out_hi_v - out_lo_v) / VDD
+vdd vdd 0 {vdd}
+vlog vlog 0 {vddd}
+ven en0 0 pulse(0 {vddd} 2u 1n 1n 1 2)
+ren en0 en 1k
+rnl vlog nleak 1k
+rpl 0 pleak 1k
+xdut vdd 0 en nleak pleak out korro_core
+xli 0 out vlog 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.17 as=0.17 pd=1.82 ps=1.82
+xlp vlog out 0 vlog sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.26 as=0.26 pd=2.52 ps=2.52
+.control
+set num_threads=1
+save v(out) v(en) v(vdd) v(vlog) v(xdut.vdds)
+stop when v(out) > 0.9
+tran 1u 2 0 20u uic
+let k = 1
+while k < 3
+  delete all
+  stop when v(out) < 0.9
+  resume
+  delete all
+  stop when v(out) > 0.9
+  resume
+  let k = k + 1
+end
+delete all
+meas tran c2 when v(out)=0.9 rise=2
+meas tran c3 when v(out)=0.9 rise=3
+let tmx = (c3 - c2) / 500
+set tmxs = "$&tmx"
+destroy all
+stop when v(out) > 0.9
+tran 100n 2 0 $tmxs uic
+let k = 1
+while k < 4
+  delete all
+  stop when v(out) < 0.9
+  resume
+  delete all
+  stop when v(out) > 0.9
+  resume
+  let k = k + 1
+end
+delete all
+let vh = v(vdd)[0]
+let vlh = 0.5 * v(vlog)[0]
+meas tran ten when v(en)=vlh rise=1
+meas tran r2 when v(out)=0.9 rise=3
+meas tran r3 when v(out)=0.9 rise=4
+meas tran vmean avg v(xdut.vdds) from=r2 to=r3
+meas tran vmax max v(xdut.vdds) from=r2 to=r3
+meas tran vmin min v(xdut.vdds) from=r2 to=r3
+meas tran omin min v(out) from=r2 to=r3
+meas tran omax max v(out) from=r2 to=r3
+let v90 = 0.9 * vh
+meas tran t90 when v(xdut.vdds)=v90 rise=1
+let vset = vmean - 0.01 * vh
+meas tran tset when v(xdut.vdds)=vset rise=1
+let t90_ns = (t90 - ten) * 1e9
+let tset_ns = (tset - ten) * 1e9
+let drop_mv = (vh - vmean) * 1e3
+let droop_mv = (vmax - vmin) * 1e3
+let out_swing = (omax - omin) / vh
+echo "t90_ns = $&t90_ns"
+echo "tset_ns = $&tset_ns"
+echo "drop_mv = $&drop_mv"
+echo "droop_mv = $&droop_mv"
+echo "out_lo_v = $&omin"
+echo "out_hi_v = $&omax"
+echo "out_swing = $&out_swing"
+.endc
+.end
