@@ -45,18 +45,38 @@ XOUT := build/crossings
 X14 := ss_0c_1v5,ss_70c_1v5,ff_0c_1v95,ff_70c_1v5,sf_0c_1v5,sf_0c_1v95,sf_70c_1v5,sf_70c_1v95,fs_0c_1v5,fs_0c_1v95,fs_70c_1v5,fs_70c_1v95,ff_70c_1v5_rchigh,ss_0c_1v5_rclow
 # The cell bench sets 1.5 and 1.95 V itself: one run for each process and temperature.
 X8 := ss_0c_1v5,ss_70c_1v5,ff_0c_1v95,ff_70c_1v5,sf_0c_1v5,sf_70c_1v5,fs_0c_1v5,fs_70c_1v5
+# The locked startup row already spans 0 and 70 C at 1.5 and 1.95 V at every
+# process: only the passives-against-transistors crossings are new to it.
+XRC := ff_70c_1v5_rchigh,ss_0c_1v5_rclow
+XMIM := ff_70c_1v5,$(XRC)
 
 crossings:
-	$(PYTHON) benches/crossings/run.py $(XCFG) $(XOUT) $(JOBS) cell:$(X8) ring:$(X14) startup:$(X14) vdds:$(X14)
+	$(PYTHON) benches/crossings/run.py $(XCFG) $(XOUT) $(JOBS) ring:$(X14) vdds:$(X14) cell:$(X8) startup:$(XRC) squarer:$(X14) mim:$(XMIM)
 
 GOUT := build/gmin
+# Fails when f moves by 0.2% or more, or when a run gives no frequency.
 gmin-guard:
+	@mkdir -p $(GOUT)
 	@for g in 1e-18 1e-17; do \
-	  $(SIGNOFF) sim benches/guards/gmin.toml ring --corner fs_0c -D gmin=$$g --out $(GOUT)/gmin_$$g > $(GOUT)_$$g.log 2>&1 || { cat $(GOUT)_$$g.log; exit 1; }; \
+	  $(SIGNOFF) sim benches/guards/gmin.toml ring --corner fs_0c -D gmin=$$g --out $(GOUT)/gmin_$$g > $(GOUT)/gmin_$$g.log 2>&1 || { cat $(GOUT)/gmin_$$g.log; exit 1; }; \
+	  grep -q "gmin=$$g " $(GOUT)/gmin_$$g/spec/ring/fs_0c/run.sp || { echo "gmin $$g: not in the deck's options"; exit 1; }; \
 	  grep -q "^f_hz = [0-9]" $(GOUT)/gmin_$$g/spec/ring/fs_0c/run.log || { echo "gmin $$g: no frequency"; exit 1; }; \
 	done
-	@awk '/^f_hz = /{f[FILENAME ~ /1e-17/ ? 17 : 18] = $$3} END {printf "gmin 1e-18: f = %.6g Hz\ngmin 1e-17: f = %.6g Hz\nchange = %+.4f %%\n", f[18], f[17], 100 * (f[17] - f[18]) / f[18]}' \
+	@awk '/^f_hz = /{f[FILENAME ~ /1e-17/ ? 17 : 18] = $$3} END {c = 100 * (f[17] - f[18]) / f[18]; \
+	  printf "gmin 1e-18: f = %.6g Hz\ngmin 1e-17: f = %.6g Hz\nchange = %+.4f %% (limit 0.2 %%)\n", f[18], f[17], c; \
+	  if (!(c < 0.2 && c > -0.2)) { print "gmin guard FAILED"; exit 1 } else print "gmin guard passed"}' \
 	  $(GOUT)/gmin_1e-18/spec/ring/fs_0c/run.log $(GOUT)/gmin_1e-17/spec/ring/fs_0c/run.log
+
+LOUT := build/leakage
+# The leakage bench at tt and fs; fails when a run fails or a ratio is under 20.
+leakage:
+	@mkdir -p $(LOUT)
+	@for c in tt fs; do \
+	  $(SIGNOFF) sim signoff/korro.toml leakage --corner $$c --out $(LOUT)/$$c > $(LOUT)/$$c.log 2>&1 || { cat $(LOUT)/$$c.log; exit 1; }; \
+	  grep "^[a-z_]*_t[0-9]* = " $(LOUT)/$$c/spec/leakage/$$c/run.log | sed "s/^/$$c: /"; \
+	done
+	@awk '/^ratio_t[0-9]+ = /{n++; if (!($$3 + 0 >= 20)) bad++} END {if (n != 8 || bad) {print "leakage: " n " ratios, " bad + 0 " under 20: FAILED"; exit 1} else print "leakage: 8 ratios, all >= 20"}' \
+	  $(LOUT)/tt/spec/leakage/tt/run.log $(LOUT)/fs/spec/leakage/fs/run.log
 
 signoff: rtl
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
