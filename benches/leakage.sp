@@ -30,6 +30,7 @@ Korro leakage bench: the currents on one cell's leak node Y, split by contributo
 *   jn_full, jp_full   the same drains' junctions with whole perimeters
 *   ratio     stack over the sum of every current into Y, full junctions
 *   ratio_all stack over the sum of the magnitudes of all other currents
+.include $ROOT/cells/korro_cell.spice
 vsup vdds 0 {vdd}
 vyf yf 0 {vdd-0.25}
 vyj yj 0 {vdd-0.25}
@@ -77,10 +78,26 @@ foreach tc 0 20 60 70
   let into = -(min(pullup, 0) + min(keeper, 0) + min(bypass, 0) + min(gate, 0) + min(jn_full, 0) + min(jp_full, 0))
   let ratio = stack / into
   let ratio_all = stack / (abs(pullup) + abs(keeper) + abs(bypass) + abs(gate) + abs(jn_full) + abs(jp_full))
-  foreach q stack pullup keeper bypass gate jn jp jn_full jp_full resid
-    let qq = $q * 1e12
-    echo "$q""_pa_t$tc = $&qq"
-  end
+  let qq = stack * 1e12
+  echo "stack_pa_t$tc = $&qq"
+  let qq = pullup * 1e12
+  echo "pullup_pa_t$tc = $&qq"
+  let qq = keeper * 1e12
+  echo "keeper_pa_t$tc = $&qq"
+  let qq = bypass * 1e12
+  echo "bypass_pa_t$tc = $&qq"
+  let qq = gate * 1e12
+  echo "gate_pa_t$tc = $&qq"
+  let qq = jn * 1e12
+  echo "jn_pa_t$tc = $&qq"
+  let qq = jp * 1e12
+  echo "jp_pa_t$tc = $&qq"
+  let qq = jn_full * 1e12
+  echo "jn_full_pa_t$tc = $&qq"
+  let qq = jp_full * 1e12
+  echo "jp_full_pa_t$tc = $&qq"
+  let qq = resid * 1e12
+  echo "resid_pa_t$tc = $&qq"
   let tot_pa = tot[last] * 1e12
   echo "total_pa_t$tc = $&tot_pa"
   echo "drift_pct_t$tc = $&drift"
