@@ -49,11 +49,12 @@ X8 := ss_0c_1v5,ss_70c_1v5,ff_0c_1v95,ff_70c_1v5,sf_0c_1v5,sf_70c_1v5,fs_0c_1v5,
 # process: only the passives-against-transistors crossings are new to it.
 XRC := ff_70c_1v5_rchigh,ss_0c_1v5_rclow
 XMIM := ff_70c_1v5,$(XRC)
-# The largest VDDS droop: fast devices at 1.95 V, 0 C, with the least MIM.
+# The largest VDDS droop and the least filter: fast devices at 1.95 V, 0 C,
+# with the least MIM.
 XDROOP := ff_0c_1v95_rclow
 
 crossings:
-	$(PYTHON) benches/crossings/run.py $(XCFG) $(XOUT) $(JOBS) ring:$(X14) vdds:$(X14) cell:$(X8) startup:$(XRC) squarer:$(X14) mim:$(XMIM) vdds:$(XDROOP)
+	$(PYTHON) benches/crossings/run.py $(XCFG) $(XOUT) $(JOBS) ring:$(X14) vdds:$(X14) cell:$(X8) startup:$(XRC) squarer:$(X14) mim:$(XMIM) vdds:$(XDROOP) header:$(XDROOP)
 
 GOUT := build/gmin
 # Fails when f moves by 0.2% or more, or when a run gives no frequency.
