@@ -199,3 +199,252 @@ runs, ss, 0 C). The footers are L = 19.
   (488.48 for 489, system bench, tt, 70 C): it is read 200 ns later.
 - Every transient starts with uic from all nodes at 0 V (power-up), since
   the operating point at gmin = 1e-18 is unreliable.
+
+## Crossings
+
+The specification's crossing runs: each block's shortest bench once, outside
+CI, at the crossings of process, temperature and supply that the ranges
+allow, and at the passives-against-transistors crossings. `make crossings
+JOBS=2` (benches/crossings/crossings.toml, run.py; schematic, commit
+18b0005): 57 runs, 0 failed, 984 CPU s in all. Corner names are
+process_temperature_supply; vddd (EN, NLEAK) is 1.6 V at ss, 1.95 V at ff,
+1.8 V at sf and fs. CPU s is one run's user and system time (signoff and
+ngspice). "met" and "MISSED" are read against the row or budget that
+applies: f0_range (>= 8 Hz at 0 C), design review R3 (OUT high and low
+>= 500 ns), and the architecture's budgets (VDDS settled within 20 us, mean
+DC drop <= 30 mV, droop <= 50 mV, C_VDDS >= 10 pF, squarer hysteresis
+>= 100 mV).
+
+Passives: the corner keys res and cap swap in the kit's passive set
+(libs.tech/combined, rescap and parameters_cap_*), and the header's MIM
+(sky130_fd_pr__cap_mim_m3_1) follows it: C_VDDS 10.91 pF typical, 12.24 pF
+high, 9.65 pF low (mim bench). The kit has no resistor in the core. The
+estimated wire loads of korro_core and korro_ring are fixed capacitors and
+do not follow the kit's cap corner; no kit parameter sets them in the
+schematic (their uncertainty, design review S1, is larger than any kit
+corner, and the extracted runs take it over). So "cap high" with ff devices
+and "cap low" with ss devices move only C_VDDS. One more crossing was added
+for the header: ff devices with cap low at 0 C and 1.95 V (the largest fast
+wave against the least MIM).
+
+Ring (benches/ring.sp):
+
+| corner | f (Hz) | f >= 8 Hz at 0 C | OUT high min (us) | OUT low min (us) | >= 0.5 us | CPU s |
+|---|---|---|---|---|---|---|
+| ss_0c_1v5 | 38.42 | met | 10078 | 15950 | met | 32 |
+| ss_70c_1v5 | 4177 | - | 94.75 | 144.7 | met | 29 |
+| ff_0c_1v95 | 1313 | met | 265 | 496.6 | met | 36 |
+| ff_70c_1v5 | 84454 | - | 4.519 | 7.321 | met | 25 |
+| sf_0c_1v5 | 703.2 | met | 550.1 | 872.1 | met | 38 |
+| sf_0c_1v95 | 706.7 | met | 546.1 | 868.8 | met | 40 |
+| sf_70c_1v5 | 40893 | - | 9.79 | 14.66 | met | 37 |
+| sf_70c_1v95 | 44312 | - | 8.993 | 13.57 | met | 40 |
+| fs_0c_1v5 | 65.12 | met | 5736 | 9620 | met | 28 |
+| fs_0c_1v95 | 59.69 | met | 6186 | 10567 | met | 39 |
+| fs_70c_1v5 | 7602 | - | 51.85 | 79.7 | met | 32 |
+| fs_70c_1v95 | 7655 | - | 50.38 | 80.25 | met | 36 |
+| ff_70c_1v5_rchigh | 84416 | - | 4.526 | 7.321 | met | 27 |
+| ss_0c_1v5_rclow | 38.44 | met | 10065 | 15950 | met | 36 |
+
+VDDS (benches/crossings/vdds.sp: the ring bench's set-up; EN to VDDS at 90%
+and settled within 1% of VDD, and over one steady period VDDS's mean drop,
+its peak to peak and OUT's levels; the last row is the added ff, 0 C, 1.95
+V, cap low crossing):
+
+| corner | t90 (us) | t_settle (us) | <= 20 us | DC drop (mV) | <= 30 mV | droop p-p (mV) | <= 50 mV | OUT low / high (V) | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_0c_1v5 | 2.44 | 3.5 | met | 1.86 | met | 30.8 | met | -0.018 / 1.526 | 22 |
+| ss_70c_1v5 | 2.11 | 3.16 | met | 3.84 | met | 35.4 | met | -0.014 / 1.519 | 17 |
+| ff_0c_1v95 | 0.878 | 1.53 | met | 11 | met | 62.1 | MISSED | -0.009 / 1.969 | 23 |
+| ff_70c_1v5 | 1.57 | 2.34 | met | 13.8 | met | 34.7 | met | -0.006 / 1.516 | 13 |
+| sf_0c_1v5 | 2.65 | 3.7 | met | 3.06 | met | 34.2 | met | -0.008 / 1.516 | 24 |
+| sf_0c_1v95 | 1.12 | 1.69 | met | 6.24 | met | 54.9 | MISSED | -0.013 / 1.965 | 27 |
+| sf_70c_1v5 | 2.18 | 3.34 | met | 6.26 | met | 34.9 | met | -0.010 / 1.513 | 24 |
+| sf_70c_1v95 | 1.12 | 1.98 | met | 9.04 | met | 49 | met | -0.009 / 1.962 | 25 |
+| fs_0c_1v5 | 1.68 | 2.66 | met | 6.9 | met | 40.2 | met | -0.016 / 1.526 | 15 |
+| fs_0c_1v95 | 0.881 | 1.34 | met | 9.73 | met | 59.7 | MISSED | -0.012 / 1.974 | 26 |
+| fs_70c_1v5 | 1.53 | 2.33 | met | 13.9 | met | 39.9 | met | -0.007 / 1.519 | 22 |
+| fs_70c_1v95 | 0.903 | 1.49 | met | 16 | met | 54.9 | MISSED | -0.006 / 1.971 | 23 |
+| ff_70c_1v5_rchigh | 1.75 | 2.64 | met | 13.8 | met | 31.9 | met | -0.006 / 1.516 | 13 |
+| ss_0c_1v5_rclow | 2.17 | 3.12 | met | 1.86 | met | 33 | met | -0.018 / 1.526 | 17 |
+| ff_0c_1v95_rclow | 0.781 | 1.35 | met | 11 | met | 65.2 | MISSED | -0.009 / 1.969 | 28 |
+
+Cell (benches/cell.sp; it sets 1.5 and 1.95 V itself, so one run for each
+process and temperature; the corner's own supply is not used):
+
+| corner | t_leak 1.5 / 1.95 V (us) | S (V) | I (pA) | C_Y (fF) | load crowbar (nA) | CPU s |
+|---|---|---|---|---|---|---|
+| ss_0c_1v5 | 4521 / 4629 | 0.65 / 0.90 | 4.82 / 6.69 | 33.5 / 34.3 | 51.7 / 240 | 7 |
+| ss_70c_1v5 | 48.4 / 47.5 | 0.63 / 0.82 | 435 / 577 | 33.4 / 33.4 | 92.3 / 255 | 4 |
+| ff_0c_1v95 | 143 / 153 | 0.66 / 0.84 | 176 / 210 | 38.0 / 38.4 | 253 / 605 | 4 |
+| ff_70c_1v5 | 2.6 / 2.16 | 0.62 / 0.64 | 8452 / 10607 | 35.5 / 35.5 | 366 / 668 | 5 |
+| sf_0c_1v5 | 267 / 270 | 0.81 / 1.06 | 102 / 134 | 33.8 / 34.3 | 78 / 293 | 5 |
+| sf_70c_1v5 | 4.96 / 4.48 | 0.79 / 0.95 | 5206 / 6950 | 32.6 / 32.6 | 139 / 340 | 5 |
+| fs_0c_1v5 | 2327 / 2188 | 0.50 / 0.70 | 7.18 / 10.8 | 33.1 / 33.8 | 239 / 611 | 6 |
+| fs_70c_1v5 | 28.3 / 24.3 | 0.46 / 0.53 | 539 / 725 | 33.0 / 33.5 | 344 / 607 | 4 |
+
+Start-up (benches/startup.sp; the locked startup row already spans 0 and 70
+C at 1.5 and 1.95 V at every process, so only the passives crossings are
+new):
+
+| corner | periods | <= 3 | CPU s |
+|---|---|---|---|
+| ff_70c_1v5_rchigh | 0.914 | met | 32 |
+| ss_0c_1v5_rclow | 6.33e-05 | met | 37 |
+
+Squarer (benches/crossings/squarer.sp, new: korro_squarer alone, IN ramped 0
+V to VDDS and back over 100 us each way through 10 kohm; trip levels,
+hysteresis, VDDS current with IN low and over the ramps):
+
+| corner | trip up (V) | trip down (V) | hysteresis (mV) | >= 100 mV | I_q (nA) | I over the ramps (nA) | CPU s |
+|---|---|---|---|---|---|---|---|
+| ss_0c_1v5 | 1.179 | 0.555 | 624 | met | 0.0036 | 173 | 2 |
+| ss_70c_1v5 | 1.185 | 0.557 | 628 | met | 0.023 | 197 | 2 |
+| ff_0c_1v95 | 1.517 | 0.614 | 904 | met | 0.041 | 1182 | 2 |
+| ff_70c_1v5 | 1.165 | 0.552 | 612 | met | 1.2 | 395 | 2 |
+| sf_0c_1v5 | 1.074 | 0.452 | 622 | met | 0.0027 | 292 | 2 |
+| sf_0c_1v95 | 1.452 | 0.506 | 945 | met | 0.01 | 990 | 2 |
+| sf_70c_1v5 | 1.085 | 0.448 | 637 | met | 0.013 | 313 | 2 |
+| sf_70c_1v95 | 1.472 | 0.501 | 971 | met | 0.026 | 938 | 2 |
+| fs_0c_1v5 | 1.225 | 0.651 | 575 | met | 0.058 | 209 | 2 |
+| fs_0c_1v95 | 1.607 | 0.701 | 907 | met | 0.093 | 843 | 2 |
+| fs_70c_1v5 | 1.249 | 0.644 | 605 | met | 2.4 | 259 | 2 |
+| fs_70c_1v95 | 1.636 | 0.693 | 943 | met | 3.2 | 845 | 2 |
+| ff_70c_1v5_rchigh | 1.165 | 0.552 | 612 | met | 1.2 | 395 | 2 |
+| ss_0c_1v5_rclow | 1.179 | 0.555 | 624 | met | 0.0036 | 173 | 2 |
+
+MIM (benches/crossings/mim.sp, new: the header's six 30 x 30 um MIM at 1
+MHz):
+
+| corner | C_VDDS (pF) | >= 10 pF | CPU s |
+|---|---|---|---|
+| ff_70c_1v5 | 10.91 | met | 1 |
+| ff_70c_1v5_rchigh | 12.24 | met | 1 |
+| ss_0c_1v5_rclow | 9.65 | MISSED | 1 |
+
+What the crossings showed:
+
+- Every row that applies holds at every crossing. f at 0 C is at least
+  38.4 Hz (ss 0 C 1.5 V; f0_range 8 Hz, plan 20 Hz); OUT's shortest high
+  and low times are 4.52 and 7.32 us (ff 70 C 1.5 V, against 500 ns);
+  f at 70 C is at most 84.5 kHz (ff 70 C 1.5 V; plan 100 kHz); VDDS settles
+  within 3.70 us (sf 0 C 1.5 V) and its mean drop is at most 16.0 mV
+  (fs 70 C 1.95 V); start-up takes 0.91 periods (ff 70 C 1.5 V, cap high)
+  and 0.00 (ss 0 C 1.5 V, cap low: the first period from enable is already
+  within 10% of the steady one); the MIM corners move f by about 0.05%.
+- Missed budget, VDDS droop (R4: C_VDDS >= 10 pF so that the fast wave
+  droops VDDS by at most 50 mV). At 1.95 V the droop is 54.9 to 65.2 mV:
+  62.1 mV at ff 0 C, 65.2 mV with cap low there, 59.7 mV at fs 0 C, 54.9 mV
+  at sf 0 C and fs 70 C; at 1.5 V it is 30.8 to 40.2 mV. With cap low
+  C_VDDS is 9.65 pF, under the 10 pF of the plan. Cause (a run at ff 0 C
+  1.95 V that saved the leak nodes): Y1 to Y5 all rise from 0 V to VDDS
+  within 15 ns at the start of each period (645.126 to 645.141 us), and
+  VDDS bottoms 6 ns later; 62 mV on 10.9 pF is 0.68 pC, about 69 fF a leak
+  node over the full swing, against the 20 fF a node of korro_header's
+  comment (the cell bench reads C_Y = 33 to 38 fF near VDDS at every crossing;
+  the keeper snaps Y to 0 V, so every period recharges the whole swing).
+  The ripple and supply rows hold with it (design review, second round);
+  the recharge takes a few R_on C (about 0.2 to 0.4 us) against leak times
+  of 2 us and more. Fix, not made here (the layout is drawn against the
+  header's sizes): eight 30 x 30 um MIM instead of six, 12.9 pF at cap low,
+  about 49 mV by scaling. Proposed row vdds_droop and its pending line in
+  benches/crossings/rows.toml.
+- The supply change from 1.5 to 1.95 V at the temperature ends (ring, no
+  row: vsupply is at 27 C): fs 0 C -8.3% (65.12 to 59.69 Hz), sf 70 C
+  +8.4% (40.89 to 44.31 kHz); fs 70 C +0.7%, sf 0 C +0.5%. The balance set
+  at 27 C drifts with temperature, in opposite directions at the two skews.
+  terr is taken at 1.8 V, so it does not enter a row.
+- Squarer (new short bench): hysteresis 575 to 971 mV at every crossing
+  (plan >= 100 mV); the squarer's comment says about 200 mV at 1.8 V. Its
+  mean current under the bench's 100 us input ramps reaches 1.18 uA
+  (ff 0 C 1.95 V): the starved Schmitt's crowbar with its input held
+  mid-rail; TAP's real edges are far faster (the current bench's idd holds
+  the squarer's share).
+- The ring's f does not move with the MIM corner (ff 70 C 1.5 V: 84454 Hz
+  typical, 84416 Hz cap high; ss 0 C: 38.420 and 38.440 Hz cap low).
+
+Proposed rows, for signoff/korro.toml (benches/crossings/rows.toml):
+out_high and out_low (ring.hi_ns, ring.lo_ns >= 500 ns at 70 C, 1.5 V),
+vdds_settle (vdds.tset_ns <= 20 us at 0 C, 1.5 V), vdds_drop
+(vdds.drop_mv <= 30 mV at 70 C, 1.95 V), vdds_filter
+(header.vdds_10m_db <= -20 dB at 0 C, 1.95 V) and vdds_droop
+(header.droop_mv <= 50 mV at 0 C, 1.95 V; pending: 65.2 mV).
+
+## gmin guard (R5)
+
+`make gmin-guard` (benches/guards/gmin.toml: ring bench, fs, 0 C, 1.8 V,
+signoff/korro.toml's solver options with gmin from -D; commit c168e51's
+bench, run at 2621b79): f = 59.1539 Hz at gmin 1e-18, 59.1537 Hz at 1e-17,
+a change of -0.0003% against the 0.2% limit: passed. 60 CPU s for both
+runs (about 30 s each). The target fails when a run gives no frequency,
+when the deck's options do not carry the gmin asked for, or when the change
+reaches 0.2%.
+
+## Leakage breakdown on Y (R6)
+
+`make leakage` (benches/leakage.sp through signoff/korro.toml at tt and fs,
+1.8 V, commit 18b0005's deck): one cell in N_leak, Y held 0.25 V under VDDS,
+every current on Y from the kit's BSIM4 devices, in pA, positive out of Y
+(the timing direction); after 1000 s from 0 V the total moved by at most
+0.005% from 500 s (settled). "full" junctions are the same drains with the
+gate edges in their perimeter (the cell's netlist gives pd without them).
+"ratio" is the stack over every current into Y (pull-up pair and p+
+junctions); "ratio all" the stack over the magnitudes of every other
+current (keeper, bypass, full junctions, pull-up, gates). The budget is
+20 at every corner from 0 to 70 C. 160 CPU s for both corners.
+
+| corner | T (C) | stack | keeper | bypass | pull-up | n+ jn. | n+ jn. full | p+ jn. | p+ jn. full | gates | total | ratio | ratio all |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 27.01 | 0.0653 | 0.0029 | -1.5e-05 | 0.00052 | 0.00094 | -7.7e-06 | -1.3e-05 | 0 | 27.08 | 964215 | 391 |
+| tt | 20 | 116 | 0.326 | 0.016 | -0.00018 | 0.0027 | 0.0095 | -0.00013 | -0.00023 | 0 | 116.4 | 284952 | 330 |
+| tt | 60 | 1236 | 5.26 | 0.27 | -0.011 | 0.089 | 0.77 | -0.015 | -0.026 | 0 | 1241 | 33802 | 195 |
+| tt | 70 | 2038 | 9.81 | 0.49 | -0.026 | 0.22 | 2.1 | -0.041 | -0.071 | 0 | 2049 | 20959 | 163 |
+| fs | 0 | 6.345 | 0.033 | 9.7e-05 | -0.0041 | 0.00016 | 0.00058 | -7.7e-06 | -1.3e-05 | 0 | 6.374 | 1543 | 168 |
+| fs | 20 | 30.19 | 0.221 | 0.00068 | -0.033 | 0.0012 | 0.0081 | -0.00013 | -0.00023 | 0 | 30.38 | 903 | 115 |
+| fs | 60 | 380.2 | 5.65 | 0.017 | -1 | 0.076 | 0.76 | -0.015 | -0.026 | 0 | 384.9 | 362 | 51 |
+| fs | 70 | 650 | 11.5 | 0.033 | -2.1 | 0.2 | 2 | -0.041 | -0.071 | 0 | 659.6 | 295 | 41 |
+
+- Both ratios hold at every temperature; the least is at fs, 70 C: 295
+  (opposing: pull-up pair 2.1 pA and p+ junction 0.07 pA against 650 pA)
+  and 41 with every other current counted (keeper 11.5 pA, n+ junctions
+  2.0 pA, pull-up 2.1 pA).
+- The next stage's gates carry 0 pA: the kit's cards have igcmod = 0 and
+  igbmod = 0, so no gate tunnelling is modelled (no figure contains it).
+- The cell's netlist understates the n+ junction leakage on Y: 0.22 pA
+  against 2.1 pA with whole perimeters at tt, 70 C (0.20 against 2.0 pA at
+  fs): its leak drains' pd leaves out the gate edges, while the kit's cards
+  take pd with them (perMod = 1) and subtract W x nf (as the bench's
+  comment sets out). The missing 1.9 pA is
+  0.1% (tt) and 0.3% (fs) of the timing current at 70 C, 0.01% at 20 C;
+  its sidewall capacitance on Y likewise. Not changed
+  here (korro_cell is not this task's file); the extracted netlist will
+  carry the drawn perimeters.
+
+## Header: droop and 10 MHz ripple (R4)
+
+benches/header.sp (a [[bench]] of signoff/korro.toml with no row): the core
+as in the ring bench; VDDS's peak to peak over one steady period with no
+ripple, and |VDDS/VDD| at 10 MHz with 50 mVpp on VDD, projected on sine and
+cosine over 50 whole ripple cycles (VDD's own part reads 24.95 to 24.99 mV
+against the 25 mV applied). `signoff sim signoff/korro.toml header
+--corner C --at temp=70` at each locked corner (its own VDD), commit
+18b0005's deck, and at ff 0 C 1.95 V with cap low (`make crossings`) and
+with typical cap (a separate run.py run of the same deck):
+
+| corner | droop p-p (mV) | <= 50 mV | DC drop (mV) | VDDS/VDD at 10 MHz (dB) | <= -20 dB | largest step (ns) | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt (70 C) | 49.7 | met | 9.2 | -25.1 | met | 2.5 | 29 |
+| ss_cold (70 C) | 33.4 | met | 3.8 | -30.0 | met | 3.2 | 36 |
+| ff_hot (70 C) | 51.4 | MISSED | 15.9 | -22.6 | met | 3.9 | 29 |
+| sf (70 C) | 45.0 | met | 8.2 | -25.9 | met | 3.0 | 53 |
+| fs (70 C) | 50.6 | MISSED | 15.0 | -24.4 | met | 3.2 | 47 |
+| ff_0c_1v95_rclow | 65.2 | MISSED | 11.0 | -21.6 | met | 3.3 | 50 |
+| ff_0c_1v95 | 62.1 | MISSED | 11.0 | -22.6 | met | 3.1 | 45 |
+
+The filter holds R4's -20 dB everywhere, least at ff 0 C 1.95 V with cap
+low (-21.6 dB: fast devices, lowest R_on, least MIM). The droop at 70 C is
+33 to 52 mV; at the locked corners it exceeds the plan's 50 mV at ff_hot
+(51.4 mV) and fs (50.6 mV), and at 0 C, 1.95 V it reaches 65.2 mV (see
+Crossings). korro_header's comment said the fast wave droops VDDS by under
+20 mV; it now gives the header bench's 33 to 52 mV at 70 C. Its step while
+the ripple is on stayed at or under 3.9 ns.
