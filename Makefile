@@ -71,14 +71,15 @@ gmin-guard:
 	  $(GOUT)/gmin_1e-18/spec/ring/fs_0c/run.log $(GOUT)/gmin_1e-17/spec/ring/fs_0c/run.log
 
 LOUT := build/leakage
-# The leakage bench at tt and fs; fails when a run fails or a ratio is under 20.
+# The leakage bench at tt and fs; fails when a run fails or a ratio (into Y,
+# or against every other current on Y) is under 20.
 leakage:
 	@mkdir -p $(LOUT)
 	@for c in tt fs; do \
 	  $(SIGNOFF) sim signoff/korro.toml leakage --corner $$c --out $(LOUT)/$$c > $(LOUT)/$$c.log 2>&1 || { cat $(LOUT)/$$c.log; exit 1; }; \
 	  grep "^[a-z_]*_t[0-9]* = " $(LOUT)/$$c/spec/leakage/$$c/run.log | sed "s/^/$$c: /"; \
 	done
-	@awk '/^ratio_t[0-9]+ = /{n++; if (!($$3 + 0 >= 20)) bad++} END {if (n != 8 || bad) {print "leakage: " n " ratios, " bad + 0 " under 20: FAILED"; exit 1} else print "leakage: 8 ratios, all >= 20"}' \
+	@awk '/^ratio(_all)?_t[0-9]+ = /{n++; if (!($$3 + 0 >= 20)) bad++} END {if (n != 16 || bad) {print "leakage: " n " ratios, " bad + 0 " under 20: FAILED"; exit 1} else print "leakage: 16 ratios (opposing and all), all >= 20"}' \
 	  $(LOUT)/tt/spec/leakage/tt/run.log $(LOUT)/fs/spec/leakage/fs/run.log
 
 signoff: rtl

@@ -391,7 +391,9 @@ gate edges in their perimeter (the cell's netlist gives pd without them).
 "ratio" is the stack over every current into Y (pull-up pair and p+
 junctions); "ratio all" the stack over the magnitudes of every other
 current (keeper, bypass, full junctions, pull-up, gates). The budget is
-20 at every corner from 0 to 70 C. 160 CPU s for both corners.
+20 at every corner from 0 to 70 C; the target fails when either ratio is
+under 20 at any of the eight points, or a run fails. 154 CPU s for both
+corners (rerun with the final target: the same figures).
 
 | corner | T (C) | stack | keeper | bypass | pull-up | n+ jn. | n+ jn. full | p+ jn. | p+ jn. full | gates | total | ratio | ratio all |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
