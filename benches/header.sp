@@ -8,7 +8,7 @@ Korro header bench: VDDS droop within a ring period, and 10 MHz ripple from VDD 
 * VDD, less their means, are projected on sine and cosine over the 50 whole
 * ripple cycles from tr + 3 us (the filter's start transient, a few R_on C,
 * has died out).
-* Run at 70 C for the droop (--at temp=70); the ratio holds at any corner.
+* Run at 70 C for the droop (--at temp=70); the 10 MHz ratio is read at any corner.
 * Prints:
 *   droop_mv     VDDS peak to peak over the steady period, no ripple
 *   drop_mv      VDD less VDDS's mean over that period
