@@ -8,6 +8,10 @@
 #   make check      test, then signoff (what .ci/run calls)
 #   make cell       the one-cell leak-edge bench at the typical corner
 #   make corners    every bench at every corner (signoff run, whole)
+#   make crossings  each block's shortest bench at the crossing corners
+#                   (benches/crossings/crossings.toml; JOBS=2 runs two at once)
+#   make gmin-guard ring at fs, 0 C with gmin 1e-18 and 1e-17 (design review R5)
+#   make leakage    the leakage breakdown on Y at tt and fs (design review R6)
 #
 # signoff is the project's sign-off command (installed on this machine);
 # only its last line SIGNOFF PASS is signed off.
@@ -17,7 +21,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/korro*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup rtl test demo signoff check cell clean
+.PHONY: setup rtl test demo signoff check cell clean crossings gmin-guard leakage
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -e ".[test]"
@@ -34,6 +38,49 @@ demo: rtl
 
 cell:
 	$(SIGNOFF) sim signoff/korro.toml cell --corner tt
+
+JOBS ?= 1
+XCFG := benches/crossings/crossings.toml
+XOUT := build/crossings
+X14 := ss_0c_1v5,ss_70c_1v5,ff_0c_1v95,ff_70c_1v5,sf_0c_1v5,sf_0c_1v95,sf_70c_1v5,sf_70c_1v95,fs_0c_1v5,fs_0c_1v95,fs_70c_1v5,fs_70c_1v95,ff_70c_1v5_rchigh,ss_0c_1v5_rclow
+# The cell bench sets 1.5 and 1.95 V itself: one run for each process and temperature.
+X8 := ss_0c_1v5,ss_70c_1v5,ff_0c_1v95,ff_70c_1v5,sf_0c_1v5,sf_70c_1v5,fs_0c_1v5,fs_70c_1v5
+# The locked startup row already spans 0 and 70 C at 1.5 and 1.95 V at every
+# process: only the passives-against-transistors crossings are new to it.
+XRC := ff_70c_1v5_rchigh,ss_0c_1v5_rclow
+XMIM := ff_70c_1v5,$(XRC)
+# The largest VDDS droop and the least filter: fast devices at 1.95 V, 0 C,
+# with the least MIM.
+XDROOP := ff_0c_1v95_rclow
+
+crossings:
+	$(PYTHON) benches/crossings/run.py $(XCFG) $(XOUT) $(JOBS) ring:$(X14) vdds:$(X14) cell:$(X8) startup:$(XRC) squarer:$(X14) mim:$(XMIM) vdds:$(XDROOP) header:$(XDROOP)
+
+GOUT := build/gmin
+# Fails when f moves by 0.2% or more, or when a run gives no frequency.
+gmin-guard:
+	@mkdir -p $(GOUT)
+	@for g in 1e-18 1e-17; do \
+	  $(SIGNOFF) sim benches/guards/gmin.toml ring --corner fs_0c -D gmin=$$g --out $(GOUT)/gmin_$$g > $(GOUT)/gmin_$$g.log 2>&1 || { cat $(GOUT)/gmin_$$g.log; exit 1; }; \
+	  grep -q "gmin=$$g " $(GOUT)/gmin_$$g/spec/ring/fs_0c/run.sp || { echo "gmin $$g: not in the deck's options"; exit 1; }; \
+	  grep -q "^f_hz = [0-9]" $(GOUT)/gmin_$$g/spec/ring/fs_0c/run.log || { echo "gmin $$g: no frequency"; exit 1; }; \
+	done
+	@awk '/^f_hz = /{f[FILENAME ~ /1e-17/ ? 17 : 18] = $$3} END {c = 100 * (f[17] - f[18]) / f[18]; \
+	  printf "gmin 1e-18: f = %.6g Hz\ngmin 1e-17: f = %.6g Hz\nchange = %+.4f %% (limit 0.2 %%)\n", f[18], f[17], c; \
+	  if (!(c < 0.2 && c > -0.2)) { print "gmin guard FAILED"; exit 1 } else print "gmin guard passed"}' \
+	  $(GOUT)/gmin_1e-18/spec/ring/fs_0c/run.log $(GOUT)/gmin_1e-17/spec/ring/fs_0c/run.log
+
+LOUT := build/leakage
+# The leakage bench at tt and fs; fails when a run fails or a ratio (into Y,
+# or against every other current on Y) is under 20.
+leakage:
+	@mkdir -p $(LOUT)
+	@for c in tt fs; do \
+	  $(SIGNOFF) sim signoff/korro.toml leakage --corner $$c --out $(LOUT)/$$c > $(LOUT)/$$c.log 2>&1 || { cat $(LOUT)/$$c.log; exit 1; }; \
+	  grep "^[a-z_]*_t[0-9]* = " $(LOUT)/$$c/spec/leakage/$$c/run.log | sed "s/^/$$c: /"; \
+	done
+	@awk '/^ratio(_all)?_t[0-9]+ = /{n++; if (!($$3 + 0 >= 20)) bad++} END {if (n != 16 || bad) {print "leakage: " n " ratios, " bad + 0 " under 20: FAILED"; exit 1} else print "leakage: 16 ratios (opposing and all), all >= 20"}' \
+	  $(LOUT)/tt/spec/leakage/tt/run.log $(LOUT)/fs/spec/leakage/fs/run.log
 
 signoff: rtl
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
