@@ -17,8 +17,10 @@ xhsw VDDS enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 p
 xhcl VDDS enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
 
 * C_VDDS = six 30 x 30 um MIM capacitors (metal 3 / capm), about 10.8 pF:
-* the ring's fast wave (five leak nodes of about 20 fF charged to VDDS)
-* droops VDDS by 33 to 52 mV p-p at 70 C (header bench), and R_on x C sets the filter.
+* the ring's fast wave (five leak nodes of 33 to 38 fF, cell bench, snapped
+* to 0 V and recharged to VDDS within 15 ns) droops VDDS by 33 to 52 mV p-p
+* at 70 C and up to 65 mV at 0 C, 1.95 V (header bench, crossings); R_on x C
+* sets the filter.
 xhc1 VDDS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xhc2 VDDS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xhc3 VDDS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30

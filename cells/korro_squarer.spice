@@ -7,8 +7,8 @@
 xsh sh VSS VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
 xsf sf VDDS VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.0441 as=0.1218 pd=0.21 ps=1.0
 * Schmitt core: series pairs on IN, feedback devices from the middle nodes,
-* gate on the output z. Feedback of half the input pair's strength gives
-* about 200 mV of hysteresis at 1.8 V.
+* gate on the output z. Feedback of half the input pair's strength: 575 to
+* 971 mV of hysteresis from 1.5 to 1.95 V (squarer bench, crossings).
 xsp1 sp  IN sh   VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.0441 pd=0.21 ps=0.21
 xsp2 z   IN sp   VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
 xsp3 sp  z  VSS  VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0441 as=0.1218 pd=0.21 ps=1.0
