@@ -108,7 +108,7 @@ let y_falls[3] = mean(((yb[0,n-2] - yb[1,n-1]) gt 0.5) * win) * (n - 1)
 let yb = v(xdut.xrng.y5) gt $vhalfs
 let y_falls[4] = mean(((yb[0,n-2] - yb[1,n-1]) gt 0.5) * win) * (n - 1)
 set edges = 0
-if out_rises = 1 and vecmin(y_falls) = 1 and vecmax(y_falls) = 1
+if abs(out_rises - 1) lt 0.5 and vecmax(abs(y_falls - 1)) lt 0.5
   set edges = 1
 end
 if $edges = 0

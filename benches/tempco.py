@@ -1,17 +1,28 @@
 #!/usr/bin/env python3
 """Korro tempco bench: error after two-point trim, 0 to 70 C in 10 C steps.
 
-A command bench (signoff/korro.toml). It runs ngspice once, on one netlist:
-the set-up and counted frequency measurement of benches/ring.sp, repeated
-at 0, 10, ... 70 C in one process, so a mismatch sample keeps its draw at
-every temperature. It then trims with the product code (korro.fit: ln F =
-a_T/T + b_T through the 20 C and 60 C points) and prints the error of every
+A command bench (signoff/korro.toml). One ngspice process, so a mismatch
+sample keeps its draw at every temperature, runs the set-up of
+benches/ring.sp at 0, 10, ... 70 C. Each temperature is one counted run:
+start-up, then one steady OUT period, with the step bound 1/1000 of a
+predicted period (0 C: ln F = a/T + b through the first cut's tt figures;
+10 C: the same slope from 0 C; then ln F extrapolated on 1/T from the last
+two points), run once more at 1/1000 of the measured period when the
+bound is more than 10% over it. It trims with the product code (korro.fit:
+ln F = a_T/T + b_T through 20 C and 60 C) and prints the error of every
 temperature as "error_c = ..." (estimated less true, in C).
 
+Checks, each a non-zero exit with its reason:
+- ring stopped: no edge within 20 predicted periods (4 once a period is known);
+- each counted period holds one OUT rise and one fall of each leak node;
+- solver guard (design review S5; tt, nominal only): 20 C and 60 C again at
+  half the step bound, printed as guard_20c_pct and guard_60c_pct, over 0.3%
+  fails.
+
 Inputs from signoff: SIGNOFF_HEADER (models, corner, seed, supplies),
-SIGNOFF_NETLIST (the cells), SIGNOFF_DIR (work folder). Exits non-zero when
-ngspice fails or a temperature gives no frequency.
+SIGNOFF_NETLIST (the cells), SIGNOFF_DIR (work folder), SIGNOFF_CORNER.
 """
+import math
 import os
 import re
 import subprocess
@@ -22,49 +33,174 @@ sys.path.insert(0, ROOT)
 from korro.fit import errors_after_trim  # noqa: E402
 
 TEMPS_C = [0, 10, 20, 30, 40, 50, 60, 70]
+GUARD_C = [20, 60]
+GUARD_MAX_PCT = 0.3
+ZERO_C = 273.15
+# ln F = LAW_K (1/300.15 K - 1/T) + ln LAW_F27: tt, first cut (ring and tempco benches)
+LAW_K = 5968.0
+LAW_F27 = 1400.0
+LEAK_NODES = ["v(xdut.xrng.y%d)" % k for k in range(1, 6)]
 
 
-def ring_deck_parts():
-    """The circuit lines and the .control body of benches/ring.sp."""
+def ring_circuit():
+    """The circuit lines of benches/ring.sp (title and .control left out)."""
     text = open(os.path.join(ROOT, "benches", "ring.sp")).read()
-    lines = text.splitlines()[1:]  # drop the title line
-    body = "\n".join(lines)
-    circuit, rest = body.split(".control", 1)
-    control = rest.split(".endc", 1)[0]
-    keep = [ln for ln in control.splitlines()
-            if ln.strip() and not ln.startswith("set num_threads")
-            and not ln.startswith("echo") and not ln.startswith("save")]
-    return circuit, "\n".join(keep)
+    body = "\n".join(text.splitlines()[1:])
+    return body.split(".control", 1)[0]
 
 
-def write_deck(path, header, netlist):
-    circuit, control = ring_deck_parts()
+def counted_run(label, tpw_expr, tmx_expr, nto):
+    """Control lines: one counted run, its checks, and vectors tper, ra, fa, rb."""
+    waits = ["v(xdut.vdds) > $vsets", "v(out) > 0.9", "v(out) < 0.9",
+             "v(out) > 0.9", "v(out) < 0.9", "v(out) > 0.9"]
+    out = ["let tpw = %s" % tpw_expr,
+           "let tmx = %s" % tmx_expr,
+           'set tpws = "$&tpw"',
+           'set tmxs = "$&tmx"',
+           "set ntos = %d" % nto,
+           "set pass = 1",
+           "destroy all",
+           "repeat 2"]
+    for w, cond in enumerate(waits):
+        out.append("  delete all")
+        if w == 0:
+            out.append("  let tlim = $ntos * $tpws")
+        else:
+            out.append("  let tlim = time[length(time) - 1] + $ntos * $tpws")
+        out += ['  set tlims = "$&tlim"',
+                "  stop when time > $tlims",
+                "  stop when %s" % cond,
+                "  tran 100n 2 0 $tmxs uic" if w == 0 else "  resume",
+                "  set waited = 0",
+                "  let tnow = time[length(time) - 1]",
+                "  if tnow lt $tlims",
+                "    set waited = 1",
+                "  end",
+                "  if $waited = 0",
+                '    echo "tempco: error at %s: the ring stopped: wait %d met no '
+                'edge within $ntos predicted periods of $tpws s"' % (label, w),
+                "    quit 1",
+                "  end",
+                '  set tw%d = "$&tnow"' % w]
+    out += ["  delete all",
+            "  meas tran ra when v(out)=0.9 rise=1 td=$tw2",
+            "  meas tran fa when v(out)=0.9 fall=1 td=$tw3",
+            "  meas tran rb when v(out)=0.9 rise=1 td=$tw4",
+            "  let tper = rb - ra",
+            "  if $tmxs le 1.1e-3 * tper",
+            "    break",
+            "  end",
+            "  let tmx = 1e-3 * tper",
+            '  set tmxs = "$&tmx"',
+            '  set tpws = "$&tper"',
+            "  set ntos = 4",
+            "  set pass = 2",
+            "  destroy all",
+            "end",
+            "let n = length(time)",
+            "let win = (time[1,n-1] gt ra - 1e-6 * tper) * (time[1,n-1] lt rb - 1e-6 * tper)",
+            "let ob = v(out) gt 0.9",
+            "let out_rises = mean(((ob[1,n-1] - ob[0,n-2]) gt 0.5) * win) * (n - 1)",
+            "let y_falls = vector(5)"]
+    for k, node in enumerate(LEAK_NODES):
+        out += ["let yb = %s gt $vhalfs" % node,
+                "let y_falls[%d] = mean(((yb[0,n-2] - yb[1,n-1]) gt 0.5) * win) * (n - 1)" % k]
+    out += ["set edges = 0",
+            "if abs(out_rises - 1) lt 0.5 and vecmax(abs(y_falls - 1)) lt 0.5",
+            "  set edges = 1",
+            "end",
+            "if $edges = 0",
+            '  echo "tempco: error at %s: the counted period from $&ra s holds $&out_rises '
+            'OUT rises and leak-node falls $&y_falls (1 and 1 each expected)"' % label,
+            "  quit 1",
+            "end"]
+    return out
+
+
+def control(guard):
+    """The .control section: every temperature, then the guard runs."""
+    out = ["set num_threads=1",
+           "save v(out) v(vdd) v(xdut.vdds) " + " ".join(LEAK_NODES),
+           "stop when time > 2n",
+           "tran 1n 1 0 1n uic",
+           "let vset = 0.9 * mean(v(vdd))",
+           "let vhalf = 0.5 * mean(v(vdd))",
+           'set vsets = "$&vset"',
+           'set vhalfs = "$&vhalf"',
+           "destroy all"]
+    inv = [1.0 / (t + ZERO_C) for t in TEMPS_C]
+    for i, tc in enumerate(TEMPS_C):
+        out.append("* %d C" % tc)
+        out.append("option temp=%d" % tc)
+        if i == 0:
+            tpw = "%.6g" % (math.exp(LAW_K * (inv[0] - 1 / 300.15)) / LAW_F27)
+            nto = 20
+        elif i == 1:
+            tpw = "$tper_0 * exp(%.6g)" % (LAW_K * (inv[1] - inv[0]))
+            nto = 20
+        else:
+            c = (inv[i] - inv[i - 1]) / (inv[i - 1] - inv[i - 2])
+            tpw = "$tper_%d * exp(%.6g * ln($tper_%d / $tper_%d))" % (i - 1, c, i - 1, i - 2)
+            nto = 4
+        # 5% under the prediction, so an extrapolation a little long needs no second run
+        out += counted_run("%d C" % tc, tpw, "tpw / 1050", nto)
+        out += ["let f = 1 / tper",
+                'set tper_%d = "$&tper"' % i,
+                'set tmx_%d = "$tmxs"' % i,
+                'echo "tempco_f_%d = $&f"' % tc,
+                'echo "tempco_bound_%d = $tmxs"' % tc,
+                'echo "tempco_passes_%d = $pass"' % tc,
+                "destroy all"]
+    if guard:
+        for tc in GUARD_C:
+            i = TEMPS_C.index(tc)
+            out.append("* guard: %d C at half the step bound" % tc)
+            out.append("option temp=%d" % tc)
+            out += counted_run("%d C, half bound" % tc, "$tper_%d" % i, "$tmx_%d / 2" % i, 4)
+            out += ["let f = 1 / tper",
+                    'echo "tempco_guard_%d = $&f"' % tc,
+                    'echo "tempco_guard_bound_%d = $tmxs"' % tc,
+                    "destroy all"]
+    return "\n".join(out)
+
+
+def write_deck(path, header, netlist, guard):
     temps = " ".join(str(t) for t in TEMPS_C)
     with open(path, "w") as f:
         f.write("Korro tempco: ring frequency at %s C\n" % temps)
         f.write(".include %s\n.include %s\n" % (header, netlist))
-        f.write(circuit)
-        f.write(".control\nset num_threads=1\nsave v(out)\n")
-        f.write("foreach tc %s\n  option temp=$tc\n" % temps)
-        f.write(control + "\n")
-        f.write('  echo "tempco_f_$tc = $&f_hz"\n  destroy all\nend\n.endc\n.end\n')
+        f.write(ring_circuit())
+        f.write(".control\n%s\n.endc\n.end\n" % control(guard))
+
+
+def is_nominal(header):
+    """True when the header draws no mismatch (MC_MM_SWITCH=0)."""
+    text = open(header).read()
+    return re.search(r"MC_MM_SWITCH\s*=\s*0\b", text) is not None
 
 
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    work = os.environ.get("SIGNOFF_DIR", ".")
+    work = os.path.abspath(os.environ.get("SIGNOFF_DIR", "."))
+    guard = os.environ.get("SIGNOFF_CORNER") == "tt" and is_nominal(header)
     deck = os.path.join(work, "tempco.sp")
-    write_deck(deck, header, netlist)
+    write_deck(deck, header, netlist, guard)
     log = os.path.join(work, "tempco.log")
     with open(log, "w") as out:
         rc = subprocess.call(["ngspice", "-b", deck], stdout=out,
                              stderr=subprocess.STDOUT, cwd=work)
     text = open(log).read()
-    freqs = {}
+    for m in re.finditer(r"^tempco: error .*$", text, re.M):
+        sys.stderr.write(m.group(0) + "\n")
+    freqs, guards = {}, {}
     for m in re.finditer(r"^tempco_f_(\d+) = (\S+)", text, re.M):
         freqs[int(m.group(1))] = float(m.group(2))
+    for m in re.finditer(r"^tempco_guard_(\d+) = (\S+)", text, re.M):
+        guards[int(m.group(1))] = float(m.group(2))
     missing = [t for t in TEMPS_C if t not in freqs]
+    if guard:
+        missing += ["guard %d" % t for t in GUARD_C if t not in guards]
     if rc != 0 or missing:
         sys.stderr.write("tempco: ngspice exit %d; no frequency at %s C; see %s\n"
                          % (rc, missing, log))
@@ -76,6 +212,16 @@ def main():
     for t, e in zip(temps, errors):
         print("error_c = %.4f" % e)
         print("error_%dc = %.4f" % (t, e))
+    if guard:
+        worst = 0.0
+        for t in GUARD_C:
+            d = (guards[t] - freqs[t]) / freqs[t] * 100
+            print("guard_%dc_pct = %.4f" % (t, d))
+            worst = max(worst, abs(d))
+        if worst > GUARD_MAX_PCT:
+            sys.stderr.write("tempco: error: solver guard: the trim points move %.3f%% at "
+                             "half the step bound (limit %.1f%%)\n" % (worst, GUARD_MAX_PCT))
+            return 1
     return 0
 
 
