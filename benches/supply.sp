@@ -1,12 +1,4 @@
-Korro supply bench: N_leak frequency of korro_core from 1.5 to 1.95 V
-* The set-up of benches/ring.sp (EN, NLEAK, PLEAK from vddd through 1 kohm
-* with 1 ns edges; OUT loads a kit inverter), with VDD set by the bench to
-* 1.5, 1.65, 1.8 and 1.95 V in turn (design review R2).
-* Each run is counted: it stops at OUT's 6th rising edge and takes the mean
-* of periods 3 to 5. The step bound is 1/1000 of the period, from one coarse
-* pass at the first supply (see benches/ring.sp).
-* Figures: f_150 ... f_195 (Hz, at 1.50 ... 1.95 V) and fchange_pct = (max - min) / f(1.8 V)
-* in percent.
+Korro supply bench: N_leak frequency of korro_core at 1.5, 1.65, 1.8 and 1.95 V
 .param vsup = {vdd}
 vdd vdd 0 {vsup}
 vlog vlog 0 {vddd}
@@ -15,53 +7,128 @@ ren en0 en 1k
 rnl vlog nleak 1k
 rpl 0 pleak 1k
 xdut vdd 0 en nleak pleak out korro_core
+* OUT load: sky130_fd_sc_hd__inv_1 on vddd
 xli 0 out vlog 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.17 as=0.17 pd=1.82 ps=1.82
 xlp vlog out 0 vlog sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.26 as=0.26 pd=2.52 ps=2.52
+* the run's temperature, for the predicted period
+btk tk 0 v = temper
 .control
 set num_threads=1
-save v(out)
-alterparam vsup = 1.5
-reset
-stop when v(out) > 0.9
-tran 1u 2 0 20u uic
-let k = 1
-while k < 4
-  delete all
-  stop when v(out) < 0.9
-  resume
-  delete all
-  stop when v(out) > 0.9
-  resume
-  let k = k + 1
-end
-delete all
-meas tran c2 when v(out)=0.9 rise=2
-meas tran c4 when v(out)=0.9 rise=4
-let tmx = (c4 - c2) / 2000
-set tmxs = "$&tmx"
+save v(out) v(vdd) v(tk) v(xdut.vdds) v(xdut.xrng.y1) v(xdut.xrng.y2) v(xdut.xrng.y3) v(xdut.xrng.y4) v(xdut.xrng.y5)
+stop when time > 2n
+tran 1n 1 0 1n uic
+* predicted period at 1.5 V: ln f = 5968 K (1/300.15 K - 1/T) + ln 1400 Hz (tt, first cut); then the last supply's
+let tk = mean(v(tk)) + 273.15
+let tpw = exp(5968 / tk - 5968 / 300.15) / 1400
+set tpws = "$&tpw"
+* time-out: 20 predicted periods a wait (the corners spread f about 6x), 4 once a period is known
+set ntos = 20
 destroy all
 foreach vs 150 165 180 195
   let vv = $vs / 100
   alterparam vsup = $&vv
   reset
-  stop when v(out) > 0.9
-  tran 100n 2 0 $tmxs uic
-  let k = 1
-  while k < 6
+  let vset = 0.9 * vv
+  let vhalf = 0.5 * vv
+  set vsets = "$&vset"
+  set vhalfs = "$&vhalf"
+* 5% under the prediction: a supply a little slower needs no second run
+  let tmx = $tpws / 1050
+  set tmxs = "$&tmx"
+  set pass = 1
+  destroy all
+  repeat 2
+* waits: VDDS settled, OUT high, OUT low, then rise ra, fall fa, rise rb
+    foreach w 0 1 2 3 4 5
+      delete all
+      if $w = 0
+        let tlim = $ntos * $tpws
+      else
+        let tlim = time[length(time) - 1] + $ntos * $tpws
+      end
+      set tlims = "$&tlim"
+      stop when time > $tlims
+      if $w = 0
+        stop when v(xdut.vdds) > $vsets
+      end
+      if $w = 1
+        stop when v(out) > 0.9
+      end
+      if $w = 2
+        stop when v(out) < 0.9
+      end
+      if $w = 3
+        stop when v(out) > 0.9
+      end
+      if $w = 4
+        stop when v(out) < 0.9
+      end
+      if $w = 5
+        stop when v(out) > 0.9
+      end
+      if $w = 0
+        tran 100n 2 0 $tmxs uic
+      else
+        resume
+      end
+      set waited = 0
+      let tnow = time[length(time) - 1]
+      if tnow lt $tlims
+        set waited = 1
+      end
+      if $waited = 0
+        echo "supply bench: error at $vs: the ring stopped: wait $w met no edge within $ntos predicted periods of $tpws s"
+        quit 1
+      end
+      set tw$w = "$&tnow"
+    end
     delete all
-    stop when v(out) < 0.9
-    resume
-    delete all
-    stop when v(out) > 0.9
-    resume
-    let k = k + 1
+    meas tran ra when v(out)=0.9 rise=1 td=$tw2
+    meas tran fa when v(out)=0.9 fall=1 td=$tw3
+    meas tran rb when v(out)=0.9 rise=1 td=$tw4
+    let tper = rb - ra
+* bound over 1/1000 of the period by more than 10%: once more at 1/1000
+    if $tmxs le 1.1e-3 * tper
+      break
+    end
+    let tmx = 1e-3 * tper
+    set tmxs = "$&tmx"
+    set tpws = "$&tper"
+    set ntos = 4
+    set pass = 2
+    destroy all
   end
-  delete all
-  meas tran t2 when v(out)=0.9 rise=3
-  meas tran t5 when v(out)=0.9 rise=6
-  let f = 3 / (t5 - t2)
+* the counted period: one OUT rise, one fall of each leak node
+  let n = length(time)
+  let win = (time[1,n-1] gt ra - 1e-6 * tper) * (time[1,n-1] lt rb - 1e-6 * tper)
+  let ob = v(out) gt 0.9
+  let out_rises = mean(((ob[1,n-1] - ob[0,n-2]) gt 0.5) * win) * (n - 1)
+  let y_falls = vector(5)
+  let yb = v(xdut.xrng.y1) gt $vhalfs
+  let y_falls[0] = mean(((yb[0,n-2] - yb[1,n-1]) gt 0.5) * win) * (n - 1)
+  let yb = v(xdut.xrng.y2) gt $vhalfs
+  let y_falls[1] = mean(((yb[0,n-2] - yb[1,n-1]) gt 0.5) * win) * (n - 1)
+  let yb = v(xdut.xrng.y3) gt $vhalfs
+  let y_falls[2] = mean(((yb[0,n-2] - yb[1,n-1]) gt 0.5) * win) * (n - 1)
+  let yb = v(xdut.xrng.y4) gt $vhalfs
+  let y_falls[3] = mean(((yb[0,n-2] - yb[1,n-1]) gt 0.5) * win) * (n - 1)
+  let yb = v(xdut.xrng.y5) gt $vhalfs
+  let y_falls[4] = mean(((yb[0,n-2] - yb[1,n-1]) gt 0.5) * win) * (n - 1)
+  set edges = 0
+  if abs(out_rises - 1) lt 0.5 and vecmax(abs(y_falls - 1)) lt 0.5
+    set edges = 1
+  end
+  if $edges = 0
+    echo "supply bench: error at $vs: the counted period from $&ra s holds $&out_rises OUT rises and leak-node falls $&y_falls (1 and 1 each expected)"
+    quit 1
+  end
+  let f = 1 / tper
   set f_$vs = "$&f"
+  set tpws = "$&tper"
+  set ntos = 4
   echo "f_$vs = $&f"
+  echo "bound_s_$vs = $tmxs"
+  echo "passes_$vs = $pass"
   destroy all
 end
 let fl = vector(4)
