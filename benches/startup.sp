@@ -1,81 +1,165 @@
 Korro start-up bench: periods from enable to the first steady full-swing period
-* The set-up of benches/ring.sp; every ring node starts from 0 V (VDDS is
-* clamped while EN is low). EN rises at 2 us. Counted run to OUT's 8th
-* rising edge; the steady period T is the mean of periods 5 to 7.
-* The first period k (OUT rise k to rise k+1) within 10% of T, whose OUT
-* swings rail to rail, starts the steady oscillation; the figure is the time
-* from EN to its start, in steady periods.
-* Figure: periods.
 vdd vdd 0 {vdd}
 vlog vlog 0 {vddd}
 ven en0 0 pulse(0 {vddd} 2u 1n 1n 1 2)
 ren en0 en 1k
 rnl vlog nleak 1k
 rpl 0 pleak 1k
+* every ring node starts from 0 V (VDDS clamped while EN is low); EN rises at 2 us
 xdut vdd 0 en nleak pleak out korro_core
+* OUT load: sky130_fd_sc_hd__inv_1 on vddd
 xli 0 out vlog 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.17 as=0.17 pd=1.82 ps=1.82
 xlp vlog out 0 vlog sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.26 as=0.26 pd=2.52 ps=2.52
+* the run's temperature, for the predicted period
+btk tk 0 v = temper
 .control
 set num_threads=1
-save v(out) v(en) v(vdd)
-stop when v(out) > 0.9
-tran 1u 2 0 20u uic
-let k = 1
-while k < 4
-  delete all
-  stop when v(out) < 0.9
-  resume
-  delete all
-  stop when v(out) > 0.9
-  resume
-  let k = k + 1
-end
-delete all
-meas tran c2 when v(out)=0.9 rise=2
-meas tran c4 when v(out)=0.9 rise=4
-let tmx = (c4 - c2) / 2000
+save v(out) v(vdd) v(en) v(tk) v(xdut.vdds) v(xdut.xrng.y1) v(xdut.xrng.y2) v(xdut.xrng.y3) v(xdut.xrng.y4) v(xdut.xrng.y5)
+stop when time > 2n
+tran 1n 1 0 1n uic
+* predicted period: ln f = 5968 K (1/300.15 K - 1/T) + ln 1400 Hz (tt, first cut)
+let tk = mean(v(tk)) + 273.15
+let tpw = exp(5968 / tk - 5968 / 300.15) / 1400
+let tmx = tpw / 1000
+let vset = 0.9 * mean(v(vdd))
+let vhalf = 0.5 * mean(v(vdd))
+set tpws = "$&tpw"
 set tmxs = "$&tmx"
+set vsets = "$&vset"
+set vhalfs = "$&vhalf"
+let vfull = mean(v(vdd))
+set vfulls = "$&vfull"
+* time-out: 20 predicted periods a wait (the corners spread f about 6x)
+set ntos = 20
+set pass = 1
 destroy all
-stop when v(out) > 0.9
-tran 100n 2 0 $tmxs uic
-let k = 1
-while k < 8
-  delete all
-  stop when v(out) < 0.9
-  resume
-  delete all
-  stop when v(out) > 0.9
-  resume
-  let k = k + 1
-end
-delete all
-meas tran ten when v(en)=0.9 rise=1
-let r = vector(8)
-let j = 1
-while j < 9
-  meas tran rj when v(out)=0.9 rise=$&j
-  let r[j - 1] = rj
-  let j = j + 1
-end
-let tsteady = (r[7] - r[4]) / 3
-* No steady full-swing period within the run: 99, far over any limit.
-let periods = 99
-let j = 0
-while j < 7
-  let ra = r[j]
-  let rb = r[j + 1]
-  let pj = rb - ra
-  meas tran omin min v(out) from=ra to=rb
-  meas tran omax max v(out) from=ra to=rb
-  let full = (omin lt 0.1 * v(vdd)[0]) * (omax gt 0.9 * v(vdd)[0])
-  if abs(pj - tsteady) lt 0.1 * tsteady
-    if full gt 0.5
-      let periods = (r[j] - ten) / tsteady
-      break
+repeat 2
+* waits: OUT's rises r1 to r5 from enable, with the falls between
+  foreach w 0 1 2 3 4 5 6 7 8
+    delete all
+    if $w = 0
+      let tlim = $ntos * $tpws
+    else
+      let tlim = time[length(time) - 1] + $ntos * $tpws
+    end
+    set tlims = "$&tlim"
+    stop when time > $tlims
+    if $w = 0
+      stop when v(out) > 0.9
+    end
+    if $w = 1
+      stop when v(out) < 0.9
+    end
+    if $w = 2
+      stop when v(out) > 0.9
+    end
+    if $w = 3
+      stop when v(out) < 0.9
+    end
+    if $w = 4
+      stop when v(out) > 0.9
+    end
+    if $w = 5
+      stop when v(out) < 0.9
+    end
+    if $w = 6
+      stop when v(out) > 0.9
+    end
+    if $w = 7
+      stop when v(out) < 0.9
+    end
+    if $w = 8
+      stop when v(out) > 0.9
+    end
+    if $w = 0
+      tran 100n 2 0 $tmxs uic
+    else
+      resume
+    end
+    set waited = 0
+    let tnow = time[length(time) - 1]
+    if tnow lt $tlims
+      set waited = 1
+    end
+    if $waited = 0
+      echo "startup bench: error: the ring stopped: wait $w met no edge within $ntos predicted periods of $tpws s"
+      quit 1
     end
   end
-  let j = j + 1
+  delete all
+  meas tran ra when v(out)=0.9 rise=4
+  meas tran rb when v(out)=0.9 rise=5
+  let tper = rb - ra
+* bound over 1/1000 of the period by more than 10%: once more at 1/1000
+  if $tmxs le 1.1e-3 * tper
+    break
+  end
+  let tmx = 1e-3 * tper
+  set tmxs = "$&tmx"
+  set tpws = "$&tper"
+  set ntos = 4
+  set pass = 2
+  destroy all
 end
+* the steady period, r4 to r5: one OUT rise, one fall of each leak node
+let n = length(time)
+let win = (time[1,n-1] gt ra - 1e-6 * tper) * (time[1,n-1] lt rb - 1e-6 * tper)
+let ob = v(out) gt 0.9
+let out_rises = mean(((ob[1,n-1] - ob[0,n-2]) gt 0.5) * win) * (n - 1)
+let y_falls = vector(5)
+let yb = v(xdut.xrng.y1) gt $vhalfs
+let y_falls[0] = mean(((yb[0,n-2] - yb[1,n-1]) gt 0.5) * win) * (n - 1)
+let yb = v(xdut.xrng.y2) gt $vhalfs
+let y_falls[1] = mean(((yb[0,n-2] - yb[1,n-1]) gt 0.5) * win) * (n - 1)
+let yb = v(xdut.xrng.y3) gt $vhalfs
+let y_falls[2] = mean(((yb[0,n-2] - yb[1,n-1]) gt 0.5) * win) * (n - 1)
+let yb = v(xdut.xrng.y4) gt $vhalfs
+let y_falls[3] = mean(((yb[0,n-2] - yb[1,n-1]) gt 0.5) * win) * (n - 1)
+let yb = v(xdut.xrng.y5) gt $vhalfs
+let y_falls[4] = mean(((yb[0,n-2] - yb[1,n-1]) gt 0.5) * win) * (n - 1)
+set edges = 0
+if abs(out_rises - 1) lt 0.5 and vecmax(abs(y_falls - 1)) lt 0.5
+  set edges = 1
+end
+if $edges = 0
+  echo "startup bench: error: the counted period from $&ra s holds $&out_rises OUT rises and leak-node falls $&y_falls (1 and 1 each expected)"
+  quit 1
+end
+* the first period k (rise k to k+1, k = 1 to 3) within 10% of the steady one
+* with OUT rail to rail starts the steady oscillation
+meas tran ten when v(en)=0.9 rise=1
+let r = vector(5)
+meas tran r1 when v(out)=0.9 rise=1
+meas tran r2 when v(out)=0.9 rise=2
+meas tran r3 when v(out)=0.9 rise=3
+let r[0] = r1
+let r[1] = r2
+let r[2] = r3
+let r[3] = ra
+let r[4] = rb
+set found = 0
+foreach j 0 1 2
+  if $found = 0
+    let rj = r[$j]
+    let rk = r[$j + 1]
+    meas tran omin min v(out) from=$&rj to=$&rk
+    meas tran omax max v(out) from=$&rj to=$&rk
+    let full = (omin lt 0.1 * $vfulls) * (omax gt 0.9 * $vfulls)
+    if abs(rk - rj - tper) lt 0.1 * tper and full gt 0.5
+      let periods = (rj - ten) / tper
+      set found = 1
+    end
+  end
+end
+if $found = 0
+  echo "startup bench: no steady full-swing period among the first three, so 99 periods (over the limit)"
+  let periods = 99
+end
+let f_hz = 1 / tper
+let bound_ns = $tmxs * 1e9
 echo "periods = $&periods"
+echo "f_hz = $&f_hz"
+echo "bound_ns = $&bound_ns"
+echo "passes = $pass"
 .endc
 .end
