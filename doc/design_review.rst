@@ -2,7 +2,7 @@ Korro design review: findings and the runs that cover them
 ============================================================
 
 One round of review of the plan, before design work, found R1 to R10; a
-second reading of the plan found cases 1 and 2 (the project's issue 4). The
+second reading of the plan found cases 1 and 2. The
 plan was fixed accordingly. This table keeps each finding, its failing
 case, the fix and the test or run of this project that covers it. A finding
 whose run does not exist yet says so, and its part stands in signoff/pending.
@@ -93,9 +93,10 @@ whose run does not exist yet says so, and its part stands in signoff/pending.
    * - R10
      - The ripple run costs far more than the CPU budget.
      - medium
-     - The ripple starts at OUT's third rising edge and two periods are
-       timed; only OUT is saved.
-     - benches/ripple.sp; its CPU time a corner is not recorded yet.
+     - The ripple starts at the clean run's OUT fall before the two timed
+       periods; only OUT, VDD, VDDS and the leak nodes are saved.
+     - benches/ripple.sp; its CPU time at tt is in doc/notes.md (Bench CPU
+       time), the other corners are not recorded yet.
    * - 1
      - Trim counts are lost at every reset and cannot be loaded back: the
        plan's trim ports have no data input.
@@ -111,3 +112,27 @@ whose run does not exist yet says so, and its part stands in signoff/pending.
        fitted from three block runs at other temperatures than 0, 27 and
        70 C.
      - Not built yet (listed under model).
+   * - S4
+     - CI time: tempco took 250 of 339 CPU-min (a coarse pass and six
+       periods at each of eight temperatures); extraction about doubles it.
+     - high
+     - No coarse pass: each bench predicts its period (tempco: ln F
+       extrapolated on 1/T from the last two temperatures; the others: one
+       ln F law at the run's temperature) and counts one steady period
+       (ripple two) after start-up.
+     - doc/notes.md, Bench CPU time (a table per bench at tt); CI wall time
+       not measured yet.
+   * - S5
+     - Figures depend on the solver settings with no guard.
+     - medium
+     - tempco at tt, nominal, repeats 20 and 60 C at half the step bound
+       and fails over 0.3%; every counted period is checked for one OUT
+       rise and one fall of each leak node.
+     - benches/tempco.py (guard_20c_pct, guard_60c_pct); the edge check in
+       every ring-type bench.
+   * - S6
+     - The ripple pass's step bound is larger than the ripple period.
+     - low
+     - The ripple bench prints its largest step while the ripple is on
+       and fails over 10 ns.
+     - benches/ripple.sp (max_step_ns).

@@ -199,3 +199,114 @@ runs, ss, 0 C). The footers are L = 19.
   (488.48 for 489, system bench, tt, 70 C): it is read 200 ns later.
 - Every transient starts with uic from all nodes at 0 V (power-up), since
   the operating point at gmin = 1e-18 is unreliable.
+
+## Bench CPU time (design review S4, S5, S6)
+
+### What a run costs
+
+A ring run at tt, 27 C, saved OUT's edges and ngspice's point counts
+(ngspice by hand, the header of `signoff sim ... ring --corner tt`, commit
+3453761): a pass with a 20 us step bound to OUT's third rise took 19,562
+time points; a pass at 1/1000 of the period (716 ns) took 11,527 points to
+OUT's second rise and then 9,200 to 9,300 points a period. The step count is
+set by the truncation control (reltol 1e-4, abstol 1e-16, chgtol 1e-19),
+not by the bound: the old coarse pass cost as much as the periods it
+measured, and the 20 us pass read the period 0.026% short. The periods from
+OUT's rise 2 on were 716.1834, 716.1880 and 716.1860 us: the period after
+the start-up is steady to 6 ppm. So the benches now simulate only the
+start-up and the periods their figure needs, with no coarse pass.
+
+### How each bench counts now
+
+- Predicted period: ln F = 5968 K (1/300.15 K - 1/T) + ln 1400 Hz (the tt
+  schematic's 0 C and 70 C tempco figures) at the run's temperature (read
+  from a B source on `temper`); the step bound is 1/1000 of it. When the
+  bound turns out more than 10% over 1/1000 of the measured period, the run
+  is made once more at 1/1000 (`passes = 2`); a bound below it costs time
+  only. tempco predicts each temperature from the ones before (0 C from the
+  law, 10 C with the law's slope from 0 C, then ln F extrapolated on 1/T
+  from the last two points, bound 5% under), supply from the last supply,
+  ripple's ripple run takes the clean run's bound.
+- Counted periods: waits for VDDS within 10% of VDD, OUT high, OUT low,
+  then the counted rise, fall and rise (one period; ripple two). Waiting
+  for a real OUT fall after VDDS settles skips the rise at enable and the
+  glitch seen at 70 C, 1.5 V (OUT rose again at 3.0 us; startup bench, tt).
+  startup counts rises 1 to 5 from enable, the steady period is rise 4 to
+  5, and only periods 1 to 3 may start the steady oscillation (otherwise
+  it prints 99 periods with a message).
+- Stopped ring: each wait has a time-out of 20 predicted periods (4 once a
+  period is measured); a wait that reaches it prints "error: the ring
+  stopped" and ngspice exits 1 (ring deck by hand with EN held low: exit 1
+  after 9.9 s CPU).
+- Edge check (S5): each counted period holds one OUT rise through 0.9 V and
+  one fall of each leak node through VDD/2; otherwise the bench prints an
+  error and exits 1.
+- Solver guard (S5): tempco at tt, nominal, runs 20 C and 60 C again at half
+  the bound, prints guard_20c_pct and guard_60c_pct, and exits non-zero
+  over 0.3%. tt: -0.0122% and -0.0110%.
+- Ripple step (S6): the ripple bench prints max_step_ns, the largest step
+  from the ripple's start to the last counted rise, and exits 1 over 10 ns.
+  tt, 70 C: 3.84 ns with a 59 ns bound.
+
+### Table
+
+CPU seconds (user + system of the whole `signoff sim -j 1 ... --corner C
+--out build/signoff/NAME` command, so with signoff's own second or two),
+schematic. Before: commit 3453761 (a clean worktree of it); after: the
+commit that changed the bench (d3a2820 ring, 7bc6511 tempco, 7cb43b8
+current, c89a4fd supply, de95915 startup, 56d7be2 ripple).
+
+| Bench | Corner, runs | CPU before (s) | CPU after (s) | Figure before | Figure after |
+|---|---|---|---|---|---|
+| ring | tt: 27 C and 0 C, 2 runs | 83.4 (without -j 1) | 25.4 | f_hz 1396.28, 195.516; hi/lo 277259/438925 ns | 1396.28, 195.515; 277260/438926 ns |
+| current | tt, 1 run | 43.5 | 12.7 | idd_ua 0.309853 | 0.309851 |
+| supply | tt, 1 run (four supplies) | 117.1 | 47.5 | fchange_pct 2.70934 | 2.70934 |
+| startup | tt: 0 and 70 C, 1.5 and 1.95 V, 4 runs | 188.9 | 86.3 | periods 6.9e-08, 0.8693, 0.86651, 0.81834 | the same |
+| ripple | tt, 70 C, 1 run | 158.4 | 130.8 | fshift_pct 0.0219 | 0.0243 (max_step_ns 3.84) |
+| tempco | tt, nominal, 1 run (`--samples 0`) | 293.9 | 105.4 (with the guard; tempco.py by hand on the same header and netlist) | error_c -0.0049 to 0.0011 | -0.0049 to 0.0011 |
+| tempco | tt, nominal and samples 1, 2 (`--samples 2`), 3 runs | 886.0 | 280.1 | see below | see below |
+| tempco | fs, nominal, 1 run | 282.7 | 83.0 | error_c -0.03 to 0.0679 (f 59.154 Hz at 0 C) | -0.0299 to 0.0653 (59.139 Hz) |
+| ring | ss_cold: 0 C, 1.5 V, 2 runs (`--corner ss_cold` puts f27_tt there too) | 64.9 | 31.4 | f_hz 38.4039 | 38.403 |
+
+tempco at tt, same seeds (`--samples 2`, runs base_tempco_s2 and
+new_tempco_tt), error_c at 0, 10, 30, 40, 50, 70 C (20 and 60 C are the trim
+points, 0):
+
+| Run | before | after |
+|---|---|---|
+| nominal | -0.0049 -0.0018 0.0003 0.0011 0.0008 -0.0033 | -0.0049 -0.0017 0.0001 0.0011 0.0008 -0.0034 |
+| sample 1 | -0.0078 -0.0028 0.0017 0.0022 0.0020 -0.0039 | -0.0075 -0.0027 0.0017 0.0023 0.0020 -0.0040 |
+| sample 2 | -0.0100 -0.0041 0.0023 0.0029 0.0024 -0.0054 | -0.0099 -0.0039 0.0023 0.0028 0.0022 -0.0057 |
+
+The frequencies agree within 0.004% at tt (868.48 and 868.473 Hz at 20 C,
+nominal). At fs, 0 C, the new run reads 0.025% lower (59.139 against 59.154
+Hz; its bound is 1/3480 of the period, the tt law's prediction, against
+1/1000 before), 0.003 C of error. The ripple figure moved from 0.0219% to 0.0243%: the two counted
+periods now start one period earlier and the ripple starts at the OUT fall
+before them, so the ripple's phase against the edges differs; both sit at
+the bench's resolution (design review S6: 0.003 to 0.006% at tt with 5 and
+2.5 ns bounds). The ripple run is still 131 s: the steps under ripple
+(about 4 ns each over two periods) dominate, not the start-up.
+
+Per tempco run at tt the CPU falls from 294 s to about 87 s for a sample
+and 105 s for the nominal run with its guard (the --samples 2 total, less
+the nominal run by hand). Scaled to CI's 35 tempco runs, about 52 CPU-min
+against 172 on this quiet machine (250 in the loaded CI run); not measured
+as a whole CI.
+
+### Failures met while changing the benches
+
+- `let` vectors live in the current plot, and each `tran` or `destroy
+  all` leaves them behind: values that must outlive a run are kept as
+  `set` strings (tpws, tmxs, tw0...).
+- An `if` whose expression fails (an unknown function, an undefined
+  vector) prints an error and is taken as false, so a check written as "if
+  bad then fail" passes silently. The checks set a flag only when the good
+  condition evaluates true, and fail on the flag.
+- ngspice has no `sum()`; the counts come from mean() x length and are
+  compared within 0.5, not with `=` (a count of 1 read as 0.99999 and
+  failed the first edge check).
+- The stop point after OUT's counted rise can fall on the crossing's own
+  time: the edge window ends 1 ppm of a period before the rise.
+- `stop when time > 0` on the first point leaves a one-point (scalar)
+  vector that cannot be indexed: the temperature run stops after 2 ns.
