@@ -294,6 +294,15 @@ the nominal run by hand). Scaled to CI's 35 tempco runs, about 52 CPU-min
 against 172 on this quiet machine (250 in the loaded CI run); not measured
 as a whole CI.
 
+Runs after the change only, for the paths the tt runs do not take:
+ring at ff_hot (`--corner ff_hot`, 2 runs, 38.5 s CPU): 87,992 Hz at 70 C
+and 1313.73 Hz at 0 C, each in two passes (the tt law's bound was more than
+10% over 1/1000 of these shorter periods). startup at fs (4 runs, 79.6 s):
+0.79, 0.74, 0.71 and 0.64 periods at 0 C 1.5 V, 0 C 1.95 V, 70 C 1.5 V,
+70 C 1.95 V; at 0 C, 1.5 V OUT rose again 1 us after enable (rise 2 at
+3.06 us), and the steady oscillation was found from rise 3. Not run: the
+ripple bench's failure over 10 ns and the start-up's 99-period path.
+
 ### Failures met while changing the benches
 
 - `let` vectors live in the current plot, and each `tran` or `destroy
