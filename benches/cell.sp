@@ -1,21 +1,4 @@
 Korro one-cell bench: one leak edge of korro_cell in N_leak, with its real neighbours
-* Not a locked row; run first when sizing the cell (design review R1, R2, R8).
-* Driver: a korro_cell in Standard mode (fast edges) fed from a pulse source
-* through 10 kohm. DUT: korro_cell in N_leak. Load: a korro_cell (the real
-* next stage, whose X is the DUT's keeper gate K), with its own supply vld so
-* its stage-1 crowbar current can be read, and a second cell behind it.
-* Static copy xst: A low (X high), Y held 0.25 V under VDDS by vyf, so the
-* timing current (leak stack plus junctions, less the opposing PMOS leakage)
-* is read as the mean of i(vyf) over the edge.
-* The driver pulls Y up at 1 us and lets the leak start at 21 us, so the
-* leak stack's inner nodes start as in the running ring (no .op state).
-* Prints at 1.5 V and 1.95 V (the supply range):
-*   tleak_us  DUT X rising to the load's X leaving 0.2 V (one leak time)
-*   swing_v   S = Y before the edge less Y when the load trips
-*   ileak_pa  timing current, Y at VDDS - 0.25 V
-*   cy_ff     C_Y = I * t_leak / S
-*   iload_na  load cell's mean supply current during the edge (crowbar)
-* The run stops once the load has tripped (one edge, no fixed long window).
 .include $ROOT/cells/korro_cell.spice
 vsup vdds 0 {vdd}
 vld vddl 0 {vdd}

@@ -1,14 +1,4 @@
 Korro controller in ngspice: korro_ctrl (Icarus Verilog) through d_cosim
-* One N_leak run on an ideal 10 kHz ring and a 4 MHz reference, then a write
-* of trim20. Expected: count = 2 * 4 MHz * 100 us = 800 (+-1), err = 0,
-* trim20 = 800.
-*
-* Run from the project root (the .vvp path is relative to it):
-*   make -C rtl                      builds build/rtl/korro_ctrl_cosim.vvp
-*   ngspice -b benches/cosim_demo.sp
-* or both at once: make -C rtl cosim
-* Needs ngspice with XSPICE and ivlng (lib/ngspice/ivlng.so, ivlng.vpi) and
-* Icarus Verilog's libvvp.so where ivlng can dlopen it.
 
 .param vdd=1.8
 

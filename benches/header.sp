@@ -1,19 +1,4 @@
 Korro header bench: VDDS droop within a ring period, and 10 MHz ripple from VDD to VDDS
-* The set-up of benches/ring.sp (korro_core at the corner's VDD, EN, NLEAK
-* and PLEAK from vddd through 1 kohm, OUT into an inverter on vddd); EN rises
-* at 2 us. Pass 1, coarse, times the period T. Pass 2, no ripple, step bound
-* T/2000, to OUT's 4th rising edge: VDDS over rise 3 to 4 (one steady
-* period). Pass 3: the same with 25 mV (50 mVpp) 10 MHz on VDD from OUT's
-* 3rd rising edge (tr), stopped at tr + 8 us; the 10 MHz parts of VDDS and
-* VDD, less their means, are projected on sine and cosine over the 50 whole
-* ripple cycles from tr + 3 us (the filter's start transient, a few R_on C,
-* has died out).
-* Run at 70 C for the droop (--at temp=70); the 10 MHz ratio is read at any corner.
-* Prints:
-*   droop_mv     VDDS peak to peak over the steady period, no ripple
-*   drop_mv      VDD less VDDS's mean over that period
-*   vdds_10m_db  |VDDS / VDD| at 10 MHz in dB (design review R4: <= -20)
-*   maxstep_ns   largest time step in the projection window
 .param rip = 0 tr = 1
 vdd vdd 0 dc {vdd} sin({vdd} {rip} 10meg {tr} 0 0)
 vlog vlog 0 {vddd}

@@ -1,35 +1,4 @@
 Korro leakage bench: the currents on one cell's leak node Y, split by contributor
-* Not a locked row (design review R6). One korro_cell (xst) in N_leak with A
-* low (X high), Y held 0.25 V under VDDS by vyf as in the cell bench's static
-* copy; its real next stage (xnx, A = Y) sets the keeper's gate K. Each
-* contributor is read from the kit's BSIM4 devices (@ probes; needs the
-* schematic netlist's device names): channel [id], drain junction [ibd],
-* impact ionisation [isub], gate currents [igs] [igd] [igb]. Every current
-* is counted positive out of Y (the timing direction); their sum is checked
-* against i(vyf) (resid_pa).
-* The cell gives its drains' pd without the gate edges, while the kit's
-* cards use perMod = 1 (pd with the gate edges, less W x nf in the model):
-* the N-leak top drain's effective perimeter comes out negative and its
-* junction current falls to gmin. Copies xjn1, xjnb, xjp2 (gate off, source
-* tied to drain, on vyj at Y's voltage) carry the same drains with pd = the
-* strips' whole perimeter, gate edges included: the junction leakage that a
-* drawn Y will have.
-* Static run from 0 V (uic) to 1000 s, steps up to 20 s, so the stack's
-* middle node and the pull-up pair's inner node reach their leakage balance
-* (settled within 10 ms at tt, 70 C); figures are the last time point, and
-* drift_pct is the change of the total from 500 s to the end.
-* At 0, 20, 60 and 70 C, the corner's VDD. Prints per temperature (suffix
-* _tT), in pA:
-*   stack     N-leak stack channel (the timing current)
-*   pullup    pull-up PMOS pair channel (negative: into Y)
-*   keeper    keeper's K device channel
-*   bypass    N-leak bypass channel
-*   gate      the next stage's four gates on Y
-*   jn, jp    n+ and p+ drain junctions on Y with impact ionisation, as
-*             the cell's netlist gives them (jp negative: into Y)
-*   jn_full, jp_full   the same drains' junctions with whole perimeters
-*   ratio     stack over the sum of every current into Y, full junctions
-*   ratio_all stack over the sum of the magnitudes of all other currents
 .include $ROOT/cells/korro_cell.spice
 vsup vdds 0 {vdd}
 vyf yf 0 {vdd-0.25}

@@ -1,11 +1,4 @@
 Korro modes bench: P_leak, Standard and the reserved setting (both leak) oscillate
-* The set-up of benches/ring.sp with NLEAK and PLEAK set per mode:
-*   P_leak   NLEAK=0 PLEAK=1   (Y rises through the P-leak stacks)
-*   Standard NLEAK=0 PLEAK=0   (both sections bypassed: a fast ring)
-*   reserved NLEAK=1 PLEAK=1   (both edges leak-timed; the controller refuses it, R9)
-* Each mode: a coarse pass for the step bound, then a counted run to OUT's
-* 5th rising edge, the frequency from rises 3 to 5.
-* Figures: f_pleak, f_standard, f_reserved (Hz).
 .param nlv = 0 plv = 1
 vdd vdd 0 {vdd}
 vlog vlog 0 {vddd}

@@ -1,10 +1,4 @@
 Korro reference-path bench: korro_ctrl counts an ideal 50 us ring against the 4 MHz reference
-* The system bench's clock, host signals and bridges (benches/system.sp),
-* with the ring input fed by a pulse source (50 us period, 1 ns edges,
-* through 1 kohm) in place of the core: the count must be
-* 2 x 4 MHz x 50 us = 400. A reference edge that reached the controller
-* through an unknown state would clock it twice (design review R7).
-* Figures: ref_count (400 expected), ref_err (1 if the controller set err).
 .param vth_l = {vddd/2}
 vlog vlog 0 {vddd}
 vclk clk0 0 pulse(0 {vddd} 0 1n 1n 124n 250n)

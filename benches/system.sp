@@ -1,17 +1,4 @@
 Korro system bench: korro_core with korro_ctrl (Icarus, d_cosim) converting once in N_leak
-* The whole circuit: the sensor core on transistors, the controller as RTL
-* in d_cosim. The 4 MHz reference comes from a pulse source with 1 ns edges
-* through 1 kohm (and 10 fF of wire and flop input). The controller's en,
-* nleak and pleak drive the core through dac_bridge outputs on vddd and
-* 1 kohm with 1 ns edges; OUT loads a kit inverter and reaches the
-* controller through an adc_bridge. Every adc_bridge has in_low = in_high
-* (half its supply), so no edge passes through an unknown state (R7).
-* Figures:
-*   code_err_lsb  count less the reference count of the two periods that
-*                 were counted (2 x 4 MHz x T, from OUT's analog edges)
-*   count         the code
-* The reference path alone (each clock counted once, R7) is benches/refpath.sp.
-* The run stops when done rises.
 .param vth_l = {vddd/2}
 .param vth_s = {vdd/2}
 vdd vdd 0 {vdd}

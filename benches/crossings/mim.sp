@@ -1,6 +1,4 @@
 Korro MIM bench: C_VDDS of the header's six MIM capacitors at the corner's passive set
-* The header's capacitors (sky130_fd_pr__cap_mim_m3_1, 30 x 30 um, six in
-* parallel) on a 1 V, 1 MHz AC source. Prints cvdds_pf.
 vs a 0 dc 0 ac 1
 xc1 a 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc2 a 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -1,12 +1,4 @@
 Korro squarer bench: korro_squarer's input trip levels, hysteresis and supply current
-* korro_squarer on VDDS = VDD, EN from vddd through 1 kohm; IN ramps from
-* 0 V to VDDS and back (100 us each way, through 10 kohm), so it crosses
-* both trip levels slowly; OUT loads the ring bench's sky130_fd_sc_hd__inv_1
-* devices on vddd. Prints:
-*   trip_up_v, trip_dn_v  IN where OUT switches on the rising and the falling ramp
-*   hyst_mv               trip_up_v - trip_dn_v
-*   iq_na                 VDDS current with IN held low (2 to 10 us)
-*   iramp_na              mean VDDS current over both ramps
 .include $ROOT/cells/korro_squarer.spice
 vdd vdd 0 {vdd}
 vdds vdds 0 {vdd}

@@ -1,17 +1,4 @@
 Korro VDDS bench: the header's settling and DC drop, and the squarer's OUT swing, in the core
-* The set-up of benches/ring.sp (korro_core at the corner's VDD, EN, NLEAK
-* and PLEAK from vddd through 1 kohm, OUT into an inverter on vddd). EN rises
-* at 2 us; VDDS starts clamped at 0 V. OUT's first rise comes with EN (TAP
-* starts low). Counted run: a coarse pass to OUT's 3rd rising edge gives the
-* period T (rise 2 to 3); the run then stops at OUT's 4th rising edge with
-* the step bounded to T/500. Steady window: OUT rise 3 to rise 4.
-* Prints:
-*   t90_ns       EN (vddd/2) to VDDS at 90% of VDD
-*   tset_ns      EN to VDDS within 1% of VDD of its steady mean
-*   drop_mv      VDD less VDDS's mean over the steady window
-*   droop_mv     VDDS's peak-to-peak over the steady window
-*   out_lo_v, out_hi_v   OUT's lowest and highest level over that window
-*   out_swing    (out_hi_v - out_lo_v) / VDD
 vdd vdd 0 {vdd}
 vlog vlog 0 {vddd}
 ven en0 0 pulse(0 {vddd} 2u 1n 1n 1 2)

@@ -94,6 +94,41 @@ controller in d_cosim:
     signoff sim signoff/korro.toml system --corner tt --at temp=27
     signoff sim signoff/korro.toml system --corner tt --at temp=70
 
+## Benches
+
+Plain ngspice decks (benches/) on korro_core with the set-up of the ring
+bench unless said: the core at the corner's VDD; EN, NLEAK and PLEAK from the
+logic supply vddd through 1 kohm with 1 ns edges; EN rises at 2 us; OUT loads
+a sky130_fd_sc_hd__inv_1's two devices on vddd, as the controller's
+synchroniser does. Every run is counted, not timed: it waits for VDDS within
+10% of VDD, then counts whole OUT periods; its step bound is 1/1000 of a
+period predicted from an ln F law (tempco: from the temperatures before), and
+a second pass runs at 1/1000 of the measured period when the prediction was
+more than 10% off. Each counted period must hold one OUT rise and one fall of
+every leak node, and a ring that stops (no edge within 20 predicted periods)
+ends the run with an error: never a number.
+
+| Bench | What it does | Prints |
+|---|---|---|
+| ring | one counted steady period in N_leak | f_hz; hi_ns, lo_ns (OUT's high and low time, R3) |
+| supply | one counted period at each of 1.5, 1.65, 1.8 and 1.95 V, each bound from the supply before | fchange_pct ((largest - smallest) / f at 1.8 V) |
+| tempco (tempco.py) | 0 to 70 C in 10 C steps, one counted period each; trim at 20 and 60 C through the product code; at tt, nominal: 20 and 60 C again at half the step bound (S5) | error_c at each temperature; guard_20c_pct, guard_60c_pct (fails over 0.3%) |
+| ripple | two counted periods without and with 50 mVpp, 10 MHz on VDD from the clean run's OUT fall | fshift_pct; out_edges (OUT rises a ring period); max_step_ns (largest step under ripple; fails over 10 ns, S6) |
+| startup | OUT rises 1 to 5 from EN; rise 4 to 5 is the steady period | periods (EN to the first full-swing period within 10% of steady) |
+| current | one whole steady period | idd_ua (mean VDD current) |
+| system | the core with korro_ctrl in d_cosim (Icarus): 4 MHz reference through 1 kohm with 1 ns edges, en, nleak and pleak through dac_bridges on vddd, OUT through an adc_bridge with in_low = in_high (R7); stops when done rises | code_err_lsb (code less 2 x 4 MHz x the two counted periods, from OUT's analog edges); count |
+| header | one steady period without ripple, then 50 mVpp at 10 MHz on VDD, projected on sine and cosine over 50 cycles after the filter's start | droop_mv (VDDS peak to peak a period), drop_mv (VDD less VDDS's mean), vdds_10m_db (R4), maxstep_ns |
+| modes | P_leak, Standard and reserved settings | f_pleak, f_standard, f_reserved |
+| refpath | the system bench's reference path with an ideal 50 us ring in place of the core (R7) | ref_count (400 expected), ref_err |
+| cell | one korro_cell in N_leak between a Standard-mode driver and its real next stage, and a static copy with Y held 0.25 V under VDDS; at 1.5 and 1.95 V | tleak_us, swing_v, ileak_pa, cy_ff, iload_na |
+| leakage | one cell's leak node held 0.25 V under VDDS, settled for 1000 s; every current on Y from the devices' own probes, with copies of the drains at their whole drawn perimeter (the cell's pd leaves out the gate edges); 0, 20, 60 and 70 C (R6; `make leakage`) | stack, pullup, keeper, bypass, gate, jn, jp, jn_full, jp_full, ratio, ratio_all (pA) |
+| crossings/ | the shortest benches at the crossing corners (`make crossings`): vdds (VDDS settling and drop), squarer (trip levels, hysteresis, current), mim (C_VDDS at each capacitor corner) | see the design notes, "Crossings" |
+
+rtl/ holds the controller's own benches: tb_smoke.sv (Icarus, self-checking)
+and benches/cosim_demo.sp, the controller alone in ngspice on an ideal 10 kHz
+ring (`make -C rtl cosim`; count 800 expected, and trim20 = 800 after a
+write).
+
 ## Set up, run, test
 
     make setup        # the Python package korro (product code) and pytest
