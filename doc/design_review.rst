@@ -44,8 +44,10 @@ whose run does not exist yet says so, and its part stands in signoff/pending.
        synchroniser misses pulses.
      - high
      - TAP is X3, the stage-1 output of cell 3.
-     - benches/ring.sp prints OUT's shortest high and low time (hi_ns,
-       lo_ns); benches/system.sp (row code_70c).
+     - benches/ring.sp prints OUT's high and low time (hi_ns, lo_ns),
+       held to 500 ns by the project's rows out_high and out_low at 70 C,
+       1.5 V, every corner (the crossings' least: 4.52 us high at ff, 70 C,
+       1.5 V); benches/system.sp (row code_70c).
    * - R4
      - ripple at 70 C: 10 MHz ripple moves the stage-1 trip and makes
        stages chatter.
@@ -53,23 +55,29 @@ whose run does not exist yet says so, and its part stands in signoff/pending.
      - korro_header is a low-pass filter: PMOS switch W 0.42 / L 0.6
        (about 20 kohm at ff, 70 C) and 10.8 pF of MIM capacitance.
      - benches/ripple.sp (row ripple) also prints out_edges, OUT rising
-       edges per ring period. A header bench printing VDDS/VDD at 10 MHz is
-       not built yet (listed).
+       edges per ring period; benches/header.sp prints VDDS/VDD at 10 MHz,
+       held to -20 dB by the project's row vdds_filter at 0 and 70 C,
+       1.95 V (crossings: -21.6 dB at worst, ff, 0 C, 1.95 V, capacitors
+       low), and the VDDS droop (row vdds_droop, plan's 50 mV).
    * - R5
      - terr at 0 C: gmin = 1e-12 S swamps the picoampere timing current.
      - high
      - gmin = 1e-18 in signoff/korro.toml [spice] options, with abstol,
        chgtol and reltol sized for pA edges (design notes, "Simulator:
        time step and tolerances for picoampere edges").
-     - The guard run (f at 0 C, fs, gmin 1e-18 against 1e-17) is not built
-       yet (listed).
+     - `make gmin-guard`: ring at fs, 0 C, gmin 1e-18 against 1e-17:
+       59.1539 against 59.1537 Hz, -0.0003% (fails at 0.2%; design
+       notes, "gmin guard").
    * - R6
      - terr at 70 C: n+ junctions on Y add a steeper Arrhenius term; fs is
        the worst N-to-P leak ratio.
      - medium
      - Every device carries ad, as, pd and ps; the top drains share strips.
-     - benches/tempco.py (row terr) at every corner; the one-cell leakage
-       breakdown on Y at 0, 20, 60 and 70 C is not built yet (listed).
+     - benches/tempco.py (row terr) at every corner; `make leakage`
+       (benches/leakage.sp): the one-cell breakdown on Y at 0, 20, 60 and
+       70 C at tt and fs; the least ratio of the stack to all other
+       currents on Y is 41 (fs, 70 C; fails under 20; design notes,
+       "Leakage breakdown on Y").
    * - R7
      - code_70c: an adc_bridge with in_low < in_high passes an unknown
        state and each reference edge clocks twice.
