@@ -1,0 +1,388 @@
+import sys
+import klayout.db as db
+
+# ---- layers (GDS layer, datatype) --------------------------------------------
+LY = {'nwell': (64, 20), 'diff': (65, 20), 'tap': (65, 44), 'poly': (66, 20), 'licon': (66, 44),
+      'npc': (95, 20), 'nsdm': (93, 44), 'psdm': (94, 20), 'lvtn': (125, 44), 'hvtp': (78, 44),
+      'li': (67, 20), 'mcon': (67, 44), 'm1': (68, 20), 'via': (68, 44), 'm2': (69, 20),
+      'via2': (69, 44), 'm3': (70, 20), 'via3': (70, 44), 'm4': (71, 20), 'capm': (89, 44)}
+TXT = {'li': (67, 5), 'm1': (68, 5), 'm2': (69, 5), 'm4': (71, 5)}
+PIN = {'li': (67, 16), 'm1': (68, 16), 'm2': (69, 16), 'm4': (71, 16)}
+
+
+def g(v):
+    return round(v / 0.005) * 0.005
+
+
+class Cell:
+    """Shapes by layer; implants, Vt marks and npc are grown from what the
+    devices record and merged when the cell is finished."""
+
+    def __init__(self, ly, name):
+        self.ly, self.c = ly, ly.create_cell(name)
+        self.reg = {k: db.Region() for k in ('ndiff', 'pdiff', 'ntap', 'ptap', 'lvt', 'hvt', 'npc')}
+
+    def box(self, lay, x0, y0, x1, y1):
+        b = db.DBox(g(min(x0, x1)), g(min(y0, y1)), g(max(x0, x1)), g(max(y0, y1)))
+        self.c.shapes(self.ly.layer(*LY[lay])).insert(b)
+        return b
+
+    def add(self, key, b):
+        self.reg[key].insert(b.to_itype(self.ly.dbu))
+
+    def label(self, lay, x, y, text, pin=True):
+        self.c.shapes(self.ly.layer(*TXT[lay])).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+        if pin:
+            self.c.shapes(self.ly.layer(*PIN[lay])).insert(db.DBox(x - 0.07, y - 0.07, x + 0.07, y + 0.07))
+
+    def place(self, sub, x, y):
+        self.c.insert(db.DCellInstArray(sub.c.cell_index(), db.DTrans(db.DVector(x, y))))
+
+    def finish(self):
+        u = lambda v: int(round(v / self.ly.dbu))
+        grow = lambda r, s, close: r.sized(u(s)).sized(u(close)).sized(-u(close))
+        r = self.reg
+        for lay, reg in (('nsdm', grow(r['ndiff'] + r['ntap'], 0.125, 0.19)),
+                         ('psdm', grow(r['pdiff'] + r['ptap'], 0.125, 0.19)),
+                         ('lvtn', grow(r['lvt'], 0.18, 0.19)), ('hvtp', grow(r['hvt'], 0.18, 0.19)),
+                         ('npc', grow(r['npc'], 0.1, 0.135))):
+            self.c.shapes(self.ly.layer(*LY[lay])).insert(reg.merged())
+        return self
+
+
+# ---- wires and vias ------------------------------------------------------------
+def hw(c, lay, y, x0, x1, w=0.3):
+    return c.box(lay, x0, y - w / 2, x1, y + w / 2)
+
+
+def vw(c, lay, x, y0, y1, w=0.3):
+    return c.box(lay, x - w / 2, y0, x + w / 2, y1)
+
+
+def mcon(c, x, y):
+    c.box('mcon', x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    c.box('li', x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+    c.box('m1', x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+
+def via1(c, x, y):
+    c.box('via', x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    c.box('m1', x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+    c.box('m2', x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+
+def via2(c, x, y):
+    c.box('via2', x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    c.box('m2', x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    c.box('m3', x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def via3(c, x, y):
+    c.box('via3', x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    c.box('m3', x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    c.box('m4', x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def stack(c, x, y, top):
+    """li up to metal 'top' at one point."""
+    mcon(c, x, y)
+    if top in ('m2', 'm3'):
+        via1(c, x, y)
+    if top == 'm3':
+        via2(c, x, y)
+
+
+# ---- a MOS strip: diffusion along x, gates across it -----------------------------
+class Strip:
+    pass
+
+
+def strip(c, x, y, kind, w, seq, vert=False):
+    """Diffusion of width w from (x, y) along x (or along y if vert), with seq of
+    ('c',) a contacted source/drain, ('u', gap) a plain gap, or
+    ('g', L, vt, side[, at]) a gate: side 'n' or 's' a contact pad above or below
+    (right or left if vert), 'N' or 'S' a poly bar shared by all such gates,
+    at the pad's place along a long gate. Returns the li boxes: .sd, .pad, .bar."""
+    def put(lay, x0, y0, x1, y1):
+        if vert:
+            return c.box(lay, x + y0, y + x0, x + y1, y + x1)
+        return c.box(lay, x + x0, y + y0, x + x1, y + y1)
+
+    def contact(cx, py):       # poly licon, li and npc at (cx, py..py+0.33)
+        c.add('npc', put('licon', cx - 0.085, py + 0.08, cx + 0.085, py + 0.25))
+        return put('li', cx - 0.165, py + 0.08, cx + 0.165, py + 0.25)
+
+    s = Strip()
+    s.sd, s.pad, s.bar, s.gate = [], [], {}, []
+    bars, t = {'N': [], 'S': []}, 0.0
+    for it in seq:
+        if it[0] == 'c':
+            cx = t + 0.165
+            nl = max(1, int((w - 0.29) / 0.34 + 1e-6) + 1)
+            y0 = g(w / 2 - (nl * 0.34 - 0.17) / 2)
+            for k in range(nl):
+                put('licon', cx - 0.085, y0 + k * 0.34, cx + 0.085, y0 + k * 0.34 + 0.17)
+            s.sd.append(put('li', cx - 0.085, min(y0 - 0.08, w / 2 - 0.2), cx + 0.085,
+                            max(y0 + nl * 0.34 - 0.09, w / 2 + 0.2)))
+            t += 0.33
+        elif it[0] == 'u':
+            t += it[1]
+        else:
+            L, vt, side = it[1], it[2], it[3]
+            at = it[4] if len(it) > 4 else L / 2
+            lo, hi, pads = -0.13, w + 0.13, {}
+            for sd_ in side:
+                py = w + 0.17 if sd_ in 'nN' else -0.5
+                if sd_ in 'nN':
+                    hi = w + 0.17
+                else:
+                    lo = -0.17
+                if sd_ in 'NS':
+                    bars[sd_].append((t, t + L))
+                    continue
+                pw = max(0.33, min(L, 0.5))
+                put('poly', t + at - pw / 2, py, t + at + pw / 2, py + 0.33)
+                pads[sd_] = contact(t + at, py)
+            put('poly', t, lo, t + L, hi)
+            s.gate.append(put('poly', t, 0, t + L, w))
+            if vt:
+                c.add(vt, s.gate[-1])
+            s.pad.append(pads)
+            t += L
+    for sd_, spans in bars.items():
+        if spans:
+            a, b = spans[0][0], spans[-1][1]
+            if b - a < 0.33:
+                a, b = (a + b) / 2 - 0.165, (a + b) / 2 + 0.165
+            py = w + 0.17 if sd_ == 'N' else -0.5
+            put('poly', a, py, b, py + 0.33)
+            s.bar[sd_] = contact((a + b) / 2, py)
+    c.add(kind + 'diff', put('diff', 0, 0, t, w))
+    s.len = t
+    return s
+
+
+def tap(c, x0, y0, x1, y1, kind):
+    """Contacted tap (kind 'p' substrate, 'n' well), licons along x; returns its li."""
+    c.add(kind + 'tap', c.box('tap', x0, y0, x1, y1))
+    n = int((x1 - x0 - 0.41) / 0.34 + 1e-6) + 1
+    cy, xs = (y0 + y1) / 2, g((x0 + x1) / 2 - (n * 0.34 - 0.17) / 2)
+    for k in range(n):
+        c.box('licon', xs + k * 0.34, cy - 0.085, xs + k * 0.34 + 0.17, cy + 0.085)
+    return c.box('li', xs - 0.08, cy - 0.085, xs + n * 0.34 - 0.09, cy + 0.085)
+
+
+def mid(b):
+    return (b.left + b.right) / 2, (b.bottom + b.top) / 2
+
+
+# ---- row geometry ------------------------------------------------------------
+# Channel under the row: eleven metal-2 tracks over a metal-1 VSS sheet, under
+# the metal-3 VSS plate; each leak node between VSS tracks.
+TRACK = [-6.5 + 0.6 * i for i in range(11)]
+VSS_T = (0, 4, 6, 8, 10)
+T = {'XC': 1, 'XB': 2, 'XA': 3, 'T3': 5, 'T2': 7, 'T1': 9}
+SHEET = (-6.9, 0.7)           # metal-1 VSS sheet, y
+RISE = 1.2                    # metal 1 to li riser
+NW0, HC = 23.0, 34.5          # VDDS n-well from NW0; row top
+Y_NTIE, Y_NBYP, Y_VDDS, Y_PBYPB = 1.70, 2.30, 20.03, 25.255
+Y_EN, Y_VDD = 30.2, 31.2
+
+
+def well_top(c, x0, x1, net_label=None):
+    """VDDS n-well band, its tap and rail over x0..x1."""
+    c.box('nwell', x0, NW0, x1, HC)
+    t = tap(c, x0, 33.75, x1, 34.16, 'n')
+    c.box('m1', x0, 33.6, x1, 34.3)
+    for k in range(int((x1 - x0 - 0.6) / 1.2) + 1):
+        mcon(c, x0 + 0.4 + 1.2 * k, 33.955)
+    return t
+
+
+# ---- korro_cell ----------------------------------------------------------------
+WC = 23.3
+XR = {'A': 0.6, 'X': 3.3, 'K': 3.9, 'Y': 8.3}      # risers into the channel
+SHIELD = (0.15, 1.05, 4.5, 7.85, 8.75)             # VSS li between risers
+
+
+def risers(c, xs, shields, top=RISE):
+    for x in xs:
+        vw(c, 'li', x, SHEET[0], top + 0.1, 0.17)
+        mcon(c, x, top)
+    for x in shields:
+        vw(c, 'li', x, SHEET[0], 0.46, 0.17)
+        mcon(c, x, 0.3)
+
+
+def leak_block(c, x, y, net):
+    """xmnl2 (28 x 12 um) under xmnl1 (8 x 7 um), lvt, gates tied to VSS.
+    net(name) gives the net each terminal goes to; returns the Y strap."""
+    f2 = [('c',)] + [('g', 0.15, 'lvt', 'S'), ('c',)] * 28
+    f1 = [('c',)] + [('g', 0.15, 'lvt', 'N'), ('c',)] * 8
+    s2 = strip(c, x, y, 'n', 12, f2)
+    s1 = strip(c, x, y + 12.8, 'n', 7, f1)
+    # gates: poly bars to the taps below and above
+    bx, by = mid(s2.bar['S'])
+    vw(c, 'li', bx, y - 1.3, by, 0.17)
+    bx, by = mid(s1.bar['N'])
+    vw(c, 'li', bx, by, y + 20.8, 0.17)
+    # xmnl2: even strips nb, odd nm; xmnl1: even nm, odd Y
+    for k, b in enumerate(s2.sd):
+        mcon(c, mid(b)[0], y + 2.4 if k % 2 == 0 else y + 11.6)
+    hw(c, 'm1', y + 2.4, s2.sd[0].left - 0.075, s2.sd[-1].right + 0.075, 0.32)
+    hw(c, 'm1', y + 11.6, s2.sd[0].left - 0.075, s2.sd[-2].right + 0.075, 0.32)
+    for k, b in enumerate(s1.sd):
+        mcon(c, mid(b)[0], y + 13.2 if k % 2 == 0 else y + 19.4)
+    hw(c, 'm1', y + 13.2, s1.sd[0].left - 0.075, s1.sd[-1].right + 0.075, 0.32)
+    vw(c, 'm1', mid(s1.sd[0])[0], y + 11.6, y + 13.2, 0.32)
+    ys = hw(c, 'm1', y + 19.4, s1.sd[1].left - 0.075, s1.sd[-2].right + 0.075, 0.32)
+    return s2, s1, ys
+
+
+def korro_cell(ly):
+    c = Cell(ly, 'korro_cell')
+    risers(c, XR.values(), SHIELD)
+    # VSS: left shield line, stage-2 shield line, right edge line, taps
+    vw(c, 'm1', 1.2, SHEET[1], 25.7)
+    vw(c, 'm1', 4.5, SHEET[1], 23.5)
+    vw(c, 'm1', WC - 0.15, SHEET[1], 22.8)
+    tap(c, 1.5, 0.2, 2.8, 0.61, 'p')
+    mcon(c, 2.155, 0.405)
+    tap(c, 8.9, 0.2, 22.7, 0.61, 'p')
+    for k in range(14):
+        mcon(c, 9.25 + k * 1.0, 0.405)
+    t = tap(c, 8.9, 22.2, 22.7, 22.61, 'p')
+    hw(c, 'm1', 22.405, 9.0, WC, 0.32)
+    for k in range(13):
+        mcon(c, 9.4 + k * 1.0, 22.405)
+    # signal lines, metal 1, from the risers up
+    vw(c, 'm1', XR['A'], RISE - 0.16, 24.3)
+    vw(c, 'm1', XR['X'], RISE - 0.16, 23.3)
+    vw(c, 'm1', XR['K'], RISE - 0.16, 5.95)
+    vw(c, 'm1', XR['Y'], RISE - 0.16, 23.8)
+
+    # ---- stage 1: vertical strips, footer below, head above -----------------
+    x1 = 1.95
+    sn = strip(c, x1, 1.0, 'n', 0.42, [('c',), ('g', 19, None, 'n', 18.7), ('u', 0.3),
+                                        ('g', 0.15, None, 'S'), ('u', 0.3), ('g', 0.15, None, 'S'),
+                                        ('c',)], vert=True)
+    sp = strip(c, x1, 23.3, 'p', 0.42, [('c',), ('g', 0.35, 'lvt', 'S'), ('u', 0.3),
+                                         ('g', 0.35, 'lvt', 'S'), ('u', 0.5),
+                                         ('g', 8, None, 's', 0.4), ('c',)], vert=True)
+    vw(c, 'li', 2.155, 0.32, sn.sd[0].top, 0.17)               # footer source to tap
+    x, y = mid(sn.pad[0]['n'])                                  # footer gate: VDDS
+    stack(c, x, y, 'm2')
+    for b in (sn.bar['S'], sp.bar['S']):                        # A gates
+        y = mid(b)[1]
+        hw(c, 'li', y, XR['A'] - 0.085, b.right, 0.17)
+        mcon(c, XR['A'], y)
+    x, y = mid(sp.pad[2]['s'])                                  # head gate: VSS
+    hw(c, 'li', y, 1.115, x, 0.17)
+    mcon(c, 1.2, y)
+    vw(c, 'li', 2.155, sn.sd[1].bottom, sp.sd[0].top, 0.17)    # X
+    hw(c, 'li', 22.3, 2.07, XR['X'] + 0.085, 0.17)
+    mcon(c, XR['X'], 22.3)
+    vw(c, 'li', 2.155, sp.sd[1].bottom, 34.04, 0.17)           # head source: VDDS
+
+    # ---- stage 2, N side: xmnt, xmnb; xmn2; keeper ---------------------------
+    x2 = 5.0
+    st = strip(c, x2, 3.2, 'n', 0.42, [('c',), ('g', 0.15, None, 's'), ('c',)])
+    sb = strip(c, x2 + 1.5, 3.2, 'n', 0.42, [('c',), ('g', 0.15, None, 's'), ('c',)])
+    s2 = strip(c, x2, 4.4, 'n', 0.42, [('c',), ('g', 0.15, None, 'n'), ('c',)])
+    sk = strip(c, x2, 6.2, 'n', 1.0, [('c',), ('g', 0.15, None, 'n'), ('u', 0.5),
+                                       ('g', 0.25, 'lvt', 's'), ('c',)])
+    for s, yl in ((st, Y_NTIE), (sb, Y_NBYP)):                  # NTIE, NBYP
+        x, y = mid(s.pad[0]['s'])
+        mcon(c, x, y)
+        vw(c, 'm1', x, yl, y, 0.32)
+        via1(c, x, yl)
+    for s in (st, s2, sk):                                      # VSS sources
+        y = mid(s.sd[0])[1]
+        hw(c, 'li', y, 4.415, s.sd[0].right, 0.17)
+        mcon(c, 4.5, y)
+    for b in (sb.sd[1], sk.sd[-1]):                             # Y drains
+        y = mid(b)[1]
+        hw(c, 'li', y, b.left, XR['Y'] + 0.085, 0.17)
+        mcon(c, XR['Y'], y)
+    for b in (s2.pad[0]['n'], sk.pad[0]['n']):                  # X gates
+        y = mid(b)[1]
+        hw(c, 'li', y, XR['X'] - 0.085, b.right, 0.17)
+        mcon(c, XR['X'], y)
+    y = mid(sk.pad[1]['s'])[1]                                  # K gate
+    hw(c, 'li', y, XR['K'] - 0.085, sk.pad[1]['s'].right, 0.17)
+    mcon(c, XR['K'], y)
+    # nb: xmnt, xmnb and xmn2 joined in li, then over the Y line in metal 2
+    y = mid(st.sd[1])[1]
+    hw(c, 'li', y, st.sd[1].left, sb.sd[0].right, 0.17)
+    vw(c, 'li', mid(st.sd[1])[0], y, mid(s2.sd[1])[1], 0.17)
+    x = mid(st.sd[1])[0]
+    mcon(c, x, 4.0)
+    via1(c, x, 4.0)
+
+    # ---- leak stack --------------------------------------------------------------
+    l2, l1, ys = leak_block(c, 8.9, 1.6, None)
+    hw(c, 'm1', ys.center().y, XR['Y'], ys.left)
+    hw(c, 'm2', 4.0, x, mid(l2.sd[0])[0] + 0.16, 0.32)
+    via1(c, mid(l2.sd[0])[0], 4.0)
+
+    # ---- stage 2, P side: xmp2a, xmp2b (hvt); P-leak pair and bypass ----------
+    c.box('nwell', 0, NW0, WC, HC)
+    well_top(c, 0, WC)
+    p2 = strip(c, x2, 23.4, 'p', 0.42, [('c',), ('g', 0.15, 'hvt', 'S'), ('u', 0.3),
+                                         ('g', 0.15, 'hvt', 'S'), ('c',)])
+    pl = strip(c, 9.5, 24.5, 'p', 2.0, [('c',), ('g', 0.35, 'lvt', 'N'), ('u', 0.3),
+                                         ('g', 0.35, 'lvt', 'N'), ('c',)])
+    pb = strip(c, 12.0, 24.5, 'p', 0.42, [('c',), ('g', 0.15, None, 'n'), ('c',)])
+    b = p2.bar['S']                                             # X gates
+    hw(c, 'li', mid(b)[1], XR['X'] - 0.085, b.right, 0.17)
+    mcon(c, XR['X'], mid(b)[1])
+    y = mid(p2.sd[1])[1]                                        # Y drain
+    hw(c, 'li', y, p2.sd[1].left, XR['Y'] + 0.085, 0.17)
+    mcon(c, XR['Y'], y)
+    # pp: xmp2a source to the P-leak pair and the bypass
+    xp = mid(p2.sd[0])[0]
+    mcon(c, xp, mid(p2.sd[0])[1])
+    vw(c, 'm1', xp, mid(p2.sd[0])[1], 24.2, 0.32)
+    hw(c, 'm1', 24.2, xp - 0.16, mid(pb.sd[0])[0] + 0.16, 0.32)
+    for b in (pl.sd[0], pb.sd[0]):
+        x, y = mid(b)
+        mcon(c, x, y)
+        vw(c, 'm1', x, 24.2, y, 0.32)
+    for b in (pl.sd[1], pb.sd[1]):                              # VDDS
+        x, y = mid(b)
+        mcon(c, x, y)
+        vw(c, 'm1', x, y, 33.6, 0.32)
+    b = pl.bar['N']                                             # P-leak gates: VDDS
+    hw(c, 'li', mid(b)[1], b.left, pl.sd[1].right, 0.17)
+    vw(c, 'li', mid(pl.sd[1])[0], pl.sd[1].top - 0.1, mid(b)[1], 0.17)
+    vw(c, 'm2', mid(pb.sd[1])[0], Y_VDDS, mid(pb.sd[1])[1], 0.32)  # footer gates' VDDS
+    via1(c, *mid(pb.sd[1]))
+    x, y = mid(pb.pad[0]['n'])                                  # PBYPB
+    hw(c, 'li', y, x, x + 0.8, 0.17)
+    stack(c, x + 0.8, y, 'm2')
+    return c.finish()
+
+
+def cell_test(ly):
+    """korro_cell alone, with its own rails and labels, for a first LVS."""
+    c = korro_cell(ly)
+    c.box('m1', -0.3, SHEET[0], WC, SHEET[1])
+    c.box('nwell', -0.5, NW0, WC + 0.5, HC + 0.3)
+    for n, x in XR.items():
+        c.label('li', x, SHEET[0] + 0.2, n)
+    for n, y in (('NTIE', Y_NTIE), ('NBYP', Y_NBYP), ('PBYPB', Y_PBYPB)):
+        hw(c, 'm2', y, -0.3, WC, 0.32)
+        c.label('m2', 0, y, n)
+    hw(c, 'm2', Y_VDDS, -0.3, WC, 0.32)
+    c.label('m2', 0, Y_VDDS, 'VDDS')
+    c.label('m1', 0.2, 33.95, 'VDDS')
+    c.label('m1', 0.2, -3.0, 'VSS')
+    return c
+
+
+if __name__ == '__main__':
+    ly = db.Layout()
+    ly.dbu = 0.001
+    if len(sys.argv) > 1 and sys.argv[1] == 'cell':
+        cell_test(ly)
+        ly.write('build/gds/korro_cell.gds')
