@@ -185,8 +185,8 @@ T = {'XC': 1, 'XB': 2, 'XA': 3, 'T3': 5, 'T2': 7, 'T1': 9}
 SHEET = (-6.9, 0.7)           # metal-1 VSS sheet, y
 RISE = 1.2                    # metal 1 to li riser
 NW0, HC = 23.0, 34.5          # VDDS n-well from NW0; row top
-Y_NTIE, Y_NBYP, Y_VDDS, Y_PBYPB = 1.70, 2.30, 20.03, 25.255
-Y_EN, Y_VDD = 30.2, 31.2
+Y_NTIE, Y_NBYP, Y_PBYPB = 1.70, 2.30, 25.255
+Y_EN, Y_VDD, Y_NLEAK, Y_PLEAK = 30.2, 31.2, 28.2, 29.2
 
 
 def well_top(c, x0, x1, net_label=None):
@@ -271,7 +271,8 @@ def korro_cell(ly):
                                          ('g', 8, None, 's', 0.4), ('c',)], vert=True)
     vw(c, 'li', 2.155, 0.32, sn.sd[0].top, 0.17)               # footer source to tap
     x, y = mid(sn.pad[0]['n'])                                  # footer gate: VDDS
-    stack(c, x, y, 'm2')
+    mcon(c, x, y)
+    vw(c, 'm1', x, y, 33.6, 0.32)
     for b in (sn.bar['S'], sp.bar['S']):                        # A gates
         y = mid(b)[1]
         hw(c, 'li', y, XR['A'] - 0.085, b.right, 0.17)
@@ -355,11 +356,332 @@ def korro_cell(ly):
     b = pl.bar['N']                                             # P-leak gates: VDDS
     hw(c, 'li', mid(b)[1], b.left, pl.sd[1].right, 0.17)
     vw(c, 'li', mid(pl.sd[1])[0], pl.sd[1].top - 0.1, mid(b)[1], 0.17)
-    vw(c, 'm2', mid(pb.sd[1])[0], Y_VDDS, mid(pb.sd[1])[1], 0.32)  # footer gates' VDDS
-    via1(c, *mid(pb.sd[1]))
     x, y = mid(pb.pad[0]['n'])                                  # PBYPB
     hw(c, 'li', y, x, x + 0.8, 0.17)
     stack(c, x + 0.8, y, 'm2')
+    return c.finish()
+
+
+def cmos(c, xs, yn, yp, ln=0.15, lp=0.15, vtn=None, vtp=None, wn=0.42, wp=0.42, py=None):
+    """A CMOS column: N strip [S] G [D] at yn, P strip [S] G [D] at yp, one poly
+    gate between them with its pad at py, fed from the left at (xs - 0.35).
+    Returns the N and P drain li boxes and the input point."""
+    n = strip(c, xs, yn, 'n', wn, [('c',), ('g', ln, vtn, ''), ('c',)])
+    p = strip(c, xs, yp, 'p', wp, [('c',), ('g', lp, vtp, ''), ('c',)])
+    lg = min(ln, lp)
+    c.box('poly', xs + 0.33, yn + wn, xs + 0.33 + lg, yp)
+    py = py if py is not None else yn + wn + 0.43
+    gx = xs + 0.33 + lg / 2
+    c.box('poly', gx - 0.165, py, gx + 0.165, py + 0.33)
+    c.add('npc', c.box('licon', gx - 0.085, py + 0.08, gx + 0.085, py + 0.25))
+    hw(c, 'li', py + 0.165, xs - 0.435, gx + 0.165, 0.17)
+    mcon(c, xs - 0.35, py + 0.165)
+    return n, p, (xs - 0.35, py + 0.165)
+
+
+def ptap_bus(c, x0, x1, y, vss_x):
+    """A substrate tap row whose li is the VSS bus, tied to the VSS line at vss_x."""
+    t = tap(c, x0, y, x1, y + 0.41, 'p')
+    mcon(c, vss_x, y + 0.205)
+    hw(c, 'li', y + 0.205, vss_x - 0.085, t.left, 0.17)
+    return t
+
+
+# ---- NAND2 (EN, Y5) and the mode decoder ------------------------------------------
+WN = 14.2
+XN = {'y5': 0.6, 'a1': 3.3}
+
+
+def nand_block(ly):
+    c = Cell(ly, 'korro_nand')
+    risers(c, XN.values(), (0.15, 1.05, 3.75))
+    vw(c, 'm1', 1.2, SHEET[1], 25.7)                            # VSS
+    vw(c, 'm1', 4.5, SHEET[1], 20.8)
+    vw(c, 'm1', WN - 0.15, SHEET[1], 22.8)
+    tap(c, 1.5, 0.2, 2.8, 0.61, 'p')
+    mcon(c, 2.155, 0.405)
+    vw(c, 'm1', XN['y5'], RISE - 0.16, 24.3)
+    vw(c, 'm1', XN['a1'], RISE - 0.16, 25.0)
+    # the Y5 branch copies stage 1 of the cell; EN in series (N) and parallel (P)
+    sn = strip(c, 1.95, 1.0, 'n', 0.42, [('c',), ('g', 19, None, 'n', 18.7), ('u', 0.3),
+                                          ('g', 0.15, None, 'n'), ('u', 0.3), ('g', 0.15, None, 'S'),
+                                          ('u', 0.3), ('g', 0.15, None, 'S'), ('c',)], vert=True)
+    sp = strip(c, 1.95, 23.3, 'p', 0.42, [('c',), ('g', 0.35, 'lvt', 'S'), ('u', 0.3),
+                                           ('g', 0.35, 'lvt', 'S'), ('u', 0.5),
+                                           ('g', 2, None, 's', 0.4), ('c',)], vert=True)
+    vw(c, 'li', 2.155, 0.32, sn.sd[0].top, 0.17)
+    x, y = mid(sn.pad[0]['n'])                                  # footer gate: VDDS
+    mcon(c, x, y)
+    vw(c, 'm1', x, y, 33.6, 0.32)
+    x, y = mid(sn.pad[1]['n'])                                  # EN, series
+    hw(c, 'li', y, x, 3.985, 0.17)
+    mcon(c, 3.9, y)
+    vw(c, 'm1', 3.9, y, Y_EN)
+    via1(c, 3.9, Y_EN)
+    for b in (sn.bar['S'], sp.bar['S']):                        # Y5 gates
+        y = mid(b)[1]
+        hw(c, 'li', y, XN['y5'] - 0.085, b.right, 0.17)
+        mcon(c, XN['y5'], y)
+    x, y = mid(sp.pad[2]['s'])                                  # head gate: VSS
+    hw(c, 'li', y, 1.115, x, 0.17)
+    mcon(c, 1.2, y)
+    vw(c, 'li', 2.155, sn.sd[1].bottom, sp.sd[0].top, 0.17)    # a1
+    hw(c, 'li', 22.6, 2.07, XN['a1'] + 0.085, 0.17)
+    mcon(c, XN['a1'], 22.6)
+    vw(c, 'li', 2.155, sp.sd[1].bottom, 34.04, 0.17)
+    pe = strip(c, 4.9, 24.6, 'p', 0.42, [('c',), ('g', 0.15, None, 'n'), ('c',)])
+    y = mid(pe.sd[0])[1]                                        # EN, parallel
+    hw(c, 'li', y, XN['a1'] - 0.085, pe.sd[0].right, 0.17)
+    mcon(c, XN['a1'], y)
+    x, y = mid(pe.pad[0]['n'])
+    hw(c, 'li', y, 3.815, x, 0.17)
+    mcon(c, 3.9, y)
+    x, y = mid(pe.sd[1])
+    mcon(c, x, y)
+    vw(c, 'm1', x, y, 33.6, 0.32)
+    # decoder, VDDS: NBYP = not NLEAK, PBYPB = PLEAK restored, NTIE = NOR(NBYP, PBYPB)
+    ptap_bus(c, 4.3, 13.4, 20.2, 4.5)
+    xs = [6.8, 8.3, 9.8, 11.3]
+    outs = []
+    for x in xs[:3]:
+        n, p, _ = cmos(c, x, 21.0, 23.6)
+        vw(c, 'li', mid(n.sd[0])[0], 20.3, n.sd[0].top, 0.17)
+        x0, y0 = mid(p.sd[0])
+        mcon(c, x0, y0)
+        vw(c, 'm1', x0, y0, 33.6, 0.32)
+        for b in (n.sd[1], p.sd[1]):
+            mcon(c, *mid(b))
+        vw(c, 'm1', mid(n.sd[1])[0], mid(n.sd[1])[1], mid(p.sd[1])[1], 0.32)
+        outs.append(mid(n.sd[1])[0])
+    xn = xs[3]                                                  # NOR
+    n = strip(c, xn, 21.0, 'n', 0.42, [('c',), ('g', 0.15, None, ''), ('c',), ('g', 0.15, None, ''),
+                                        ('c',)])
+    p = strip(c, xn, 23.6, 'p', 0.42, [('c',), ('g', 0.15, None, ''), ('u', 0.33),
+                                        ('g', 0.15, None, ''), ('c',)])
+    for k, py in ((0, 21.85), (1, 22.45)):
+        gx = xn + 0.405 + 0.48 * k
+        c.box('poly', gx - 0.075, 21.42, gx + 0.075, 23.6)
+        c.box('poly', gx - 0.165, py, gx + 0.165, py + 0.33)
+        c.add('npc', c.box('licon', gx - 0.085, py + 0.08, gx + 0.085, py + 0.25))
+    hw(c, 'li', 22.015, xn - 0.435, xn + 0.57, 0.17)            # PBYPB gate
+    mcon(c, xn - 0.35, 22.015)
+    hw(c, 'li', 22.615, xn + 0.72, xn + 1.685, 0.17)            # NBYP gate
+    mcon(c, xn + 1.6, 22.615)
+    via1(c, xn + 1.6, 22.615)
+    for b in (n.sd[0], n.sd[2]):
+        vw(c, 'li', mid(b)[0], 20.3, b.top, 0.17)
+    x0, y0 = mid(p.sd[1])
+    mcon(c, x0, y0)
+    vw(c, 'm1', x0, y0, 33.6, 0.32)
+    for b in (n.sd[1], p.sd[0]):                                # NTIE
+        mcon(c, *mid(b))
+    vw(c, 'm1', mid(p.sd[0])[0], 22.44, mid(p.sd[0])[1], 0.32)
+    hw(c, 'm1', 22.6, mid(p.sd[0])[0] - 0.16, mid(n.sd[1])[0] + 0.16, 0.32)
+    vw(c, 'm1', mid(n.sd[1])[0], Y_NTIE, 22.76, 0.32)
+    via1(c, mid(n.sd[1])[0], Y_NTIE)
+    # links: NLEAK, PLEAK in; PLB; NBYP to the NOR and the cells; PBYPB
+    for x, yl in ((xs[0], Y_NLEAK), (xs[1], Y_PLEAK)):
+        vw(c, 'm1', x - 0.35, 22.015, yl, 0.32)
+        via1(c, x - 0.35, yl)
+    hw(c, 'm1', 22.015, outs[1], xs[2] - 0.35)
+    hw(c, 'm1', 22.015, outs[2], xn - 0.35)
+    vw(c, 'm1', outs[0], Y_NBYP, 21.21, 0.32)
+    via1(c, outs[0], Y_NBYP)
+    via1(c, outs[0], 22.615)
+    hw(c, 'm2', 22.615, outs[0], xn + 1.6, 0.32)
+    vw(c, 'm1', outs[2], 23.81, Y_PBYPB, 0.32)
+    via1(c, outs[2], Y_PBYPB)
+    c.box('nwell', 0, NW0, WN, HC)
+    well_top(c, 0, WN)
+    return c.finish()
+
+
+# ---- header: EN restore, switch, clamp ---------------------------------------------
+WH = 6.2
+
+
+def header_block(ly):
+    c = Cell(ly, 'korro_header')
+    vw(c, 'm1', WH - 0.15, SHEET[1], 22.8)                      # VSS
+    ptap_bus(c, 0.6, WH - 0.6, 12.8, WH - 0.15)
+    c.box('nwell', 0.3, 15.5, WH - 0.5, 19.6)                   # VDD well
+    t = tap(c, 0.9, 18.8, WH - 1.1, 19.21, 'n')
+    # restore EN -> enb (hvt PMOS, L = 1) and switch/clamp enb -> VDDS (PMOS L = 0.6)
+    na, pa, ia = cmos(c, 1.3, 13.6, 16.2, lp=1.0, vtp='hvt', py=14.45)
+    nb, pb, ib = cmos(c, 3.6, 13.6, 16.2, lp=0.6, py=14.45)
+    for n in (na, nb):
+        vw(c, 'li', mid(n.sd[0])[0], 12.9, n.sd[0].top, 0.17)
+    for p in (pa, pb):                                          # VDD sources
+        x, y = mid(p.sd[0])
+        mcon(c, x, y)
+        vw(c, 'm1', x, y, 19.0, 0.32)
+    hw(c, 'm1', 19.0, mid(pa.sd[0])[0] - 0.16, mid(pb.sd[0])[0] + 0.16, 0.32)
+    mcon(c, mid(pa.sd[0])[0], 19.005)
+    mcon(c, mid(pb.sd[0])[0], 19.005)
+    vw(c, 'm1', mid(pb.sd[0])[0], 19.0, Y_VDD, 0.32)
+    via1(c, mid(pb.sd[0])[0], Y_VDD)
+    for n, p in ((na, pa), (nb, pb)):                           # enb, VDDS
+        xn_, yn_ = mid(n.sd[1])
+        xp_, yp_ = mid(p.sd[1])
+        mcon(c, xn_, yn_)
+        mcon(c, xp_, yp_)
+        vw(c, 'm1', xn_, yn_, 15.4, 0.32)
+        hw(c, 'm1', 15.4, xn_ - 0.16, xp_ + 0.16, 0.32)
+        vw(c, 'm1', xp_, 15.4, yp_, 0.32)
+    hw(c, 'm1', 14.615, mid(na.sd[1])[0], ib[0])
+    vw(c, 'm1', ia[0], ia[1], Y_EN, 0.32)                       # EN
+    via1(c, ia[0], Y_EN)
+    x = mid(pb.sd[1])[0]                                        # VDDS up to the rail
+    vw(c, 'm1', x, mid(pb.sd[1])[1], 33.6, 0.32)
+    c.box('nwell', 0, NW0, WH, HC)
+    well_top(c, 0, WH)
+    return c.finish()
+
+
+# ---- squarer: starved Schmitt on VDDS, inverter, EN restore and NOR on VDD -------
+WS = 14.6
+XS = {'TAP': 0.6}
+
+
+def squarer_block(ly):
+    c = Cell(ly, 'korro_squarer')
+    risers(c, XS.values(), (0.15, 1.05))
+    vw(c, 'm1', 1.2, SHEET[1], 25.7)                            # VSS
+    vw(c, 'm1', 5.9, SHEET[1], 24.1)
+    vw(c, 'm1', WS - 0.15, SHEET[1], 22.8)
+    vw(c, 'm1', XS['TAP'], RISE - 0.16, 24.2)
+    ptap_bus(c, 1.5, 5.6, 11.7, 5.9)
+    sn = strip(c, 1.95, 12.4, 'n', 0.42, [('c',), ('g', 8, None, 'n', 7.7), ('u', 0.3),
+                                           ('g', 0.15, None, 'S'), ('c',), ('g', 0.15, None, 'S'),
+                                           ('c',)], vert=True)
+    sp = strip(c, 1.95, 23.3, 'p', 0.42, [('c',), ('g', 0.15, None, 'S'), ('c',),
+                                           ('g', 0.15, None, 'S'), ('u', 0.3),
+                                           ('g', 8, None, 's', 0.4), ('c',)], vert=True)
+    vw(c, 'li', 2.155, 11.9, sn.sd[0].top, 0.17)                # foot source: VSS
+    x, y = mid(sn.pad[0]['n'])                                  # foot gate: VDDS
+    mcon(c, x, y)
+    vw(c, 'm1', x, y, 33.6, 0.32)
+    for b in (sn.bar['S'], sp.bar['S']):                        # IN
+        y = mid(b)[1]
+        hw(c, 'li', y, XS['TAP'] - 0.085, b.right, 0.17)
+        mcon(c, XS['TAP'], y)
+    x, y = mid(sp.pad[2]['s'])                                  # head gate: VSS
+    hw(c, 'li', y, 1.115, x, 0.17)
+    mcon(c, 1.2, y)
+    vw(c, 'li', 2.155, sp.sd[2].bottom, 34.04, 0.17)            # head source: VDDS
+    vw(c, 'li', 2.155, sn.sd[2].bottom, sp.sd[0].top, 0.17)    # z
+    hw(c, 'li', 22.6, 2.07, 3.385, 0.17)
+    mcon(c, 3.3, 22.6)
+    vw(c, 'm1', 3.3, 19.5, 23.6, 0.32)
+    # feedback: xsn3 (sn, z, VDDS), xsp3 (sp, z, VSS)
+    ysn, ysp = mid(sn.sd[1])[1], mid(sp.sd[1])[1]
+    f3 = strip(c, 4.2, ysn - 0.21, 'n', 0.42, [('c',), ('g', 0.3, None, 's'), ('c',)])
+    p3 = strip(c, 5.0, ysp - 0.21 + 0.3, 'p', 0.42, [('c',), ('g', 0.3, None, 's'), ('c',)])
+    hw(c, 'li', ysn, 2.07, f3.sd[0].right, 0.17)
+    hw(c, 'li', ysp, 2.07, 2.4, 0.17)
+    vw(c, 'li', 2.8, ysp - 0.085, mid(p3.sd[0])[1] + 0.085, 0.17)
+    hw(c, 'li', ysp, 2.3, 2.885, 0.17)
+    hw(c, 'li', mid(p3.sd[0])[1], 2.715, p3.sd[0].right, 0.17)
+    for b in (f3.pad[0]['s'], p3.pad[0]['s']):
+        y = mid(b)[1]
+        hw(c, 'li', y, 3.215, b.right, 0.17)
+        mcon(c, 3.3, y)
+    x, y = mid(f3.sd[1])
+    mcon(c, x, y)
+    vw(c, 'm1', x, y, 33.6, 0.32)
+    x, y = mid(p3.sd[1])
+    hw(c, 'li', y, x, 5.985, 0.17)
+    mcon(c, 5.9, y)
+    # inverter z -> zb on VDDS
+    ptap_bus(c, 6.2, 9.0, 20.2, 5.9)
+    n, p, ip = cmos(c, 7.0, 21.0, 23.6)
+    vw(c, 'li', mid(n.sd[0])[0], 20.3, n.sd[0].top, 0.17)
+    x, y = mid(p.sd[0])
+    mcon(c, x, y)
+    vw(c, 'm1', x, y, 33.6, 0.32)
+    for b in (n.sd[1], p.sd[1]):
+        mcon(c, *mid(b))
+    xzb = mid(n.sd[1])[0]
+    vw(c, 'm1', xzb, 13.8, mid(p.sd[1])[1], 0.32)
+    via1(c, 3.3, 19.5)
+    hw(c, 'm2', 19.5, 3.3, ip[0], 0.32)
+    via1(c, ip[0], 19.5)
+    vw(c, 'm1', ip[0], 19.5, ip[1], 0.32)
+    # VDD: EN restore (hvt, L = 1) and the NOR (PMOS pair 0.84 wide)
+    c.box('nwell', 6.4, 14.9, WS - 0.5, 19.6)
+    tap(c, 7.0, 18.8, WS - 1.1, 19.21, 'n')
+    ptap_bus(c, 6.6, WS - 0.6, 12.4, WS - 0.15)
+    ne, pe, ie = cmos(c, 7.9, 13.2, 15.8, lp=1.0, vtp='hvt', py=14.05)
+    nn = strip(c, 10.4, 13.2, 'n', 0.42, [('c',), ('g', 0.15, None, ''), ('c',), ('g', 0.15, None, ''),
+                                           ('c',)])
+    pn = strip(c, 10.4, 15.8, 'p', 0.84, [('c',), ('g', 0.15, None, ''), ('u', 0.33),
+                                           ('g', 0.15, None, ''), ('c',)])
+    for k, py in ((0, 13.95), (1, 14.55)):
+        gx = 10.4 + 0.405 + 0.48 * k
+        c.box('poly', gx - 0.075, 13.62, gx + 0.075, 15.8)
+        c.box('poly', gx - 0.165, py, gx + 0.165, py + 0.33)
+        c.add('npc', c.box('licon', gx - 0.085, py + 0.08, gx + 0.085, py + 0.25))
+    hw(c, 'li', 14.115, 9.965, 10.97, 0.17)                     # zb gate
+    mcon(c, 10.05, 14.115)
+    hw(c, 'm1', 14.115, xzb - 0.16, 10.21, 0.32)
+    vw(c, 'm1', xzb, 13.8, 14.27, 0.32)
+    hw(c, 'li', 14.715, 11.12, 12.085, 0.17)                    # enb gate
+    mcon(c, 12.0, 14.715)
+    for b in (ne.sd[0], nn.sd[1]):                              # VSS
+        vw(c, 'li', mid(b)[0], 12.5, b.top, 0.17)
+    for b in (pe.sd[0], pn.sd[0]):                              # VDD
+        x, y = mid(b)
+        mcon(c, x, y)
+        vw(c, 'm1', x, y, 19.0, 0.32)
+    hw(c, 'm1', 19.0, mid(pe.sd[0])[0] - 0.16, mid(pn.sd[0])[0] + 0.16, 0.32)
+    mcon(c, mid(pe.sd[0])[0], 19.005)
+    vw(c, 'm1', mid(pn.sd[0])[0], 19.0, Y_VDD, 0.32)
+    via1(c, mid(pn.sd[0])[0], Y_VDD)
+    xn_, yn_ = mid(ne.sd[1])                                    # enb
+    xp_, yp_ = mid(pe.sd[1])
+    mcon(c, xn_, yn_)
+    mcon(c, xp_, yp_)
+    vw(c, 'm1', xn_, yn_, 15.0, 0.32)
+    hw(c, 'm1', 15.0, xn_ - 0.16, xp_ + 0.16, 0.32)
+    vw(c, 'm1', xp_, 15.0, yp_, 0.32)
+    via1(c, xp_, 15.2)
+    hw(c, 'm2', 15.2, xp_, 12.0, 0.32)
+    via1(c, 12.0, 15.2)
+    vw(c, 'm1', 12.0, 14.715, 15.2, 0.32)
+    vw(c, 'm1', ie[0], ie[1], Y_EN, 0.32)                       # EN
+    via1(c, ie[0], Y_EN)
+    for b in (nn.sd[0], nn.sd[2], pn.sd[1]):                    # OUT
+        mcon(c, *mid(b))
+    hw(c, 'm1', 12.6, mid(nn.sd[0])[0] - 0.16, mid(nn.sd[2])[0] + 0.16, 0.32)
+    for b in (nn.sd[0], nn.sd[2]):
+        vw(c, 'm1', mid(b)[0], 12.6, mid(b)[1], 0.32)
+    vw(c, 'm1', mid(pn.sd[1])[0], mid(nn.sd[2])[1], mid(pn.sd[1])[1], 0.32)
+    via1(c, mid(nn.sd[2])[0], 12.6)
+    hw(c, 'm2', 12.6, mid(nn.sd[2])[0], WS, 0.32)
+    c.box('nwell', 0, NW0, WS, HC)
+    well_top(c, 0, WS)
+    return c.finish()
+
+
+# ---- end dummy: the leak stack with every terminal on VSS ----------------------------
+WD = 15.4
+
+
+def dummy_block(ly):
+    c = Cell(ly, 'korro_dummy')
+    tap(c, 0.8, 0.2, 14.6, 0.61, 'p')
+    for k in range(14):
+        mcon(c, 1.15 + k * 1.0, 0.405)
+    tap(c, 0.8, 22.2, 14.6, 22.61, 'p')
+    l2, l1, ys = leak_block(c, 0.8, 1.6, None)
+    vw(c, 'm1', WD - 0.15, SHEET[1], 22.8)
+    hw(c, 'm1', 22.405, 0.9, WD, 0.32)
+    for k in range(13):
+        mcon(c, 1.3 + k * 1.0, 22.405)
+    for y in (4.0, 13.2, 14.8, 21.0):                           # every strap to VSS
+        hw(c, 'm1', y, 14.0, WD, 0.32)
+    c.box('nwell', 0, NW0, WD, HC)
+    well_top(c, 0, WD)
     return c.finish()
 
 
@@ -373,8 +695,6 @@ def cell_test(ly):
     for n, y in (('NTIE', Y_NTIE), ('NBYP', Y_NBYP), ('PBYPB', Y_PBYPB)):
         hw(c, 'm2', y, -0.3, WC, 0.32)
         c.label('m2', 0, y, n)
-    hw(c, 'm2', Y_VDDS, -0.3, WC, 0.32)
-    c.label('m2', 0, Y_VDDS, 'VDDS')
     c.label('m1', 0.2, 33.95, 'VDDS')
     c.label('m1', 0.2, -3.0, 'VSS')
     return c
