@@ -45,20 +45,4 @@ xdp5 ntie pbypb nt1  VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.1
 xdn4 ntie nbyp  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
 xdn5 ntie pbypb VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
 
-* ---- estimated wire loads (until the core is drawn) ---------------------
-* Each leak node runs from its cell's two drain strips to the next cell's
-* input gates over about 15 um of metal 1: 1.5 fF. Stage-1 outputs: 0.5 fF.
-cw1 y1 VSS 1.5f
-cw2 y2 VSS 1.5f
-cw3 y3 VSS 1.5f
-cw4 y4 VSS 1.5f
-cw5 y5 VSS 1.5f
-cwa a1 VSS 0.5f
-cwx1 x1 VSS 0.5f
-cwx2 x2 VSS 0.5f
-cwx3 TAP VSS 0.5f
-cwx4 x4 VSS 0.5f
-cwx5 x5 VSS 0.5f
-* ---- end of estimated wire loads ---------------------------------------
-
 .ends korro_ring

@@ -192,10 +192,10 @@ Y_EN, Y_VDD, Y_NLEAK, Y_PLEAK = 30.2, 31.2, 28.2, 29.2
 def well_top(c, x0, x1, net_label=None):
     """VDDS n-well band, its tap and rail over x0..x1."""
     c.box('nwell', x0, NW0, x1, HC)
-    t = tap(c, x0, 33.75, x1, 34.16, 'n')
+    t = tap(c, x0 + 0.3, 33.75, x1 - 0.3, 34.16, 'n')
     c.box('m1', x0, 33.6, x1, 34.3)
-    for k in range(int((x1 - x0 - 0.6) / 1.2) + 1):
-        mcon(c, x0 + 0.4 + 1.2 * k, 33.955)
+    for k in range(int((x1 - x0 - 1.4) / 1.2) + 1):
+        mcon(c, x0 + 0.7 + 1.2 * k, 33.955)
     return t
 
 
@@ -379,6 +379,28 @@ def cmos(c, xs, yn, yp, ln=0.15, lp=0.15, vtn=None, vtp=None, wn=0.42, wp=0.42, 
     return n, p, (xs - 0.35, py + 0.165)
 
 
+def nor2(c, xn, yn, yp, wp=0.42, dy=0.0):
+    """NOR2: N strip [D] G1 [S] G2 [D], P strip [S] G1 . G2 [D]; gate 1 fed from
+    the left at (xn - 0.35, yn + dy + 0.915), gate 2 from the right at
+    (xn + 1.6, yn + dy + 1.515)."""
+    yg = yn + dy
+    n = strip(c, xn, yn, 'n', 0.42, [('c',), ('g', 0.15, None, ''), ('c',), ('g', 0.15, None, ''),
+                                      ('c',)])
+    p = strip(c, xn, yp, 'p', wp, [('c',), ('g', 0.15, None, ''), ('u', 0.33),
+                                    ('g', 0.15, None, ''), ('c',)])
+    for k, py in ((0, yg + 0.75), (1, yg + 1.35)):
+        gx = xn + 0.405 + 0.48 * k
+        c.box('poly', gx - 0.075, yn + 0.42, gx + 0.075, yp)
+        c.box('poly', gx - 0.165, py, gx + 0.165, py + 0.33)
+        c.box('licon', gx - 0.085, py + 0.08, gx + 0.085, py + 0.25)
+    c.add('npc', db.DBox(xn + 0.32, yg + 0.83, xn + 0.97, yg + 1.60))   # one npc for both
+    hw(c, 'li', yg + 0.915, xn - 0.435, xn + 0.57, 0.17)
+    mcon(c, xn - 0.35, yg + 0.915)
+    hw(c, 'li', yg + 1.515, xn + 0.72, xn + 1.685, 0.17)
+    mcon(c, xn + 1.6, yg + 1.515)
+    return n, p
+
+
 def ptap_bus(c, x0, x1, y, vss_x):
     """A substrate tap row whose li is the VSS bus, tied to the VSS line at vss_x."""
     t = tap(c, x0, y, x1, y + 0.41, 'p')
@@ -454,19 +476,7 @@ def nand_block(ly):
         vw(c, 'm1', mid(n.sd[1])[0], mid(n.sd[1])[1], mid(p.sd[1])[1], 0.32)
         outs.append(mid(n.sd[1])[0])
     xn = xs[3]                                                  # NOR
-    n = strip(c, xn, 21.0, 'n', 0.42, [('c',), ('g', 0.15, None, ''), ('c',), ('g', 0.15, None, ''),
-                                        ('c',)])
-    p = strip(c, xn, 23.6, 'p', 0.42, [('c',), ('g', 0.15, None, ''), ('u', 0.33),
-                                        ('g', 0.15, None, ''), ('c',)])
-    for k, py in ((0, 21.85), (1, 22.45)):
-        gx = xn + 0.405 + 0.48 * k
-        c.box('poly', gx - 0.075, 21.42, gx + 0.075, 23.6)
-        c.box('poly', gx - 0.165, py, gx + 0.165, py + 0.33)
-        c.add('npc', c.box('licon', gx - 0.085, py + 0.08, gx + 0.085, py + 0.25))
-    hw(c, 'li', 22.015, xn - 0.435, xn + 0.57, 0.17)            # PBYPB gate
-    mcon(c, xn - 0.35, 22.015)
-    hw(c, 'li', 22.615, xn + 0.72, xn + 1.685, 0.17)            # NBYP gate
-    mcon(c, xn + 1.6, 22.615)
+    n, p = nor2(c, xn, 21.0, 23.6, dy=0.1)                      # gates PBYPB, NBYP
     via1(c, xn + 1.6, 22.615)
     for b in (n.sd[0], n.sd[2]):
         vw(c, 'li', mid(b)[0], 20.3, b.top, 0.17)
@@ -611,30 +621,18 @@ def squarer_block(ly):
     c.box('nwell', 6.4, 14.9, WS - 0.5, 19.6)
     tap(c, 7.0, 18.8, WS - 1.1, 19.21, 'n')
     ptap_bus(c, 6.6, WS - 0.6, 12.4, WS - 0.15)
-    ne, pe, ie = cmos(c, 7.9, 13.2, 15.8, lp=1.0, vtp='hvt', py=14.05)
-    nn = strip(c, 10.4, 13.2, 'n', 0.42, [('c',), ('g', 0.15, None, ''), ('c',), ('g', 0.15, None, ''),
-                                           ('c',)])
-    pn = strip(c, 10.4, 15.8, 'p', 0.84, [('c',), ('g', 0.15, None, ''), ('u', 0.33),
-                                           ('g', 0.15, None, ''), ('c',)])
-    for k, py in ((0, 13.95), (1, 14.55)):
-        gx = 10.4 + 0.405 + 0.48 * k
-        c.box('poly', gx - 0.075, 13.62, gx + 0.075, 15.8)
-        c.box('poly', gx - 0.165, py, gx + 0.165, py + 0.33)
-        c.add('npc', c.box('licon', gx - 0.085, py + 0.08, gx + 0.085, py + 0.25))
-    hw(c, 'li', 14.115, 9.965, 10.97, 0.17)                     # zb gate
-    mcon(c, 10.05, 14.115)
-    hw(c, 'm1', 14.115, xzb - 0.16, 10.21, 0.32)
+    xn, xr = 8.4, 11.2                                          # NOR, restore
+    ne, pe, ie = cmos(c, xr, 13.2, 15.8, lp=1.0, vtp='hvt', py=14.05)
+    nn, pn = nor2(c, xn, 13.2, 15.8, 0.84)
+    hw(c, 'm1', 14.115, xzb - 0.16, xn - 0.19, 0.32)            # zb gate
     vw(c, 'm1', xzb, 13.8, 14.27, 0.32)
-    hw(c, 'li', 14.715, 11.12, 12.085, 0.17)                    # enb gate
-    mcon(c, 12.0, 14.715)
     for b in (ne.sd[0], nn.sd[1]):                              # VSS
         vw(c, 'li', mid(b)[0], 12.5, b.top, 0.17)
-    for b in (pe.sd[0], pn.sd[0]):                              # VDD
+    for b in (pe.sd[0], pn.sd[0]):                              # VDD, to the n-tap
         x, y = mid(b)
         mcon(c, x, y)
         vw(c, 'm1', x, y, 19.0, 0.32)
-    hw(c, 'm1', 19.0, mid(pe.sd[0])[0] - 0.16, mid(pn.sd[0])[0] + 0.16, 0.32)
-    mcon(c, mid(pe.sd[0])[0], 19.005)
+        mcon(c, x, 19.005)
     vw(c, 'm1', mid(pn.sd[0])[0], 19.0, Y_VDD, 0.32)
     via1(c, mid(pn.sd[0])[0], Y_VDD)
     xn_, yn_ = mid(ne.sd[1])                                    # enb
@@ -645,9 +643,9 @@ def squarer_block(ly):
     hw(c, 'm1', 15.0, xn_ - 0.16, xp_ + 0.16, 0.32)
     vw(c, 'm1', xp_, 15.0, yp_, 0.32)
     via1(c, xp_, 15.2)
-    hw(c, 'm2', 15.2, xp_, 12.0, 0.32)
-    via1(c, 12.0, 15.2)
-    vw(c, 'm1', 12.0, 14.715, 15.2, 0.32)
+    hw(c, 'm2', 15.2, xp_, xn + 1.6, 0.32)
+    via1(c, xn + 1.6, 15.2)
+    vw(c, 'm1', xn + 1.6, 14.715, 15.2, 0.32)
     vw(c, 'm1', ie[0], ie[1], Y_EN, 0.32)                       # EN
     via1(c, ie[0], Y_EN)
     for b in (nn.sd[0], nn.sd[2], pn.sd[1]):                    # OUT
@@ -678,10 +676,108 @@ def dummy_block(ly):
     hw(c, 'm1', 22.405, 0.9, WD, 0.32)
     for k in range(13):
         mcon(c, 1.3 + k * 1.0, 22.405)
-    for y in (4.0, 13.2, 14.8, 21.0):                           # every strap to VSS
-        hw(c, 'm1', y, 14.0, WD, 0.32)
+    for y in (4.0, 13.2, 21.0):                                 # every strap to VSS
+        hw(c, 'm1', y, 4.0, WD, 0.32)
     c.box('nwell', 0, NW0, WD, HC)
     well_top(c, 0, WD)
+    return c.finish()
+
+
+# ---- C_VDDS: six 30 x 30 um MIM units beside the row ----------------------------
+MIM_Y = -39.2                  # capm bottom edge; the row's channel ends at -6.9
+
+
+def mim_bank(c, x0, n=6, w=30.0, gap=2.0):
+    """n capm units on one metal-3 VSS plate (it reaches up to VSS track 0),
+    each under its own metal-4 VDDS plate with via3s, the plates joined."""
+    x1 = x0 + n * w + (n - 1) * gap
+    c.box('m3', x0 - 0.5, MIM_Y - 0.5, x1 + 0.5, TRACK[0] + 0.4)
+    for k in range(n):
+        cx = x0 + k * (w + gap)
+        c.box('capm', cx, MIM_Y, cx + w, MIM_Y + w)
+        c.box('m4', cx + 0.2, MIM_Y + 0.2, cx + w - 0.2, MIM_Y + w - 0.2)
+        for i in range(29):
+            for j in range(29):
+                x, y = cx + 1.0 + i, MIM_Y + 1.0 + j
+                c.box('via3', x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        if k:
+            c.box('m4', cx - gap - 0.2, MIM_Y + w / 2 - 1, cx + 0.2, MIM_Y + w / 2 + 1)
+    return x1
+
+
+# ---- korro_core: the abutted row -------------------------------------------------
+# Folded ring order: every link spans at most two cell pitches, TAP (X3) beside
+# the squarer. Riser points: (block, riser) as in each block's X dictionary.
+ORDER = ('dummy', 'header', 'nand', 'c5', 'c1', 'c4', 'c2', 'c3', 'squarer', 'dummy')
+RX = {'A': XR['A'], 'X': XR['X'], 'K': XR['K'], 'Y': XR['Y'], 'y5': XN['y5'], 'a1': XN['a1'],
+      'TAP': XS['TAP']}
+ROUTE = {                      # net: channel track, riser points
+    'a1': ('XC', [('nand', 'a1'), ('c5', 'K'), ('c1', 'A')]),
+    'x2': ('XC', [('c1', 'K'), ('c2', 'X')]),
+    'TAP': ('XC', [('c2', 'K'), ('c3', 'X'), ('squarer', 'TAP')]),
+    'x5': ('XB', [('c5', 'X'), ('c4', 'K')]),
+    'x4': ('XA', [('c4', 'X'), ('c3', 'K')]),
+    'y5': ('T1', [('nand', 'y5'), ('c5', 'Y')]),
+    'y1': ('T1', [('c1', 'Y'), ('c2', 'A')]),
+    'y4': ('T2', [('c4', 'Y'), ('c5', 'A')]),
+    'y2': ('T2', [('c2', 'Y'), ('c3', 'A')]),
+    'y3': ('T3', [('c4', 'A'), ('c3', 'Y')]),
+}
+
+
+def korro_core(ly):
+    top = Cell(ly, 'korro_core')
+    blocks = {'dummy': (dummy_block(ly), WD), 'header': (header_block(ly), WH),
+              'nand': (nand_block(ly), WN), 'cell': (korro_cell(ly), WC),
+              'squarer': (squarer_block(ly), WS)}
+    x, at = 0.0, {}
+    for name in ORDER:
+        blk, w = blocks['cell' if name[0] == 'c' and name[1:].isdigit() else name]
+        top.place(blk, x, 0)
+        at.setdefault(name, x)
+        x += w
+    xe = x
+    c = top
+    # VSS: the metal-1 sheet under the channel, with a hole at each riser's via
+    sheet = db.Region(db.DBox(0, SHEET[0], xe, SHEET[1]).to_itype(ly.dbu))
+    holes = db.Region()
+    for net, (tr, pts) in ROUTE.items():
+        y = TRACK[T[tr]]
+        xs = [at[b] + RX[r] for b, r in pts]
+        for xr in xs:
+            holes.insert(db.DBox(xr - 0.44, y - 0.44, xr + 0.44, y + 0.44).to_itype(ly.dbu))
+            mcon(c, xr, y)
+            via1(c, xr, y)
+        hw(c, 'm2', y, min(xs) - 0.16, max(xs) + 0.16, 0.32)
+    c.c.shapes(ly.layer(*LY['m1'])).insert(sheet - holes)
+    # VSS tracks between the signal tracks, tied to the sheet; track 0 to the MIM plate
+    x0, x1 = at['nand'], at['squarer'] + WS
+    for t in VSS_T:
+        hw(c, 'm2', TRACK[t], x0, x1, 0.32)
+        for k in range(int((x1 - x0) / 2.0)):
+            xv = x0 + 1.0 + 2.0 * k
+            c.box('via', xv - 0.075, TRACK[t] - 0.075, xv + 0.075, TRACK[t] + 0.075)
+            if t == 0:
+                c.box('via2', xv - 0.1, TRACK[t] - 0.1, xv + 0.1, TRACK[t] + 0.1)
+    # mode and enable lines along the row (metal 2)
+    xc3 = at['c3'] + WC
+    for y, a, b in ((Y_NTIE, x0, xc3), (Y_NBYP, x0, xc3), (Y_PBYPB, x0, xc3),
+                    (Y_NLEAK, 0, at['nand'] + WN), (Y_PLEAK, 0, at['nand'] + WN),
+                    (Y_EN, 0, x1), (Y_VDD, 0, x1)):
+        hw(c, 'm2', y, a, b, 0.32)
+    hw(c, 'm2', 12.6, x1, xe, 0.32)                             # OUT to the row's end
+    # C_VDDS below the channel; its VDDS plates up to the rail over the left dummy
+    mim_bank(c, -4.0)
+    vw(c, 'm4', 6.0, MIM_Y + 29.0, 34.2, 2.0)
+    for xv in (5.5, 6.5):
+        via3(c, xv, 33.95)
+        via2(c, xv, 33.95)
+        via1(c, xv, 33.95)
+    # ports
+    for name, lay, x, y in (('VSS', 'm1', 2.0, -3.0), ('VDD', 'm2', 0.5, Y_VDD),
+                            ('EN', 'm2', 0.5, Y_EN), ('NLEAK', 'm2', 0.5, Y_NLEAK),
+                            ('PLEAK', 'm2', 0.5, Y_PLEAK), ('OUT', 'm2', xe - 0.5, 12.6)):
+        c.label(lay, x, y, name)
     return c.finish()
 
 
@@ -706,3 +802,6 @@ if __name__ == '__main__':
     if len(sys.argv) > 1 and sys.argv[1] == 'cell':
         cell_test(ly)
         ly.write('build/gds/korro_cell.gds')
+    else:
+        korro_core(ly)
+        ly.write('build/gds/korro_core.gds')
