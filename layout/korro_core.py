@@ -179,10 +179,10 @@ def mid(b):
 # ---- row geometry ------------------------------------------------------------
 # Channel under the row: eleven metal-2 tracks over a metal-1 VSS sheet, under
 # the metal-3 VSS plate; each leak node between VSS tracks.
-TRACK = [-6.5 + 0.6 * i for i in range(11)]
+TRACK = [-8.3 + 0.6 * i for i in range(11)]
 VSS_T = (0, 4, 6, 8, 10)
 T = {'XC': 1, 'XB': 2, 'XA': 3, 'T3': 5, 'T2': 7, 'T1': 9}
-SHEET = (-6.9, 0.7)           # metal-1 VSS sheet, y
+SHEET = (-8.7, 0.7)           # metal-1 VSS sheet, y (3 um of it above the top hole)
 RISE = 1.2                    # metal 1 to li riser
 NW0, HC = 23.0, 34.5          # VDDS n-well from NW0; row top
 Y_NTIE, Y_NBYP, Y_PBYPB = 1.70, 2.30, 25.255
@@ -192,10 +192,11 @@ Y_EN, Y_VDD, Y_NLEAK, Y_PLEAK = 30.2, 31.2, 28.2, 29.2
 def well_top(c, x0, x1, net_label=None):
     """VDDS n-well band, its tap and rail over x0..x1."""
     c.box('nwell', x0, NW0, x1, HC)
-    t = tap(c, x0 + 0.3, 33.75, x1 - 0.3, 34.16, 'n')
+    t = tap(c, x0 + 0.35, 33.75, x1 - 0.35, 34.16, 'n')
     c.box('m1', x0, 33.6, x1, 34.3)
-    for k in range(int((x1 - x0 - 1.4) / 1.2) + 1):
-        mcon(c, x0 + 0.7 + 1.2 * k, 33.955)
+    for k in range(int((x1 - x0 - 1.6) / 1.2) + 1):
+        x = x0 + 0.8 + 1.2 * k
+        c.box('mcon', x - 0.085, 33.87, x + 0.085, 34.04)
     return t
 
 
@@ -684,7 +685,7 @@ def dummy_block(ly):
 
 
 # ---- C_VDDS: six 30 x 30 um MIM units beside the row ----------------------------
-MIM_Y = -39.2                  # capm bottom edge; the row's channel ends at -6.9
+MIM_Y = -41.0                  # capm bottom edge; the row's channel ends at -8.7
 
 
 def mim_bank(c, x0, n=6, w=30.0, gap=2.0):
