@@ -1,3 +1,4 @@
+import os
 import sys
 import klayout.db as db
 
@@ -800,6 +801,7 @@ def cell_test(ly):
 if __name__ == '__main__':
     ly = db.Layout()
     ly.dbu = 0.001
+    os.makedirs('build/gds', exist_ok=True)
     if len(sys.argv) > 1 and sys.argv[1] == 'cell':
         cell_test(ly)
         ly.write('build/gds/korro_cell.gds')
