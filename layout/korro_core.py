@@ -185,6 +185,7 @@ VSS_T = (0, 4, 6, 8, 10)
 T = {'XC': 1, 'XB': 2, 'XA': 3, 'T3': 5, 'T2': 7, 'T1': 9}
 SHEET = (-8.7, 0.7)           # metal-1 VSS sheet, y (3 um of it above the top hole)
 RISE = 1.2                    # metal 1 to li riser
+RB = -0.3                     # risers' li ends here, under the sheet; the row takes each on to its track
 NW0, HC = 23.0, 34.5          # VDDS n-well from NW0; row top
 Y_NTIE, Y_NBYP, Y_PBYPB = 1.70, 2.30, 25.255
 Y_EN, Y_VDD, Y_NLEAK, Y_PLEAK = 30.2, 31.2, 28.2, 29.2
@@ -209,7 +210,7 @@ SHIELD = (0.15, 1.05, 4.5, 7.85, 8.75)             # VSS li between risers
 
 def risers(c, xs, shields, top=RISE):
     for x in xs:
-        vw(c, 'li', x, SHEET[0], top + 0.1, 0.17)
+        vw(c, 'li', x, RB, top + 0.1, 0.17)
         mcon(c, x, top)
     for x in shields:
         vw(c, 'li', x, SHEET[0], 0.46, 0.17)
@@ -257,11 +258,11 @@ def korro_cell(ly):
     hw(c, 'm1', 22.405, 9.0, WC, 0.32)
     for k in range(13):
         mcon(c, 9.4 + k * 1.0, 22.405)
-    # signal lines, metal 1, from the risers up
-    vw(c, 'm1', XR['A'], RISE - 0.16, 24.3)
+    # signal lines, metal 1, from the risers up (leak nodes A and Y narrow: less wiring on Y)
+    vw(c, 'm1', XR['A'], RISE - 0.16, 24.3, 0.14)
     vw(c, 'm1', XR['X'], RISE - 0.16, 23.3)
     vw(c, 'm1', XR['K'], RISE - 0.16, 5.95)
-    vw(c, 'm1', XR['Y'], RISE - 0.16, 23.8)
+    vw(c, 'm1', XR['Y'], RISE - 0.16, 23.8, 0.14)
 
     # ---- stage 1: vertical strips, footer below, head above -----------------
     x1 = 1.95
@@ -424,7 +425,7 @@ def nand_block(ly):
     vw(c, 'm1', WN - 0.15, SHEET[1], 22.8)
     tap(c, 1.5, 0.2, 2.8, 0.61, 'p')
     mcon(c, 2.155, 0.405)
-    vw(c, 'm1', XN['y5'], RISE - 0.16, 24.3)
+    vw(c, 'm1', XN['y5'], RISE - 0.16, 24.3, 0.14)
     vw(c, 'm1', XN['a1'], RISE - 0.16, 25.0)
     # the Y5 branch copies stage 1 of the cell; EN in series (N) and parallel (P)
     sn = strip(c, 1.95, 1.0, 'n', 0.42, [('c',), ('g', 19, None, 'n', 18.7), ('u', 0.3),
@@ -748,9 +749,10 @@ def korro_core(ly):
         xs = [at[b] + RX[r] for b, r in pts]
         for xr in xs:
             holes.insert(db.DBox(xr - 0.44, y - 0.44, xr + 0.44, y + 0.44).to_itype(ly.dbu))
+            vw(c, 'li', xr, y, RB + 0.1, 0.17)
             mcon(c, xr, y)
             via1(c, xr, y)
-        hw(c, 'm2', y, min(xs) - 0.16, max(xs) + 0.16, 0.32)
+        hw(c, 'm2', y, min(xs) - 0.16, max(xs) + 0.16, 0.14 if net[0] == 'y' else 0.32)
     c.c.shapes(ly.layer(*LY['m1'])).insert(sheet - holes)
     # VSS tracks between the signal tracks, tied to the sheet; track 0 to the MIM plate
     x0, x1 = at['nand'], at['squarer'] + WS
@@ -789,7 +791,7 @@ def cell_test(ly):
     c.box('m1', -0.3, SHEET[0], WC, SHEET[1])
     c.box('nwell', -0.5, NW0, WC + 0.5, HC + 0.3)
     for n, x in XR.items():
-        c.label('li', x, SHEET[0] + 0.2, n)
+        c.label('li', x, RB + 0.1, n)
     for n, y in (('NTIE', Y_NTIE), ('NBYP', Y_NBYP), ('PBYPB', Y_PBYPB)):
         hw(c, 'm2', y, -0.3, WC, 0.32)
         c.label('m2', 0, y, n)
@@ -807,4 +809,4 @@ if __name__ == '__main__':
         ly.write('build/gds/korro_cell.gds')
     else:
         korro_core(ly)
-        ly.write('build/gds/korro_core.gds')
+        ly.write(sys.argv[1] if len(sys.argv) > 1 else 'build/gds/korro_core.gds')
