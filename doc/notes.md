@@ -199,3 +199,80 @@ runs, ss, 0 C). The footers are L = 19.
   (488.48 for 489, system bench, tt, 70 C): it is read 200 ns later.
 - Every transient starts with uic from all nodes at 0 V (power-up), since
   the operating point at gmin = 1e-18 is unreliable.
+
+## Layout of korro_core
+
+Drawn by layout/korro_core.py (klayout.db; `make layout` writes
+build/gds/korro_core.gds, `make picture` doc/korro_core.png). Figures below are
+from `signoff run signoff/korro_core.toml` at commit 4ec3cf7 (extracted,
+capacitance only) unless said.
+
+- Floorplan: one abutted row, dummy (15.4 um) | header (6.2) | NAND and mode
+  decoder (14.2) | c5 | c1 | c4 | c2 | c3 (23.3 um pitch, one orientation) |
+  squarer (14.6) | dummy (15.4): 182.3 um. The dummies are the cell's leak
+  stack with every terminal on VSS. Longest link: y4, c4 to c5, 54 um (two
+  pitches and the Y riser's offset); TAP (X3) runs 43 um to the squarer.
+- Channel under the row: a metal-1 VSS sheet and eleven metal-2 tracks at
+  0.6 um pitch, VSS on tracks 0, 4, 6, 8 and 10. X3 (TAP), a1 and x2 share the
+  lowest track, x5 and x4 one each; every leak node has a track between two VSS
+  tracks (y5 and y1, y4 and y2, y3). Each block's nodes come down as li risers
+  under the sheet, between li VSS shields, and go up to their track through a
+  0.88 um hole in the sheet. Extracted couplings on the leak nodes: none to
+  another Y, OUT or the NAND output; 43 aF to the next cell's X (the next
+  stage-1's own input to output) and 12 aF to the own cell's X.
+- C_VDDS: six 30 x 30 um MIM units (sky130_fd_pr__cap_mim_m3_1) in a row
+  beside the channel, on one metal-3 plate at VSS that reaches VSS track 0;
+  their metal-4 plates are joined and go up to the VDDS rail over the left
+  dummy, so no ring signal lies under a VDDS plate.
+- Wells: the VDDS band along the top of the row (n-taps and a metal-1 rail at
+  the top edge); VDD islands for the header's switch and EN restore and the
+  squarer's EN restore and NOR.
+- Size: 191 x 76 um, korro_core.area_um2 = 14516 (the MIM bank is the
+  widest part). DRC: zero errors in KLayout's and Magic's decks. LVS: match
+  (the NAND's head drawn at L = 2 as in the schematic). pex:
+  korro_core.wiring_fF = 1307 fF, all nets; 802 fF of it between VDDS and
+  VSS, in parallel with C_VDDS.
+- Row f_min (ring bench, f_hz >= 8 Hz): tt 831 Hz, ss_cold 22.1 Hz, ff_hot
+  52.0 kHz. The whole configuration took 6.2 CPU minutes (-j 2).
+- signoff/korro.toml now simulates this layout (its [library] has the layout
+  key). `signoff sim signoff/korro.toml ring --corner tt --out
+  build/signoff/ring_ext`: f_hz = 830.96 Hz at 27 C (schematic 1396.3 Hz),
+  117.1 Hz at 0 C; 1.7 CPU minutes a run, about twice the schematic's. Row
+  f27_tt is missed (below).
+- Planted fault tests/faults/korro_core_y_via.patch (y1's via at cell 2 left
+  out): caught by lvs (88 nets in the layout, 87 in the schematic).
+
+Failures met while drawing, with cause and fix:
+
+- Extracted frequency far below the schematic's (open). Ring bench, tt:
+  778 Hz on the first clean layout, 1396.3 Hz on the schematic. Cause: the
+  wiring on each leak node is 20 to 31 fF against C_Y of about 31 fF in the
+  devices (the schematic estimated 1.5 fF). About 14 fF of it is in the cell
+  itself, whatever the route: 3.9 fF from Y's drain strips to the stack's
+  middle node nm (li fingers side by side), and the A and Y metal-1 lines of
+  about 23 um each between their VSS shields; the channel adds 0.25 fF per um
+  of track (Magic: metal 2 over metal 1 is 134 aF/um2 with 67 aF/um of fringe
+  an edge). Fix so far: risers end at their own track; Y tracks and the A and
+  Y lines at minimum width: mean wiring per Y from 26.1 to 22.5 fF (y1 to y5:
+  22.6, 17.5, 27.1, 26.6, 18.6 fF), 778 to 831 Hz. The two runs fit
+  f = 831 Hz x 52.9 fF / (30.4 fF + C_wire): 1000 Hz needs C_wire <= 13.6 fF,
+  which the cell's own 14 fF already uses. So f27_tt (1000 to 3000 Hz) is not
+  met extracted; bringing it back means another sizing (more leak current per
+  fF of fixed wiring) or a cell drawn with Y and A near the channel.
+- Squarer: the EN restore's input line was drawn over the inverter's zb line
+  (EN shorted to zb; LVS gave port EN the NOR's gates). Fix: the NOR to the
+  left of the EN restore, zb to its gate in metal 1 below the restore, EN up
+  from the restore's right.
+- Magic met1.3a at the top of the sheet over the holes of tracks 7 and 9: the
+  sheet above them was 1.36 and 2.56 um tall, so not "large" metal, and its
+  edge pieces lay within 0.28 um of each other beside the blocks' VSS lines.
+  Fix: the channel 1.8 um lower, 3.16 um of sheet above the top hole. KLayout
+  m1.3ab: a via pad in a hole needs 0.28 um to a sheet over 3 um wide: holes
+  0.88 um.
+- npc.2: the NOR's two gate contacts' npc were 0.25 um apart on the
+  diagonal: one npc over both.
+- nsdm.1 where blocks' VDDS n-taps met (0.35 um) and tap.10 at the row's ends:
+  taps 0.35 um in from each block's edge; their mcons sit on the tap's own li
+  (an mcon's li pad came 0.085 um from a head's li riser, li.3).
+- LVS: the dummies' leak node (drain strap of the top device) was not tied:
+  a floating net of lvt devices. Fix: that strap to the dummy's VSS line.
