@@ -191,7 +191,7 @@ Y_NTIE, Y_NBYP, Y_PBYPB = 1.70, 2.30, 25.255
 Y_EN, Y_VDD, Y_NLEAK, Y_PLEAK = 30.2, 31.2, 28.2, 29.2
 
 
-def well_top(c, x0, x1, net_label=None):
+def well_top(c, x0, x1):
     """VDDS n-well band, its tap and rail over x0..x1."""
     c.box('nwell', x0, NW0, x1, HC)
     t = tap(c, x0 + 0.35, 33.75, x1 - 0.35, 34.16, 'n')
@@ -217,9 +217,9 @@ def risers(c, xs, shields, top=RISE):
         mcon(c, x, 0.3)
 
 
-def leak_block(c, x, y, net):
-    """xmnl2 (28 x 12 um) under xmnl1 (8 x 7 um), lvt, gates tied to VSS.
-    net(name) gives the net each terminal goes to; returns the Y strap."""
+def leak_block(c, x, y):
+    """xmnl2 (28 x 12 um) under xmnl1 (8 x 7 um), lvt, gates tied to VSS;
+    returns both strips and the Y strap."""
     f2 = [('c',)] + [('g', 0.15, 'lvt', 'S'), ('c',)] * 28
     f1 = [('c',)] + [('g', 0.15, 'lvt', 'N'), ('c',)] * 8
     s2 = strip(c, x, y, 'n', 12, f2)
@@ -324,7 +324,7 @@ def korro_cell(ly):
     via1(c, x, 4.0)
 
     # ---- leak stack --------------------------------------------------------------
-    l2, l1, ys = leak_block(c, 8.9, 1.6, None)
+    l2, l1, ys = leak_block(c, 8.9, 1.6)
     hw(c, 'm1', ys.center().y, XR['Y'], ys.left)
     hw(c, 'm2', 4.0, x, mid(l2.sd[0])[0] + 0.16, 0.32)
     via1(c, mid(l2.sd[0])[0], 4.0)
@@ -674,7 +674,7 @@ def dummy_block(ly):
     for k in range(14):
         mcon(c, 1.15 + k * 1.0, 0.405)
     tap(c, 0.8, 22.2, 14.6, 22.61, 'p')
-    l2, l1, ys = leak_block(c, 0.8, 1.6, None)
+    l2, l1, ys = leak_block(c, 0.8, 1.6)
     vw(c, 'm1', WD - 0.15, SHEET[1], 22.8)
     hw(c, 'm1', 22.405, 0.9, WD, 0.32)
     for k in range(13):
