@@ -100,7 +100,8 @@ class Strip:
 
 def strip(c, x, y, kind, w, seq, vert=False):
     """Diffusion of width w from (x, y) along x (or along y if vert), with seq of
-    ('c',) a contacted source/drain, ('u', gap) a plain gap, or
+    ('c'[, end]) a contacted source/drain (end 'lo' or 'hi': two contacts at
+    that edge only, for leakage currents), ('u', gap) a plain gap, or
     ('g', L, vt, side[, at]) a gate: side 'n' or 's' a contact pad above or below
     (right or left if vert), 'N' or 'S' a poly bar shared by all such gates,
     at the pad's place along a long gate. Returns the li boxes: .sd, .pad, .bar."""
@@ -121,10 +122,13 @@ def strip(c, x, y, kind, w, seq, vert=False):
             cx = t + 0.165
             nl = max(1, int((w - 0.29) / 0.34 + 1e-6) + 1)
             y0 = g(w / 2 - (nl * 0.34 - 0.17) / 2)
+            l0, l1 = min(y0 - 0.08, w / 2 - 0.2), max(y0 + nl * 0.34 - 0.09, w / 2 + 0.2)
+            if len(it) > 1:
+                nl, y0 = 2, (0.2 if it[1] == 'lo' else w - 0.71)
+                l0, l1 = y0 - 0.08, y0 + 0.59
             for k in range(nl):
                 put('licon', cx - 0.085, y0 + k * 0.34, cx + 0.085, y0 + k * 0.34 + 0.17)
-            s.sd.append(put('li', cx - 0.085, min(y0 - 0.08, w / 2 - 0.2), cx + 0.085,
-                            max(y0 + nl * 0.34 - 0.09, w / 2 + 0.2)))
+            s.sd.append(put('li', cx - 0.085, l0, cx + 0.085, l1))
             t += 0.33
         elif it[0] == 'u':
             t += it[1]
@@ -221,7 +225,10 @@ def leak_block(c, x, y):
     """xmnl2 (28 x 12 um) under xmnl1 (8 x 7 um), lvt, gates tied to VSS;
     returns both strips and the Y strap."""
     f2 = [('c',)] + [('g', 0.15, 'lvt', 'S'), ('c',)] * 28
-    f1 = [('c',)] + [('g', 0.15, 'lvt', 'N'), ('c',)] * 8
+    # xmnl1's strips contacted at their strap's end only (pA): nm's li and Y's
+    # li no longer run side by side over the 7 um fingers
+    f1 = [('c', 'lo')] + [('g', 0.15, 'lvt', 'N'), ('c', 'hi'), ('g', 0.15, 'lvt', 'N'),
+                          ('c', 'lo')] * 4
     s2 = strip(c, x, y, 'n', 12, f2)
     s1 = strip(c, x, y + 12.8, 'n', 7, f1)
     # gates: poly bars to the taps below and above
