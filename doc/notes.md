@@ -204,7 +204,7 @@ runs, ss, 0 C). The footers are L = 19.
 
 Drawn by layout/korro_core.py (klayout.db; `make layout` writes
 build/gds/korro_core.gds, `make picture` doc/korro_core.png). Figures below are
-from `signoff run signoff/korro_core.toml` at commit 4ec3cf7 (extracted,
+from `signoff run signoff/korro_core.toml` at commit 26ad4d1 (extracted,
 capacitance only) unless said.
 
 - Floorplan: one abutted row, dummy (15.4 um) | header (6.2) | NAND and mode
@@ -219,7 +219,9 @@ capacitance only) unless said.
   under the sheet, between li VSS shields, and go up to their track through a
   0.88 um hole in the sheet. Extracted couplings on the leak nodes: none to
   another Y, OUT or the NAND output; 43 aF to the next cell's X (the next
-  stage-1's own input to output) and 12 aF to the own cell's X.
+  stage-1's own input to output) and 12 aF to the own cell's X. Wiring on
+  y1 to y5: 18.8, 13.8, 23.4, 22.9, 14.8 fF (mean 18.7), 7.7 fF of it in
+  the cell and the next cell's input line, the rest risers and track.
 - C_VDDS: six 30 x 30 um MIM units (sky130_fd_pr__cap_mim_m3_1) in a row
   beside the channel, on one metal-3 plate at VSS that reaches VSS track 0;
   their metal-4 plates are joined and go up to the VDDS rail over the left
@@ -230,15 +232,15 @@ capacitance only) unless said.
 - Size: 191 x 76 um, korro_core.area_um2 = 14516 (the MIM bank is the
   widest part). DRC: zero errors in KLayout's and Magic's decks. LVS: match
   (the NAND's head drawn at L = 2 as in the schematic). pex:
-  korro_core.wiring_fF = 1307 fF, all nets; 802 fF of it between VDDS and
+  korro_core.wiring_fF = 1284 fF, all nets; 802 fF of it between VDDS and
   VSS, in parallel with C_VDDS.
-- Row f_min (ring bench, f_hz >= 8 Hz): tt 831 Hz, ss_cold 22.1 Hz, ff_hot
-  52.0 kHz. The whole configuration took 6.2 CPU minutes (-j 2).
+- Row f_min (ring bench, f_hz >= 8 Hz): tt 878.5 Hz, ss_cold 23.4 Hz,
+  ff_hot 54.6 kHz. The whole configuration took 5.4 CPU minutes (-j 2).
 - signoff/korro.toml now simulates this layout (its [library] has the layout
   key). `signoff sim signoff/korro.toml ring --corner tt --out
-  build/signoff/ring_ext`: f_hz = 830.96 Hz at 27 C (schematic 1396.3 Hz),
-  117.1 Hz at 0 C; 1.7 CPU minutes a run, about twice the schematic's. Row
-  f27_tt is missed (below).
+  build/signoff/ring_ext`: f_hz = 878.5 Hz at 27 C (schematic 1396.3 Hz),
+  123.5 Hz at 0 C; 1.9 CPU minutes a run, about twice the schematic's. Row f27_tt is missed
+  (below).
 - Planted fault tests/faults/korro_core_y_via.patch (y1's via at cell 2 left
   out): caught by lvs (88 nets in the layout, 87 in the schematic).
 
@@ -246,19 +248,22 @@ Failures met while drawing, with cause and fix:
 
 - Extracted frequency far below the schematic's (open). Ring bench, tt:
   778 Hz on the first clean layout, 1396.3 Hz on the schematic. Cause: the
-  wiring on each leak node is 20 to 31 fF against C_Y of about 31 fF in the
-  devices (the schematic estimated 1.5 fF). About 14 fF of it is in the cell
+  wiring on each leak node was 20 to 31 fF against C_Y of about 31 fF in the
+  devices (the schematic estimated 1.5 fF). About 14 fF of it was in the cell
   itself, whatever the route: 3.9 fF from Y's drain strips to the stack's
   middle node nm (li fingers side by side), and the A and Y metal-1 lines of
   about 23 um each between their VSS shields; the channel adds 0.25 fF per um
   of track (Magic: metal 2 over metal 1 is 134 aF/um2 with 67 aF/um of fringe
   an edge). Fix so far: risers end at their own track; Y tracks and the A and
-  Y lines at minimum width: mean wiring per Y from 26.1 to 22.5 fF (y1 to y5:
-  22.6, 17.5, 27.1, 26.6, 18.6 fF), 778 to 831 Hz. The two runs fit
-  f = 831 Hz x 52.9 fF / (30.4 fF + C_wire): 1000 Hz needs C_wire <= 13.6 fF,
-  which the cell's own 14 fF already uses. So f27_tt (1000 to 3000 Hz) is not
-  met extracted; bringing it back means another sizing (more leak current per
-  fF of fixed wiring) or a cell drawn with Y and A near the channel.
+  Y lines at minimum width: mean wiring per Y from 26.1 to 22.5 fF, 778 to
+  831 Hz (commit 4ec3cf7); xmnl1's strips contacted only at their strap's end
+  (they carry pA), so Y's li and nm's li no longer run side by side: Y to nm
+  3.9 to 0.5 fF, mean 18.7 fF, 878.5 Hz (commit 26ad4d1). Each fF to VSS on
+  every Y costs about 1.8% of f (the first step): 1000 Hz needs about 7 fF
+  less on each Y, about all of the 7.7 fF that the cell and the next cell's
+  input line put there. So f27_tt (1000 to 3000 Hz) is not met extracted;
+  bringing it back means another sizing (more leak current per fF of fixed
+  wiring) or a cell drawn with its Y and A lines short.
 - Squarer: the EN restore's input line was drawn over the inverter's zb line
   (EN shorted to zb; LVS gave port EN the NOR's gates). Fix: the NOR to the
   left of the EN restore, zb to its gate in metal 1 below the restore, EN up
