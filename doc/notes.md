@@ -239,8 +239,7 @@ capacitance only) unless said.
 - signoff/korro.toml now simulates this layout (its [library] has the layout
   key). `signoff sim signoff/korro.toml ring --corner tt --out
   build/signoff/ring_ext`: f_hz = 878.5 Hz at 27 C (schematic 1396.3 Hz),
-  123.5 Hz at 0 C; 1.9 CPU minutes a run, about twice the schematic's. Row f27_tt is missed
-  (below).
+  123.5 Hz at 0 C; 1.9 CPU minutes a run. Row f27_tt is missed (below).
 - Planted fault tests/faults/korro_core_y_via.patch (y1's via at cell 2 left
   out): caught by lvs (88 nets in the layout, 87 in the schematic).
 
