@@ -214,14 +214,15 @@ capacitance only) unless said.
   pitches and the Y riser's offset); TAP (X3) runs 43 um to the squarer.
 - Channel under the row: a metal-1 VSS sheet and eleven metal-2 tracks at
   0.6 um pitch, VSS on tracks 0, 4, 6, 8 and 10. X3 (TAP), a1 and x2 share the
-  lowest track, x5 and x4 one each; every leak node has a track between two VSS
+  lowest signal track, x5 and x4 one each; every leak node has a track between two VSS
   tracks (y5 and y1, y4 and y2, y3). Each block's nodes come down as li risers
   under the sheet, between li VSS shields, and go up to their track through a
   0.88 um hole in the sheet. Extracted couplings on the leak nodes: none to
   another Y, OUT or the NAND output; 43 aF to the next cell's X (the next
   stage-1's own input to output) and 12 aF to the own cell's X. Wiring on
-  y1 to y5: 18.8, 13.8, 23.4, 22.9, 14.8 fF (mean 18.7), 7.7 fF of it in
-  the cell and the next cell's input line, the rest risers and track.
+  y1 to y5: 18.8, 13.8, 23.4, 22.9, 14.8 fF (mean 18.7); korro_cell
+  extracted alone puts 7.7 fF on its Y and A lines, the rest is risers and
+  track.
 - C_VDDS: six 30 x 30 um MIM units (sky130_fd_pr__cap_mim_m3_1) in a row
   beside the channel, on one metal-3 plate at VSS that reaches VSS track 0;
   their metal-4 plates are joined and go up to the VDDS rail over the left
@@ -264,9 +265,9 @@ Failures met while drawing, with cause and fix:
   bringing it back means another sizing (more leak current per fF of fixed
   wiring) or a cell drawn with its Y and A lines short.
 - Squarer: the EN restore's input line was drawn over the inverter's zb line
-  (EN shorted to zb; LVS gave port EN the NOR's gates). Fix: the NOR to the
-  left of the EN restore, zb to its gate in metal 1 below the restore, EN up
-  from the restore's right.
+  (EN shorted to zb; LVS gave port EN the NOR's gates). Fix: the NOR moved
+  to the left of the EN restore; zb comes down beside the NOR to its left
+  gate, and EN goes up from the restore's input, between the two.
 - Magic met1.3a at the top of the sheet over the holes of tracks 7 and 9: the
   sheet above them was 1.36 and 2.56 um tall, so not "large" metal, and its
   edge pieces lay within 0.28 um of each other beside the blocks' VSS lines.
