@@ -19,19 +19,31 @@ class Cell:
     """Shapes by layer; implants, Vt marks and npc are grown from what the
     devices record and merged when the cell is finished."""
 
-    def __init__(self, ly, name):
+    def __init__(self, ly, name, lift=None):
         self.ly, self.c = ly, ly.create_cell(name)
         self.reg = {k: db.Region() for k in ('ndiff', 'pdiff', 'ntap', 'ptap', 'lvt', 'hvt', 'npc')}
+        self.lift = lift        # everything drawn above this y goes up by DY (the taller leak stack)
+
+    def up(self, y):
+        return y + DY if self.lift is not None and y > self.lift else y
+
+    def lifted(self, b):
+        """b as drawn: lifted by DY above self.lift, stretched where it crosses."""
+        if self.lift is None or b.top <= self.lift:
+            return b
+        return db.DBox(b.left, b.bottom + DY if b.bottom >= self.lift else b.bottom, b.right, b.top + DY)
 
     def box(self, lay, x0, y0, x1, y1):
+        """Returns the box in the unlifted frame, which callers measure from."""
         b = db.DBox(g(min(x0, x1)), g(min(y0, y1)), g(max(x0, x1)), g(max(y0, y1)))
-        self.c.shapes(self.ly.layer(*LY[lay])).insert(b)
+        self.c.shapes(self.ly.layer(*LY[lay])).insert(self.lifted(b))
         return b
 
     def add(self, key, b):
-        self.reg[key].insert(b.to_itype(self.ly.dbu))
+        self.reg[key].insert(self.lifted(b).to_itype(self.ly.dbu))
 
     def label(self, lay, x, y, text, pin=True):
+        y = self.up(y)
         self.c.shapes(self.ly.layer(*TXT[lay])).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
         if pin:
             self.c.shapes(self.ly.layer(*PIN[lay])).insert(db.DBox(x - 0.07, y - 0.07, x + 0.07, y + 0.07))
@@ -195,6 +207,13 @@ Y_NTIE, Y_NBYP, Y_PBYPB = 1.70, 2.30, 25.255
 Y_EN, Y_VDD, Y_NLEAK, Y_PLEAK = 30.2, 31.2, 28.2, 29.2
 
 
+# N-leak section: xmnl1 fingers W1, xmnl2 fingers W2 (cells/korro_cell.spice);
+# the block above the leak stack is lifted by DY over the 7 and 12 um first cut
+W1, W2 = 10.5, 18.0
+DY = W1 - 7 + W2 - 12
+LIFT, LIFT_B = 22.1, 22.9     # lift from here up: cells, dummies, row; NAND, header, squarer
+
+
 def well_top(c, x0, x1):
     """VDDS n-well band, its tap and rail over x0..x1."""
     c.box('nwell', x0, NW0, x1, HC)
@@ -222,35 +241,38 @@ def risers(c, xs, shields, top=RISE):
 
 
 def leak_block(c, x, y):
-    """xmnl2 (28 x 12 um) under xmnl1 (8 x 7 um), lvt, gates tied to VSS;
-    returns both strips and the Y strap."""
+    """xmnl2 (28 x W2) under xmnl1 (8 x W1), lvt, gates tied to VSS; drawn
+    where it stands (not lifted); returns both strips and the Y strap."""
+    lift, c.lift = c.lift, None
     f2 = [('c',)] + [('g', 0.15, 'lvt', 'S'), ('c',)] * 28
     # xmnl1's strips contacted at their strap's end only (pA): nm's li and Y's
-    # li no longer run side by side over the 7 um fingers
+    # li no longer run side by side over the fingers
     f1 = [('c', 'lo')] + [('g', 0.15, 'lvt', 'N'), ('c', 'hi'), ('g', 0.15, 'lvt', 'N'),
                           ('c', 'lo')] * 4
-    s2 = strip(c, x, y, 'n', 12, f2)
-    s1 = strip(c, x, y + 12.8, 'n', 7, f1)
+    s2 = strip(c, x, y, 'n', W2, f2)
+    y1 = y + W2 + 0.8
+    s1 = strip(c, x, y1, 'n', W1, f1)
     # gates: poly bars to the taps below and above
     bx, by = mid(s2.bar['S'])
     vw(c, 'li', bx, y - 1.3, by, 0.17)
     bx, by = mid(s1.bar['N'])
-    vw(c, 'li', bx, by, y + 20.8, 0.17)
+    vw(c, 'li', bx, by, y1 + W1 + 1.2, 0.17)
     # xmnl2: even strips nb, odd nm; xmnl1: even nm, odd Y
     for k, b in enumerate(s2.sd):
-        mcon(c, mid(b)[0], y + 2.4 if k % 2 == 0 else y + 11.6)
+        mcon(c, mid(b)[0], y + 2.4 if k % 2 == 0 else y + W2 - 0.4)
     hw(c, 'm1', y + 2.4, s2.sd[0].left - 0.075, s2.sd[-1].right + 0.075, 0.32)
-    hw(c, 'm1', y + 11.6, s2.sd[0].left - 0.075, s2.sd[-2].right + 0.075, 0.32)
+    hw(c, 'm1', y + W2 - 0.4, s2.sd[0].left - 0.075, s2.sd[-2].right + 0.075, 0.32)
     for k, b in enumerate(s1.sd):
-        mcon(c, mid(b)[0], y + 13.2 if k % 2 == 0 else y + 19.4)
-    hw(c, 'm1', y + 13.2, s1.sd[0].left - 0.075, s1.sd[-1].right + 0.075, 0.32)
-    vw(c, 'm1', mid(s1.sd[0])[0], y + 11.6, y + 13.2, 0.32)
-    ys = hw(c, 'm1', y + 19.4, s1.sd[1].left - 0.075, s1.sd[-2].right + 0.075, 0.32)
+        mcon(c, mid(b)[0], y1 + 0.4 if k % 2 == 0 else y1 + W1 - 0.4)
+    hw(c, 'm1', y1 + 0.4, s1.sd[0].left - 0.075, s1.sd[-1].right + 0.075, 0.32)
+    vw(c, 'm1', mid(s1.sd[0])[0], y + W2 - 0.4, y1 + 0.4, 0.32)
+    ys = hw(c, 'm1', y1 + W1 - 0.4, s1.sd[1].left - 0.075, s1.sd[-2].right + 0.075, 0.32)
+    c.lift = lift
     return s2, s1, ys
 
 
 def korro_cell(ly):
-    c = Cell(ly, 'korro_cell')
+    c = Cell(ly, 'korro_cell', LIFT)
     risers(c, XR.values(), SHIELD)
     # VSS: left shield line, stage-2 shield line, right edge line, taps
     vw(c, 'm1', 1.2, SHEET[1], 25.7)
@@ -332,7 +354,9 @@ def korro_cell(ly):
 
     # ---- leak stack --------------------------------------------------------------
     l2, l1, ys = leak_block(c, 8.9, 1.6)
+    c.lift, lift = None, c.lift
     hw(c, 'm1', ys.center().y, XR['Y'], ys.left)
+    c.lift = lift
     hw(c, 'm2', 4.0, x, mid(l2.sd[0])[0] + 0.16, 0.32)
     via1(c, mid(l2.sd[0])[0], 4.0)
 
@@ -425,7 +449,7 @@ XN = {'y5': 0.6, 'a1': 3.3}
 
 
 def nand_block(ly):
-    c = Cell(ly, 'korro_nand')
+    c = Cell(ly, 'korro_nand', LIFT_B)
     risers(c, XN.values(), (0.15, 1.05, 3.75))
     vw(c, 'm1', 1.2, SHEET[1], 25.7)                            # VSS
     vw(c, 'm1', 4.5, SHEET[1], 20.8)
@@ -521,7 +545,7 @@ WH = 6.2
 
 
 def header_block(ly):
-    c = Cell(ly, 'korro_header')
+    c = Cell(ly, 'korro_header', LIFT_B)
     vw(c, 'm1', WH - 0.15, SHEET[1], 22.8)                      # VSS
     ptap_bus(c, 0.6, WH - 0.6, 12.8, WH - 0.15)
     c.box('nwell', 0.3, 15.5, WH - 0.5, 19.6)                   # VDD well
@@ -564,7 +588,7 @@ XS = {'TAP': 0.6}
 
 
 def squarer_block(ly):
-    c = Cell(ly, 'korro_squarer')
+    c = Cell(ly, 'korro_squarer', LIFT_B)
     risers(c, XS.values(), (0.15, 1.05))
     vw(c, 'm1', 1.2, SHEET[1], 25.7)                            # VSS
     vw(c, 'm1', 5.9, SHEET[1], 24.1)
@@ -676,7 +700,7 @@ WD = 15.4
 
 
 def dummy_block(ly):
-    c = Cell(ly, 'korro_dummy')
+    c = Cell(ly, 'korro_dummy', LIFT)
     tap(c, 0.8, 0.2, 14.6, 0.61, 'p')
     for k in range(14):
         mcon(c, 1.15 + k * 1.0, 0.405)
@@ -686,8 +710,10 @@ def dummy_block(ly):
     hw(c, 'm1', 22.405, 0.9, WD, 0.32)
     for k in range(13):
         mcon(c, 1.3 + k * 1.0, 22.405)
-    for y in (4.0, 13.2, 21.0):                                 # every strap to VSS
+    c.lift, lift = None, c.lift
+    for y in (4.0, 1.6 + W2 + 1.2, ys.center().y):              # every strap to VSS
         hw(c, 'm1', y, 4.0, WD, 0.32)
+    c.lift = lift
     c.box('nwell', 0, NW0, WD, HC)
     well_top(c, 0, WD)
     return c.finish()
@@ -736,7 +762,7 @@ ROUTE = {                      # net: channel track, riser points
 
 
 def korro_core(ly):
-    top = Cell(ly, 'korro_core')
+    top = Cell(ly, 'korro_core', LIFT)
     blocks = {'dummy': (dummy_block(ly), WD), 'header': (header_block(ly), WH),
               'nand': (nand_block(ly), WN), 'cell': (korro_cell(ly), WC),
               'squarer': (squarer_block(ly), WS)}
