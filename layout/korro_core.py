@@ -196,10 +196,12 @@ def mid(b):
 # ---- row geometry ------------------------------------------------------------
 # Channel under the row: eleven metal-2 tracks over a metal-1 VSS sheet, under
 # the metal-3 VSS plate; each leak node between VSS tracks.
-TRACK = [-8.3 + 0.6 * i for i in range(11)]
+# Leak nodes' tracks 1 um from their VSS shields, over slots in the sheet
+TRACK = [-10.7, -10.1, -9.5, -8.9, -8.3, -7.3, -6.3, -5.3, -4.3, -3.3, -2.3]
+SLOT = 0.84                   # half width of the sheet's slot under each leak node's track
 VSS_T = (0, 4, 6, 8, 10)
 T = {'XC': 1, 'XB': 2, 'XA': 3, 'T3': 5, 'T2': 7, 'T1': 9}
-SHEET = (-8.7, 0.7)           # metal-1 VSS sheet, y (3 um of it above the top hole)
+SHEET = (-11.1, 0.7)          # metal-1 VSS sheet, y (3 um of it above the top hole)
 RISE = 1.2                    # metal 1 to li riser
 RB = -0.3                     # risers' li ends here, under the sheet; the row takes each on to its track
 NW0, HC = 23.0, 34.5          # VDDS n-well from NW0; row top
@@ -288,12 +290,16 @@ def korro_cell(ly):
     for k in range(13):
         mcon(c, 9.4 + k * 1.0, 22.405)
     # signal lines, metal 1, from the risers up (leak nodes A and Y narrow: less wiring on Y)
-    vw(c, 'm1', XR['A'], RISE - 0.16, 24.3, 0.14)
     vw(c, 'm1', XR['X'], RISE - 0.16, 23.3)
     vw(c, 'm1', XR['K'], RISE - 0.16, 5.95)
     vw(c, 'm1', XR['Y'], RISE - 0.16, 23.8, 0.14)
 
     # ---- stage 1: vertical strips, footer below, head above -----------------
+    # not lifted: its PMOS in a VDDS n-well column down from the band, so the
+    # input line A (a leak node) ends 9.5 um lower
+    c.lift, lift = None, c.lift
+    c.box('nwell', 0, NW0, 4.3, NW0 + DY)
+    vw(c, 'm1', XR['A'], RISE - 0.16, 24.3, 0.14)
     x1 = 1.95
     sn = strip(c, x1, 1.0, 'n', 0.42, [('c',), ('g', 19, None, 'n', 18.7), ('u', 0.3),
                                         ('g', 0.15, None, 'S'), ('u', 0.3), ('g', 0.15, None, 'S'),
@@ -304,7 +310,7 @@ def korro_cell(ly):
     vw(c, 'li', 2.155, 0.32, sn.sd[0].top, 0.17)               # footer source to tap
     x, y = mid(sn.pad[0]['n'])                                  # footer gate: VDDS
     mcon(c, x, y)
-    vw(c, 'm1', x, y, 33.6, 0.32)
+    vw(c, 'm1', x, y, 33.6 + DY, 0.32)
     for b in (sn.bar['S'], sp.bar['S']):                        # A gates
         y = mid(b)[1]
         hw(c, 'li', y, XR['A'] - 0.085, b.right, 0.17)
@@ -315,7 +321,8 @@ def korro_cell(ly):
     vw(c, 'li', 2.155, sn.sd[1].bottom, sp.sd[0].top, 0.17)    # X
     hw(c, 'li', 22.3, 2.07, XR['X'] + 0.085, 0.17)
     mcon(c, XR['X'], 22.3)
-    vw(c, 'li', 2.155, sp.sd[1].bottom, 34.04, 0.17)           # head source: VDDS
+    vw(c, 'li', 2.155, sp.sd[1].bottom, 34.04 + DY, 0.17)      # head source: VDDS
+    c.lift = lift
 
     # ---- stage 2, N side: xmnt, xmnb; xmn2; keeper ---------------------------
     x2 = 5.0
@@ -720,7 +727,7 @@ def dummy_block(ly):
 
 
 # ---- C_VDDS: six 30 x 30 um MIM units beside the row ----------------------------
-MIM_Y = -41.0                  # capm bottom edge; the row's channel ends at -8.7
+MIM_Y = -43.4                  # capm bottom edge; the row's channel ends at -11.1
 
 
 def mim_bank(c, x0, n=6, w=30.0, gap=2.0):
@@ -786,7 +793,22 @@ def korro_core(ly):
             mcon(c, xr, y)
             via1(c, xr, y)
         hw(c, 'm2', y, min(xs) - 0.16, max(xs) + 0.16, 0.14 if net[0] == 'y' else 0.32)
-    c.c.shapes(ly.layer(*LY['m1'])).insert(sheet - holes)
+    # no sheet under the leak nodes' tracks (less capacitance on Y), except
+    # where another net's riser passes under the track
+    slots = db.Region()
+    for net, (tr, pts) in ROUTE.items():
+        if net[0] != 'y':
+            continue
+        y = TRACK[T[tr]]
+        xs = [at[b] + RX[r] for b, r in pts]
+        slot = db.Region(db.DBox(min(xs), y - SLOT, max(xs), y + SLOT).to_itype(ly.dbu))
+        for other, (tr2, pts2) in ROUTE.items():
+            if other != net and TRACK[T[tr2]] < y:
+                for b, r in pts2:
+                    xr = at[b] + RX[r]
+                    slot -= db.Region(db.DBox(xr - 0.5, y - 1, xr + 0.5, y + 1).to_itype(ly.dbu))
+        slots += slot
+    c.c.shapes(ly.layer(*LY['m1'])).insert(sheet - holes - slots)
     # VSS tracks between the signal tracks, tied to the sheet; track 0 to the MIM plate
     x0, x1 = at['nand'], at['squarer'] + WS
     for t in VSS_T:
