@@ -211,8 +211,8 @@ Y_EN, Y_VDD, Y_NLEAK, Y_PLEAK = 30.2, 31.2, 28.2, 29.2
 
 # N-leak section: xmnl1 fingers W1, xmnl2 fingers W2 (cells/korro_cell.spice);
 # the block above the leak stack is lifted by DY over the 7 and 12 um first cut
-W1, W2 = 10.5, 18.0
-DY = W1 - 7 + W2 - 12
+W1, W2 = 11.2, 19.2
+DY = W1 - 7 + W2 - 12 + 1.0
 LIFT, LIFT_B = 22.1, 22.9     # lift from here up: cells, dummies, row; NAND, header, squarer
 
 
@@ -230,7 +230,8 @@ def well_top(c, x0, x1):
 # ---- korro_cell ----------------------------------------------------------------
 WC = 23.3
 XR = {'A': 0.6, 'X': 3.3, 'K': 3.9, 'Y': 8.3}      # risers into the channel
-SHIELD = (0.15, 1.05, 4.5, 7.85, 8.75)             # VSS li between risers
+SHIELD = (0.15, 1.6, 4.5, 7.4, 9.2)                # VSS li between risers
+ON_TAP = (1.6, 9.2)
 
 
 def risers(c, xs, shields, top=RISE):
@@ -238,8 +239,9 @@ def risers(c, xs, shields, top=RISE):
         vw(c, 'li', x, RB, top + 0.1, 0.17)
         mcon(c, x, top)
     for x in shields:
-        vw(c, 'li', x, SHEET[0], 0.46, 0.17)
-        mcon(c, x, 0.3)
+        vw(c, 'li', x, SHEET[0], 0.49 if x in ON_TAP else 0.46, 0.17)
+        if x not in ON_TAP:                     # else tied through the tap's li
+            mcon(c, x, 0.3)
 
 
 def leak_block(c, x, y):
@@ -252,7 +254,11 @@ def leak_block(c, x, y):
     f1 = [('c', 'lo')] + [('g', 0.15, 'lvt', 'N'), ('c', 'hi'), ('g', 0.15, 'lvt', 'N'),
                           ('c', 'lo')] * 4
     s2 = strip(c, x, y, 'n', W2, f2)
-    y1 = y + W2 + 0.8
+    y1 = y + W2 + 1.8                 # a substrate tap between the two (LU.2)
+    tap(c, x + 0.7, y + W2 + 0.5, x + 13.7, y + W2 + 0.91, 'p')
+    for k in range(12):
+        mcon(c, x + 1.2 + k * 1.0, y + W2 + 0.705)
+    hw(c, 'm1', y + W2 + 0.705, x + 0.7, x + 14.4, 0.32)
     s1 = strip(c, x, y1, 'n', W1, f1)
     # gates: poly bars to the taps below and above
     bx, by = mid(s2.bar['S'])
@@ -299,6 +305,9 @@ def korro_cell(ly):
     # input line A (a leak node) ends 9.5 um lower
     c.lift, lift = None, c.lift
     c.box('nwell', 0, NW0, 4.3, NW0 + DY)
+    tap(c, 0.25, 27.0, 0.85, 27.41, 'n')                          # LU.3
+    mcon(c, 0.55, 27.205)
+    vw(c, 'm1', 0.5, 27.05, 33.6 + DY, 0.32)
     vw(c, 'm1', XR['A'], RISE - 0.16, 24.3, 0.14)
     x1 = 1.95
     sn = strip(c, x1, 1.0, 'n', 0.42, [('c',), ('g', 19, None, 'n', 18.7), ('u', 0.3),
@@ -718,7 +727,7 @@ def dummy_block(ly):
     for k in range(13):
         mcon(c, 1.3 + k * 1.0, 22.405)
     c.lift, lift = None, c.lift
-    for y in (4.0, 1.6 + W2 + 1.2, ys.center().y):              # every strap to VSS
+    for y in (4.0, 1.6 + W2 + 2.2, ys.center().y):              # every strap to VSS
         hw(c, 'm1', y, 4.0, WD, 0.32)
     c.lift = lift
     c.box('nwell', 0, NW0, WD, HC)
