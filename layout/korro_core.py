@@ -338,7 +338,7 @@ def korro_cell(ly):
     st = strip(c, x2, 3.2, 'n', 0.42, [('c',), ('g', 0.15, None, 's'), ('c',)])
     sb = strip(c, x2 + 1.5, 3.2, 'n', 0.42, [('c',), ('g', 0.15, None, 's'), ('c',)])
     s2 = strip(c, x2, 4.4, 'n', 0.42, [('c',), ('g', 0.15, None, 'n'), ('c',)])
-    sk = strip(c, x2, 6.2, 'n', 1.0, [('c',), ('g', 0.15, None, 'n'), ('u', 0.5),
+    sk = strip(c, x2, 6.2, 'n', 1.3, [('c',), ('g', 0.15, None, 'n'), ('u', 0.5),
                                        ('g', 0.25, 'lvt', 's'), ('c',)])
     for s, yl in ((st, Y_NTIE), (sb, Y_NBYP)):                  # NTIE, NBYP
         x, y = mid(s.pad[0]['s'])

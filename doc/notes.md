@@ -204,8 +204,8 @@ runs, ss, 0 C). The footers are L = 19.
 
 Drawn by layout/korro_core.py (klayout.db; `make layout` writes
 build/gds/korro_core.gds, `make picture` doc/korro_core.png). Figures below are
-from `signoff run signoff/korro_core.toml` at commit 26ad4d1 (extracted,
-capacitance only) unless said.
+from `signoff run signoff/korro_core.toml` at commit b8eb5c0 (extracted,
+capacitance only) unless said; attempts 1 to 6 below give the way there.
 
 - Floorplan: one abutted row, dummy (15.4 um) | header (6.2) | NAND and mode
   decoder (14.2) | c5 | c1 | c4 | c2 | c3 (23.3 um pitch, one orientation) |
