@@ -204,25 +204,34 @@ runs, ss, 0 C). The footers are L = 19.
 
 Drawn by layout/korro_core.py (klayout.db; `make layout` writes
 build/gds/korro_core.gds, `make picture` doc/korro_core.png). Figures below are
-from `signoff run signoff/korro_core.toml` at commit b8eb5c0 (extracted,
-capacitance only) unless said; attempts 1 to 6 below give the way there.
+from `signoff run signoff/korro_core.toml` at commit 5c0f506 (extracted,
+capacitance only) unless said; attempts 1 to 7 below give the way there.
 
 - Floorplan: one abutted row, dummy (15.4 um) | header (6.2) | NAND and mode
   decoder (14.2) | c5 | c1 | c4 | c2 | c3 (23.3 um pitch, one orientation) |
   squarer (14.6) | dummy (15.4): 182.3 um. The dummies are the cell's leak
   stack with every terminal on VSS. Longest link: y4, c4 to c5, 54 um (two
   pitches and the Y riser's offset); TAP (X3) runs 43 um to the squarer.
-- Channel under the row: a metal-1 VSS sheet and eleven metal-2 tracks at
-  0.6 um pitch, VSS on tracks 0, 4, 6, 8 and 10. X3 (TAP), a1 and x2 share the
+- Cell: 23.3 um pitch, 45.9 um tall. The leak stack (xmnl2 under xmnl1, a
+  substrate tap between them) fills the right part; stage 1 stands on the
+  left as two vertical strips, its PMOS in a VDDS n-well column that comes
+  down from the band, so the input line A ends 24 um above its riser
+  whatever the stack's height; the stage-2 devices above the stack sit in
+  the band.
+- Channel under the row: a metal-1 VSS sheet and eleven metal-2 tracks,
+  VSS on tracks 0, 4, 6, 8 and 10; the X tracks 0.6 um apart, each leak
+  node's track 1 um from its VSS tracks, over a 1.68 um slot in the sheet
+  (the sheet stays where another net's riser passes under the track). X3 (TAP), a1 and x2 share the
   lowest signal track, x5 and x4 one each; every leak node has a track between two VSS
   tracks (y5 and y1, y4 and y2, y3). Each block's nodes come down as li risers
   under the sheet, between li VSS shields, and go up to their track through a
   0.88 um hole in the sheet. Extracted couplings on the leak nodes: none to
-  another Y, OUT or the NAND output; 43 aF to the next cell's X (the next
-  stage-1's own input to output) and 12 aF to the own cell's X. Wiring on
-  y1 to y5: 18.8, 13.8, 23.4, 22.9, 14.8 fF (mean 18.7); korro_cell
-  extracted alone puts 7.7 fF on its Y and A lines, the rest is risers and
-  track.
+  another Y or OUT; 44 to 45 aF to the next cell's X (the next stage-1's
+  own input to output), 12 to 13 aF to the own cell's X, and 52 aF from y5
+  to the NAND output a1 (y5 and a1 are the NAND's input and output lines,
+  2.7 um apart with a VSS li shield between their risers). Wiring on y1 to
+  y5: 15.5, 13.1, 18.7, 18.1, 15.1 fF (mean 16.1); the track adds about
+  0.15 fF per um.
 - C_VDDS: six 30 x 30 um MIM units (sky130_fd_pr__cap_mim_m3_1) in a row
   beside the channel, on one metal-3 plate at VSS that reaches VSS track 0;
   their metal-4 plates are joined and go up to the VDDS rail over the left
@@ -230,23 +239,20 @@ capacitance only) unless said; attempts 1 to 6 below give the way there.
 - Wells: the VDDS band along the top of the row (n-taps and a metal-1 rail at
   the top edge); VDD islands for the header's switch and EN restore and the
   squarer's EN restore and NOR.
-- Size: 191 x 76 um, korro_core.area_um2 = 14516 (the MIM bank is the
+- Size: 191 x 91 um, korro_core.area_um2 = 17343 (the MIM bank is the
   widest part). DRC: zero errors in KLayout's and Magic's decks. LVS: match
   (the NAND's head drawn at L = 2 as in the schematic). pex:
-  korro_core.wiring_fF = 1284 fF, all nets; 802 fF of it between VDDS and
-  VSS, in parallel with C_VDDS.
-- Row f_min (ring bench, f_hz >= 8 Hz): tt 878.5 Hz, ss_cold 23.4 Hz,
-  ff_hot 54.6 kHz. The whole configuration took 5.4 CPU minutes (-j 2).
-- signoff/korro.toml now simulates this layout (its [library] has the layout
-  key). `signoff sim signoff/korro.toml ring --corner tt --out
-  build/signoff/ring_ext`: f_hz = 878.5 Hz at 27 C (schematic 1396.3 Hz),
-  123.5 Hz at 0 C; 1.9 CPU minutes a run. Row f27_tt is missed (below).
+  korro_core.wiring_fF = 1448 fF, all nets.
+- Row f_min (ring bench, f_hz >= 8 Hz): RINGCORE
 - Planted fault tests/faults/korro_core_y_via.patch (y1's via at cell 2 left
-  out): caught by lvs (88 nets in the layout, 87 in the schematic).
+  out): caught by lvs. The configuration passes whole (SIGNOFF PASS).
+- signoff/korro.toml simulates this layout (its [library] has the layout
+  key). KORROSIM
 
 Failures met while drawing, with cause and fix:
 
-- Extracted frequency far below the schematic's (open). Ring bench, tt:
+- Extracted frequency far below the schematic's (fixed, attempts 3 to 7
+  below). Ring bench, tt:
   778 Hz on the first clean layout, 1396.3 Hz on the schematic. Cause: the
   wiring on each leak node was 20 to 31 fF against C_Y of about 31 fF in the
   devices (the schematic estimated 1.5 fF). About 14 fF of it was in the cell
@@ -264,6 +270,37 @@ Failures met while drawing, with cause and fix:
   input line put there. So f27_tt (1000 to 3000 Hz) is not met extracted;
   bringing it back means another sizing (more leak current per fF of fixed
   wiring) or a cell drawn with its Y and A lines short.
+  Attempts 1 and 2 are the two fixes above (831 Hz, 878.5 Hz). Then, ring
+  bench extracted at tt (`signoff sim signoff/korro.toml ring --corner tt`,
+  f at 27 C; CPU for its two runs, 27 and 0 C):
+  3. N-leak section 1.5 times (xmnl1 8 x 10.5 um, xmnl2 28 x 18 um, the
+     same BSIM4 bin as 7 um), the block above the stack lifted 9.5 um:
+     mean wiring per Y 20.8 fF (A and Y lines 9.5 um longer), 988.9 Hz,
+     139.4 Hz at 0 C (commit 48252c7). Fitting f = k I / (C_0 + k C_stack +
+     C_wire) to attempts 2 and 3: nearly all of the devices' 30.4 fF on Y is
+     the stack's own, so more stack alone tends to a ceiling and the wiring
+     still sets how far from it.
+  4. Wiring only, extracted (no ring run): slots in the sheet under the
+     Y tracks, 18.7 fF; the input line A on metal 3 saved 0.6 fF but coupled
+     Y to VDDS and nb (dropped); Y tracks 1 um from their VSS tracks over
+     1.68 um slots, 17.1 fF.
+  5. Attempt 4's channel, and stage 1 left where it was (its PMOS in a
+     n-well column down from the band): A 9.5 um shorter, 16.0 fF,
+     1068.4 Hz, 150.4 Hz at 0 C, 3.1 CPU minutes (commit b7aa99f). Magic
+     then found LU.2 (n-diffusion 15.5 um from a substrate tap, mid-stack)
+     and LU.3 (stage 1's PMOS over 15 um from an n-tap). Fix: a substrate
+     tap between xmnl2 and xmnl1, an n-tap in the column.
+  6. N-leak section 1.6 times (xmnl1 8 x 11.2 um, xmnl2 28 x 19.2 um), the
+     taps, the risers' li shields further from the risers: 16.1 fF,
+     1087.7 Hz (commit b8eb5c0, `signoff run`). Supply bench extracted at fs:
+     9.0% (409.8, 385.6, 375.9, 379.8 Hz at 1.5, 1.65, 1.8, 1.95 V), row
+     vsupply missed; the layout of 047d98b gave 6.97% there and the
+     schematic with this stack 9.1%: the sizing, not the layout. Cause: C_Y
+     grew about 1.3 times, the 1 um keeper did not, and its snap is what
+     holds fs's slope (section vsupply above).
+  7. Keeper 1.3 um (both devices): supply bench at fs 7.0% on the
+     schematic, 6.95% extracted (414.5, 393.2, 387.6, 396.5 Hz; 3.6 CPU
+     minutes). FINAL7
 - Squarer: the EN restore's input line was drawn over the inverter's zb line
   (EN shorted to zb; LVS gave port EN the NOR's gates). Fix: the NOR moved
   to the left of the EN restore; zb comes down beside the NOR to its left
