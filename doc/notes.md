@@ -212,7 +212,7 @@ capacitance only) unless said; attempts 1 to 7 below give the way there.
   squarer (14.6) | dummy (15.4): 182.3 um. The dummies are the cell's leak
   stack with every terminal on VSS. Longest link: y4, c4 to c5, 54 um (two
   pitches and the Y riser's offset); TAP (X3) runs 43 um to the squarer.
-- Cell: 23.3 um pitch, 45.9 um tall. The leak stack (xmnl2 under xmnl1, a
+- Cell: 23.3 um pitch, 46.9 um tall. The leak stack (xmnl2 under xmnl1, a
   substrate tap between them) fills the right part; stage 1 stands on the
   left as two vertical strips, its PMOS in a VDDS n-well column that comes
   down from the band, so the input line A ends 24 um above its riser
@@ -221,15 +221,16 @@ capacitance only) unless said; attempts 1 to 7 below give the way there.
 - Channel under the row: a metal-1 VSS sheet and eleven metal-2 tracks,
   VSS on tracks 0, 4, 6, 8 and 10; the X tracks 0.6 um apart, each leak
   node's track 1 um from its VSS tracks, over a 1.68 um slot in the sheet
-  (the sheet stays where another net's riser passes under the track). X3 (TAP), a1 and x2 share the
-  lowest signal track, x5 and x4 one each; every leak node has a track between two VSS
-  tracks (y5 and y1, y4 and y2, y3). Each block's nodes come down as li risers
+  (the sheet stays where another net's riser passes under the track). X3
+  (TAP), a1 and x2 share the lowest signal track, x5 and x4 one each; every
+  leak node has a track between two VSS tracks (y5 and y1, y4 and y2, y3). Each block's nodes come down as li risers
   under the sheet, between li VSS shields, and go up to their track through a
   0.88 um hole in the sheet. Extracted couplings on the leak nodes: none to
   another Y or OUT; 44 to 45 aF to the next cell's X (the next stage-1's
   own input to output), 12 to 13 aF to the own cell's X, and 52 aF from y5
-  to the NAND output a1 (y5 and a1 are the NAND's input and output lines,
-  2.7 um apart with a VSS li shield between their risers). Wiring on y1 to
+  to the NAND output a1 (44 aF at 047d98b; the NAND's own input to output,
+  as the cells' 12 to 13 aF, over lines 2.7 um apart with a VSS line
+  between). Wiring on y1 to
   y5: 15.5, 13.1, 18.7, 18.1, 15.1 fF (mean 16.1); the track adds about
   0.15 fF per um.
 - C_VDDS: six 30 x 30 um MIM units (sky130_fd_pr__cap_mim_m3_1) in a row
@@ -243,11 +244,20 @@ capacitance only) unless said; attempts 1 to 7 below give the way there.
   widest part). DRC: zero errors in KLayout's and Magic's decks. LVS: match
   (the NAND's head drawn at L = 2 as in the schematic). pex:
   korro_core.wiring_fF = 1448 fF, all nets.
-- Row f_min (ring bench, f_hz >= 8 Hz): RINGCORE
+- Row f_min (ring bench, f_hz >= 8 Hz): tt 1103.8 Hz, ss_cold 29.95 Hz,
+  ff_hot 66.7 kHz. The whole configuration took 4.9 CPU minutes (-j 1).
 - Planted fault tests/faults/korro_core_y_via.patch (y1's via at cell 2 left
   out): caught by lvs. The configuration passes whole (SIGNOFF PASS).
 - signoff/korro.toml simulates this layout (its [library] has the layout
-  key). KORROSIM
+  key). Extracted at 5c0f506, each `signoff sim signoff/korro.toml BENCH
+  --corner C --out build/signoff/NAME`:
+  ring tt: f27_tt met, 1103.8 Hz at 27 C (878.5 Hz at 047d98b), f0_range
+  154.9 Hz at 0 C; 2.8 CPU minutes for the two runs. ring ss_cold (0 C,
+  1.5 V): f0_range met, 29.95 Hz; 4.4 CPU minutes. supply (row vsupply, at
+  most 8%): tt 2.49% (1130.8, 1104.6, 1103.8, 1131.2 Hz at 1.5, 1.65, 1.8,
+  1.95 V; 4.0 CPU minutes), sf 3.45% (5.0 CPU minutes), fs 6.95% (3.6 CPU
+  minutes); the schematic before: 2.7%, 4.0%, 7.1%. vsupply_stretch (at
+  most 3%) is met at tt only.
 
 Failures met while drawing, with cause and fix:
 
@@ -284,7 +294,7 @@ Failures met while drawing, with cause and fix:
      Y tracks, 18.7 fF; the input line A on metal 3 saved 0.6 fF but coupled
      Y to VDDS and nb (dropped); Y tracks 1 um from their VSS tracks over
      1.68 um slots, 17.1 fF.
-  5. Attempt 4's channel, and stage 1 left where it was (its PMOS in a
+  5. Attempt 4's channel, and stage 1 left where it was (its PMOS in an
      n-well column down from the band): A 9.5 um shorter, 16.0 fF,
      1068.4 Hz, 150.4 Hz at 0 C, 3.1 CPU minutes (commit b7aa99f). Magic
      then found LU.2 (n-diffusion 15.5 um from a substrate tap, mid-stack)
@@ -300,7 +310,8 @@ Failures met while drawing, with cause and fix:
      holds fs's slope (section vsupply above).
   7. Keeper 1.3 um (both devices): supply bench at fs 7.0% on the
      schematic, 6.95% extracted (414.5, 393.2, 387.6, 396.5 Hz; 3.6 CPU
-     minutes). FINAL7
+     minutes). Ring tt 1103.8 Hz (commit 5c0f506; the figures of record
+     above).
 - Squarer: the EN restore's input line was drawn over the inverter's zb line
   (EN shorted to zb; LVS gave port EN the NOR's gates). Fix: the NOR moved
   to the left of the EN restore; zb comes down beside the NOR to its left
