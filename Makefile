@@ -12,16 +12,19 @@
 #                   (benches/crossings/crossings.toml; JOBS=2 runs two at once)
 #   make gmin-guard ring at fs, 0 C with gmin 1e-18 and 1e-17 (design review R5)
 #   make leakage    the leakage breakdown on Y at tt and fs (design review R6)
+#   make layout     build/gds/korro_core.gds from layout/korro_core.py (klayout.db)
+#   make picture    doc/korro_core.png from that GDS (layout/picture.py)
 #
 # signoff is the project's sign-off command (installed on this machine);
 # only its last line SIGNOFF PASS is signed off.
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/korro*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup rtl test demo signoff check cell clean crossings gmin-guard leakage
+.PHONY: setup rtl test demo signoff check cell clean crossings gmin-guard leakage layout picture
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -e ".[test]"
@@ -83,6 +86,13 @@ leakage:
 	  $(LOUT)/tt/spec/leakage/tt/run.log $(LOUT)/fs/spec/leakage/fs/run.log
 
 signoff: rtl
+layout:
+	$(PYTHON_EXE) layout/korro_core.py
+
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/gds/korro_core.gds doc/korro_core.png
+
+signoff: rtl layout
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
 
 check: test signoff

@@ -592,3 +592,133 @@ ripple bench's failure over 10 ns and the start-up's 99-period path.
   time: the edge window ends 1 ppm of a period before the rise.
 - `stop when time > 0` on the first point leaves a one-point (scalar)
   vector that cannot be indexed: the temperature run stops after 2 ns.
+
+## Layout of korro_core
+
+Drawn by layout/korro_core.py (klayout.db; `make layout` writes
+build/gds/korro_core.gds, `make picture` doc/korro_core.png). Figures below are
+from `signoff run signoff/korro_core.toml` at commit 5c0f506 (extracted,
+capacitance only) unless said; attempts 1 to 7 below give the way there.
+
+- Floorplan: one abutted row, dummy (15.4 um) | header (6.2) | NAND and mode
+  decoder (14.2) | c5 | c1 | c4 | c2 | c3 (23.3 um pitch, one orientation) |
+  squarer (14.6) | dummy (15.4): 182.3 um. The dummies are the cell's leak
+  stack with every terminal on VSS. Longest link: y4, c4 to c5, 54 um (two
+  pitches and the Y riser's offset); TAP (X3) runs 43 um to the squarer.
+- Cell: 23.3 um pitch, 46.9 um tall. The leak stack (xmnl2 under xmnl1, a
+  substrate tap between them) fills the right part; stage 1 stands on the
+  left as two vertical strips, its PMOS in a VDDS n-well column that comes
+  down from the band, so the input line A ends 24 um above its riser
+  whatever the stack's height; the stage-2 devices above the stack sit in
+  the band.
+- Channel under the row: a metal-1 VSS sheet and eleven metal-2 tracks,
+  VSS on tracks 0, 4, 6, 8 and 10; the X tracks 0.6 um apart, each leak
+  node's track 1 um from its VSS tracks, over a 1.68 um slot in the sheet
+  (the sheet stays where another net's riser passes under the track). X3
+  (TAP), a1 and x2 share the lowest signal track, x5 and x4 one each; every
+  leak node has a track between two VSS tracks (y5 and y1, y4 and y2, y3). Each block's nodes come down as li risers
+  under the sheet, between li VSS shields, and go up to their track through a
+  0.88 um hole in the sheet. Extracted couplings on the leak nodes: none to
+  another Y or OUT; 44 to 45 aF to the next cell's X (the next stage-1's
+  own input to output), 12 to 13 aF to the own cell's X, and 52 aF from y5
+  to the NAND output a1 (44 aF at 047d98b; the NAND's own input to output,
+  as the cells' 12 to 13 aF, over lines 2.7 um apart with a VSS line
+  between). Wiring on y1 to
+  y5: 15.5, 13.1, 18.7, 18.1, 15.1 fF (mean 16.1); the track adds about
+  0.15 fF per um.
+- C_VDDS: six 30 x 30 um MIM units (sky130_fd_pr__cap_mim_m3_1) in a row
+  beside the channel, on one metal-3 plate at VSS that reaches VSS track 0;
+  their metal-4 plates are joined and go up to the VDDS rail over the left
+  dummy, so no ring signal lies under a VDDS plate.
+- Wells: the VDDS band along the top of the row (n-taps and a metal-1 rail at
+  the top edge); VDD islands for the header's switch and EN restore and the
+  squarer's EN restore and NOR.
+- Size: 191 x 91 um, korro_core.area_um2 = 17343 (the MIM bank is the
+  widest part). DRC: zero errors in KLayout's and Magic's decks. LVS: match
+  (the NAND's head drawn at L = 2 as in the schematic). pex:
+  korro_core.wiring_fF = 1448 fF, all nets.
+- Row f_min (ring bench, f_hz >= 8 Hz): tt 1103.8 Hz, ss_cold 29.95 Hz,
+  ff_hot 66.7 kHz. The whole configuration took 4.9 CPU minutes (-j 1).
+- Planted fault tests/faults/korro_core_y_via.patch (y1's via at cell 2 left
+  out): caught by lvs. The configuration passes whole (SIGNOFF PASS).
+- signoff/korro.toml simulates this layout (its [library] has the layout
+  key). Extracted at 5c0f506, each `signoff sim signoff/korro.toml BENCH
+  --corner C --out build/signoff/NAME`:
+  ring tt: f27_tt met, 1103.8 Hz at 27 C (878.5 Hz at 047d98b), f0_range
+  154.9 Hz at 0 C; 2.8 CPU minutes for the two runs. ring ss_cold (0 C,
+  1.5 V): f0_range met, 29.95 Hz; 4.4 CPU minutes. supply (row vsupply, at
+  most 8%): tt 2.49% (1130.8, 1104.6, 1103.8, 1131.2 Hz at 1.5, 1.65, 1.8,
+  1.95 V; 4.0 CPU minutes), sf 3.45% (5.0 CPU minutes), fs 6.95% (3.6 CPU
+  minutes); the schematic before: 2.7%, 4.0%, 7.1%. vsupply_stretch (at
+  most 3%) is met at tt only.
+
+Failures met while drawing, with cause and fix:
+
+- Extracted frequency far below the schematic's (fixed, attempts 3 to 7
+  below). Ring bench, tt:
+  778 Hz on the first clean layout, 1396.3 Hz on the schematic. Cause: the
+  wiring on each leak node was 20 to 31 fF against C_Y of about 31 fF in the
+  devices (the schematic estimated 1.5 fF). About 14 fF of it was in the cell
+  itself, whatever the route: 3.9 fF from Y's drain strips to the stack's
+  middle node nm (li fingers side by side), and the A and Y metal-1 lines of
+  about 23 um each between their VSS shields; the channel adds 0.25 fF per um
+  of track (Magic: metal 2 over metal 1 is 134 aF/um2 with 67 aF/um of fringe
+  an edge). Fix so far: risers end at their own track; Y tracks and the A and
+  Y lines at minimum width: mean wiring per Y from 26.1 to 22.5 fF, 778 to
+  831 Hz (commit 4ec3cf7); xmnl1's strips contacted only at their strap's end
+  (they carry pA), so Y's li and nm's li no longer run side by side: Y to nm
+  3.9 to 0.5 fF, mean 18.7 fF, 878.5 Hz (commit 26ad4d1). Each fF to VSS on
+  every Y costs about 1.8% of f (the first step): 1000 Hz needs about 7 fF
+  less on each Y, about all of the 7.7 fF that the cell and the next cell's
+  input line put there. So f27_tt (1000 to 3000 Hz) is not met extracted;
+  bringing it back means another sizing (more leak current per fF of fixed
+  wiring) or a cell drawn with its Y and A lines short.
+  Attempts 1 and 2 are the two fixes above (831 Hz, 878.5 Hz). Then, ring
+  bench extracted at tt (`signoff sim signoff/korro.toml ring --corner tt`,
+  f at 27 C; CPU for its two runs, 27 and 0 C):
+  3. N-leak section 1.5 times (xmnl1 8 x 10.5 um, xmnl2 28 x 18 um, the
+     same BSIM4 bin as 7 um), the block above the stack lifted 9.5 um:
+     mean wiring per Y 20.8 fF (A and Y lines 9.5 um longer), 988.9 Hz,
+     139.4 Hz at 0 C (commit 48252c7). Fitting f = k I / (C_0 + k C_stack +
+     C_wire) to attempts 2 and 3: nearly all of the devices' 30.4 fF on Y is
+     the stack's own, so more stack alone tends to a ceiling and the wiring
+     still sets how far from it.
+  4. Wiring only, extracted (no ring run): slots in the sheet under the
+     Y tracks, 18.7 fF; the input line A on metal 3 saved 0.6 fF but coupled
+     Y to VDDS and nb (dropped); Y tracks 1 um from their VSS tracks over
+     1.68 um slots, 17.1 fF.
+  5. Attempt 4's channel, and stage 1 left where it was (its PMOS in an
+     n-well column down from the band): A 9.5 um shorter, 16.0 fF,
+     1068.4 Hz, 150.4 Hz at 0 C, 3.1 CPU minutes (commit b7aa99f). Magic
+     then found LU.2 (n-diffusion 15.5 um from a substrate tap, mid-stack)
+     and LU.3 (stage 1's PMOS over 15 um from an n-tap). Fix: a substrate
+     tap between xmnl2 and xmnl1, an n-tap in the column.
+  6. N-leak section 1.6 times (xmnl1 8 x 11.2 um, xmnl2 28 x 19.2 um), the
+     taps, the risers' li shields further from the risers: 16.1 fF,
+     1087.7 Hz (commit b8eb5c0, `signoff run`). Supply bench extracted at fs:
+     9.0% (409.8, 385.6, 375.9, 379.8 Hz at 1.5, 1.65, 1.8, 1.95 V), row
+     vsupply missed; the layout of 047d98b gave 6.97% there and the
+     schematic with this stack 9.1%: the sizing, not the layout. Cause: C_Y
+     grew about 1.3 times, the 1 um keeper did not, and its snap is what
+     holds fs's slope (section vsupply above).
+  7. Keeper 1.3 um (both devices): supply bench at fs 7.0% on the
+     schematic, 6.95% extracted (414.5, 393.2, 387.6, 396.5 Hz; 3.6 CPU
+     minutes). Ring tt 1103.8 Hz (commit 5c0f506; the figures of record
+     above).
+- Squarer: the EN restore's input line was drawn over the inverter's zb line
+  (EN shorted to zb; LVS gave port EN the NOR's gates). Fix: the NOR moved
+  to the left of the EN restore; zb comes down beside the NOR to its left
+  gate, and EN goes up from the restore's input, between the two.
+- Magic met1.3a at the top of the sheet over the holes of tracks 7 and 9: the
+  sheet above them was 1.36 and 2.56 um tall, so not "large" metal, and its
+  edge pieces lay within 0.28 um of each other beside the blocks' VSS lines.
+  Fix: the channel 1.8 um lower, 3.16 um of sheet above the top hole. KLayout
+  m1.3ab: a via pad in a hole needs 0.28 um to a sheet over 3 um wide: holes
+  0.88 um.
+- npc.2: the NOR's two gate contacts' npc were 0.25 um apart on the
+  diagonal: one npc over both.
+- nsdm.1 where blocks' VDDS n-taps met (0.35 um) and tap.10 at the row's ends:
+  taps 0.35 um in from each block's edge; their mcons sit on the tap's own li
+  (an mcon's li pad came 0.085 um from a head's li riser, li.3).
+- LVS: the dummies' leak node (drain strap of the top device) was not tied:
+  a floating net of lvt devices. Fix: that strap to the dummy's VSS line.
