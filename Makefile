@@ -85,7 +85,6 @@ leakage:
 	@awk '/^ratio(_all)?_t[0-9]+ = /{n++; if (!($$3 + 0 >= 20)) bad++} END {if (n != 16 || bad) {print "leakage: " n " ratios, " bad + 0 " under 20: FAILED"; exit 1} else print "leakage: 16 ratios (opposing and all), all >= 20"}' \
 	  $(LOUT)/tt/spec/leakage/tt/run.log $(LOUT)/fs/spec/leakage/fs/run.log
 
-signoff: rtl
 layout:
 	$(PYTHON_EXE) layout/korro_core.py
 

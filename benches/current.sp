@@ -14,7 +14,7 @@ xlp vlog out 0 vlog sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.26 as=0.26 pd=2.
 btk tk 0 v = temper
 .control
 set num_threads=1
-save v(out) v(vdd) i(vdd) v(tk) v(xdut.vdds) v(xdut.xrng.y1) v(xdut.xrng.y2) v(xdut.xrng.y3) v(xdut.xrng.y4) v(xdut.xrng.y5)
+save v(out) v(vdd) i(vdd) v(tk) v(xdut.vdds) v(xdut.y1) v(xdut.y2) v(xdut.y3) v(xdut.y4) v(xdut.y5)
 stop when time > 2n
 tran 1n 1 0 1n uic
 * predicted period: ln f = 5968 K (1/300.15 K - 1/T) + ln 1400 Hz (tt, first cut)
@@ -98,15 +98,15 @@ let win = (time[1,n-1] gt ra - 1e-6 * tper) * (time[1,n-1] lt rb - 1e-6 * tper)
 let ob = v(out) gt 0.9
 let out_rises = mean(((ob[1,n-1] - ob[0,n-2]) gt 0.5) * win) * (n - 1)
 let y_falls = vector(5)
-let yb = v(xdut.xrng.y1) gt $vhalfs
+let yb = v(xdut.y1) gt $vhalfs
 let y_falls[0] = mean(((yb[0,n-2] - yb[1,n-1]) gt 0.5) * win) * (n - 1)
-let yb = v(xdut.xrng.y2) gt $vhalfs
+let yb = v(xdut.y2) gt $vhalfs
 let y_falls[1] = mean(((yb[0,n-2] - yb[1,n-1]) gt 0.5) * win) * (n - 1)
-let yb = v(xdut.xrng.y3) gt $vhalfs
+let yb = v(xdut.y3) gt $vhalfs
 let y_falls[2] = mean(((yb[0,n-2] - yb[1,n-1]) gt 0.5) * win) * (n - 1)
-let yb = v(xdut.xrng.y4) gt $vhalfs
+let yb = v(xdut.y4) gt $vhalfs
 let y_falls[3] = mean(((yb[0,n-2] - yb[1,n-1]) gt 0.5) * win) * (n - 1)
-let yb = v(xdut.xrng.y5) gt $vhalfs
+let yb = v(xdut.y5) gt $vhalfs
 let y_falls[4] = mean(((yb[0,n-2] - yb[1,n-1]) gt 0.5) * win) * (n - 1)
 set edges = 0
 if abs(out_rises - 1) lt 0.5 and vecmax(abs(y_falls - 1)) lt 0.5

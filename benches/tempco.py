@@ -39,7 +39,7 @@ ZERO_C = 273.15
 # ln F = LAW_K (1/300.15 K - 1/T) + ln LAW_F27: tt, first cut (ring and tempco benches)
 LAW_K = 5968.0
 LAW_F27 = 1400.0
-LEAK_NODES = ["v(xdut.xrng.y%d)" % k for k in range(1, 6)]
+LEAK_NODES = ["v(xdut.y%d)" % k for k in range(1, 6)]
 
 
 def ring_circuit():

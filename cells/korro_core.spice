@@ -6,6 +6,6 @@
 
 .subckt korro_core VDD VSS EN NLEAK PLEAK OUT
 xhdr EN VDD VDDS VSS korro_header
-xrng EN NLEAK PLEAK TAP VDDS VSS korro_ring
+xrng EN NLEAK PLEAK TAP VDDS VSS y1 y2 y3 y4 y5 korro_ring
 xsq  TAP OUT EN VDD VDDS VSS korro_squarer
 .ends korro_core

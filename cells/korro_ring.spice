@@ -2,7 +2,7 @@
 
 .include korro_cell.spice
 
-.subckt korro_ring EN NLEAK PLEAK TAP VDDS VSS
+.subckt korro_ring EN NLEAK PLEAK TAP VDDS VSS Y1 Y2 Y3 Y4 Y5
 
 * ---- the five cells (A X Y K NBYP NTIE PBYPB VDDS VSS) -----------------
 xc1 a1 x1 y1 x2 nbyp ntie pbypb VDDS VSS korro_cell
