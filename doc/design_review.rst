@@ -122,6 +122,44 @@ whose run does not exist yet says so, and its part stands in signoff/pending.
        fitted from three block runs at other temperatures than 0, 27 and
        70 C.
      - Not built yet (listed under model).
+   * - S1
+     - Ring return wires in an unfolded row cross four cells; the keeper
+       gate's load set fs's supply slope, so vsupply at fs was not
+       predicted by the schematic's estimated loads.
+     - high
+     - korro_core drawn in the folded order dummy | header | NAND | c5 |
+       c1 | c4 | c2 | c3 | squarer | dummy (layout/korro_core.py): every
+       link spans at most two cell pitches, TAP beside the squarer; the
+       estimated wire loads left the schematic. The drawn leak nodes
+       carry 13 to 19 fF of wiring each, which took f27_tt to 878.5 Hz;
+       the N-leak section went 1.6 times wider and the keeper 1.3 um
+       (design notes, "Layout of korro_core", attempts 1 to 7).
+     - signoff/korro_core.toml (DRC, LVS, extraction, ring row); every
+       locked row on the extracted netlist in signoff run
+       signoff/korro.toml; supply bench extracted at commit 5c0f506: tt
+       2.49%, sf 3.45%, fs 6.95%.
+   * - S2
+     - Coupling into the leak nodes: each fF from a switching net steps
+       Y by about 45 mV and moves vsupply by about 1.5 points.
+     - high
+     - Each Y runs on its own metal-2 track between VSS tracks, 1 um from
+       them, over a slot in the metal-1 VSS sheet; risers come down
+       between li VSS shields. Extracted: no coupling from a Y to another
+       Y or to OUT; 44 to 45 aF to the next cell's X and 52 aF from y5 to
+       the NAND output.
+     - Extracted supply bench at every corner (row vsupply); the planted
+       layout fault tests/faults/korro_core_y_via.patch (a Y strap's via
+       left out) is caught by LVS.
+   * - S3
+     - The NAND's Y5 branch head is L = 2, the cell's L = 8, against its
+       comment.
+     - medium
+     - Kept at L = 2, with the reason beside the device: the ring's
+       supply balance was set with it; at L = 8 vsupply at fs went from
+       7.1 to 8.6% (over the 8% row). The layout draws the NAND's head
+       apart from the cell's stage 1, and LVS matches it.
+     - Supply bench at tt, sf and fs with each head (design notes, "The
+       NAND's head").
    * - S4
      - CI time: tempco took 250 of 339 CPU-min (a coarse pass and six
        periods at each of eight temperatures); extraction about doubles it.

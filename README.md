@@ -31,7 +31,7 @@ supply, and the leak time holds from 1.5 to 1.95 V (Korro design notes, "vsupply
 | Block (file) | Ports | What |
 |---|---|---|
 | korro_cell (cells/korro_cell.spice) | A X Y K NBYP NTIE PBYPB VDDS VSS | Non-inverting two-stage cell. X: stage-1 output (the tap, and the previous cell's K). Y: leak node. K: the next stage's X, the keeper's gate. |
-| korro_ring (cells/korro_ring.spice) | EN NLEAK PLEAK TAP VDDS VSS | Five cells and a stacked NAND2 (EN, Y5): eleven inversions. TAP = X3, high for about three leak times and low for two. |
+| korro_ring (cells/korro_ring.spice) | EN NLEAK PLEAK TAP VDDS VSS Y1 Y2 Y3 Y4 Y5 | Five cells and a stacked NAND2 (EN, Y5): eleven inversions. TAP = X3, high for about three leak times and low for two. Y1 to Y5, the leak nodes, are ports only so that korro_core names them (y1 to y5) alike on the schematic and the extracted netlist, where the benches probe them; nothing outside the ring connects to them. |
 | korro_header (cells/korro_header.spice) | EN VDD VDDS VSS | EN restored on VDD; PMOS switch VDD to VDDS with 10.8 pF of MIM: a low-pass filter; clamp holds VDDS at VSS while EN is low. |
 | korro_squarer (cells/korro_squarer.spice) | IN OUT EN VDD VDDS VSS | Starved Schmitt trigger on VDDS, inverter, NOR on VDD holding OUT low while EN is low. OUT = not TAP. |
 | korro_core (cells/korro_core.spice) | VDD VSS EN NLEAK PLEAK OUT | Header, ring and squarer: the drawn block. |
