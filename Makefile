@@ -13,6 +13,7 @@
 #   make gmin-guard ring at fs, 0 C with gmin 1e-18 and 1e-17 (design review R5)
 #   make leakage    the leakage breakdown on Y at tt and fs (design review R6)
 #   make layout     build/gds/korro_core.gds from layout/korro_core.py (klayout.db)
+#   make extract    build/extracted/korro_core_nf.spice: Magic's extraction, fingers merged
 #   make picture    doc/korro_core.png from that GDS (layout/picture.py)
 #
 # signoff is the project's sign-off command (installed on this machine);
@@ -24,7 +25,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/korro*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup rtl test demo signoff check cell clean crossings gmin-guard leakage layout picture
+.PHONY: setup rtl test demo signoff check cell clean crossings gmin-guard leakage layout extract picture
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -e ".[test]"
@@ -88,10 +89,16 @@ leakage:
 layout:
 	$(PYTHON_EXE) layout/korro_core.py
 
+# signoff/korro.toml simulates Magic's extraction (signoff extract, on the
+# configuration that has no extracted key) with its parallel fingers merged.
+extract: layout
+	$(SIGNOFF) extract signoff/korro_core.toml korro_core
+	$(PYTHON) layout/fingers.py build/extracted/korro_core.spice build/extracted/korro_core_nf.spice
+
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/gds/korro_core.gds doc/korro_core.png
 
-signoff: rtl layout
+signoff: rtl extract
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
 
 check: test signoff
