@@ -722,3 +722,29 @@ Failures met while drawing, with cause and fix:
   (an mcon's li pad came 0.085 um from a head's li riser, li.3).
 - LVS: the dummies' leak node (drain strap of the top device) was not tied:
   a floating net of lvt devices. Fix: that strap to the dummy's VSS line.
+
+## Extraction for simulation: fingers merged (design review S4)
+
+The first CI run on the drawn core (.ci/run on a clean clone of commit
+7daa2e7, Magic's extraction as signoff writes it: 376 devices, 437
+capacitors) was stopped after 36 minutes with the ripple and system runs at
+ss_cold, 70 C still going after 30 CPU minutes each; tempco's 35 runs had
+not all started. Cause: Magic writes every finger as its own device (a
+cell's two leak devices come out as 36) and each end dummy's stack as 36
+devices with every terminal on VSS; the cost of a run follows the device
+count, and the ripple and system runs at slow corners at 70 C take the most
+steps (the ripple's 4 ns steps over two periods of about 300 us).
+Figures that run had finished, extracted (Magic's netlist as written):
+code_70c -0.70 (fs) to +0.32 (sf) LSB at tt, ff_hot, sf, fs; ripple 0.009%
+(ff_hot) to 0.054% (tt), max_step_ns 2.9 to 3.6 ns.
+
+Fix: layout/fingers.py (make extract) merges fingers with the same model,
+gate, bulk, length, finger width and drain/source pair into one device with
+nf fingers, w, ad, as, pd and ps summed, as the schematic draws them, drops
+the devices with every terminal on one net, and keeps every capacitor:
+134 devices, the count that LVS matches. signoff/korro.toml simulates that
+netlist (its extracted key); signoff/korro_core.toml keeps Magic's own.
+Ring bench at tt (signoff sim, extracted, the three runs of its rows):
+1103.73 Hz on both netlists, f0 154.912 Hz on both, OUT high and low times
+equal to 0.1 ns; 95.5 CPU s on Magic's netlist (commit 7daa2e7), 42.6 s
+merged (commit 6047f76).
