@@ -94,7 +94,7 @@ repeat 2
 end
 * the counted period: one OUT rise, one fall of each leak node
 let n = length(time)
-let win = (time[1,n-1] gt ra - 1e-6 * tper) * (time[1,n-1] lt rb - 1e-6 * tper)
+let win = (time[1,n-1] gt ra - 1e-3 * tper) * (time[1,n-1] lt rb - 1e-3 * tper)
 let ob = v(out) gt 0.9
 let out_rises = mean(((ob[1,n-1] - ob[0,n-2]) gt 0.5) * win) * (n - 1)
 let y_falls = vector(5)

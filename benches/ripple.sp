@@ -107,7 +107,7 @@ foreach rp 0 1
   end
 * the two counted periods: two OUT rises, two falls of each leak node
   let n = length(time)
-  let win = (time[1,n-1] gt ra - 1e-6 * tper) * (time[1,n-1] lt rc - 1e-6 * tper)
+  let win = (time[1,n-1] gt ra - 1e-3 * tper) * (time[1,n-1] lt rc - 1e-3 * tper)
   let ob = v(out) gt 0.9
   let out_rises = mean(((ob[1,n-1] - ob[0,n-2]) gt 0.5) * win) * (n - 1)
   let y_falls = vector(5)
