@@ -105,8 +105,8 @@ whose run does not exist yet says so, and its part stands in signoff/pending.
      - medium
      - The ripple starts at the clean run's OUT fall before the two timed
        periods; only OUT, VDD, VDDS and the leak nodes are saved.
-     - benches/ripple.sp; its CPU time at tt is in doc/notes.md (Bench CPU
-       time), the other corners are not recorded yet.
+     - benches/ripple.sp; its time at every corner, extracted, is in the
+       design notes, "Bench CPU time" (CI run table).
    * - 1
      - Trim counts are lost at every reset and cannot be loaded back: the
        plan's trim ports have no data input.
@@ -168,8 +168,11 @@ whose run does not exist yet says so, and its part stands in signoff/pending.
        extrapolated on 1/T from the last two temperatures; the others: one
        ln F law at the run's temperature) and counts one steady period
        (ripple two) after start-up.
-     - doc/notes.md, Bench CPU time (a table per bench at tt); CI wall time
-       not measured yet.
+     - Design notes, "Bench CPU time" (before and after at tt, and every
+       bench at every corner in the clean-clone CI run, extracted); and
+       "Extraction for simulation: fingers merged" (Magic's fingers merged
+       into multi-finger devices: 376 to 134 devices, the same ring
+       figures, 2.2 times less CPU).
    * - S5
      - Figures depend on the solver settings with no guard.
      - medium
