@@ -171,8 +171,8 @@ whose run does not exist yet says so, and its part stands in signoff/pending.
      - Design notes, "Bench CPU time" (before and after at tt, and every
        bench at every corner in the clean-clone CI run, extracted); and
        "Extraction for simulation: fingers merged" (Magic's fingers merged
-       into multi-finger devices: 376 to 134 devices, the same ring
-       figures, 2.2 times less CPU).
+       into multi-finger devices: 376 to 134 devices, 2.2 times less CPU;
+       the same ring figure at tt, 2.6% apart at ss_cold, listed open).
    * - S5
      - Figures depend on the solver settings with no guard.
      - medium

@@ -62,31 +62,47 @@ followed by trim20 and trim60, each most significant bit first.
 
 ## Results
 
-All figures are on the schematic (no layout is drawn yet). They come from
-`signoff run signoff/korro.toml` in .ci/run on a clean clone of commit
-acf8696, 2026-12-24 (09:30 to 10:52 UTC); the system figure at 27 C is from
-`make demo` on the same commit. The locked limits are in
-signoff/korro.limits.toml. What is not met or not built is in signoff/pending,
-with its best figure.
+All figures are on the drawn core's extracted netlist (korro_core drawn by
+layout/korro_core.py; Magic's extraction, capacitance only, with parallel
+fingers merged by layout/fingers.py). They come from `signoff run
+signoff/korro.toml` in .ci/run on a clean clone of commit d686788,
+2026-12-24 (20:59 to 21:18 UTC, 18.6 minutes on 8 cores). The locked limits
+are in signoff/korro.limits.toml; the rows out_high to vdds_droop are the
+project's own (signoff/korro.toml). What is not met or not built is in
+signoff/pending, with its best figure.
 
-| Row | Limit | Figure | Bench, corners |
+| Row | Limit | Figure (extracted) | Bench, corners |
 |---|---|---|---|
-| f27_tt | 1 to 3 kHz | 1396 Hz | ring, tt, 27 C, 1.8 V |
-| f0_range | >= 8 Hz | 38.4 Hz (ss, 1.5 V) to 1314 Hz (ff, 1.95 V) | ring, every corner, 0 C |
-| vsupply | <= 8 % | 2.7 % tt, 4.3 % ss, 3.7 % ff, 4.0 % sf, 7.1 % fs | supply, every corner, 27 C |
-| terr | ±2.0 C | -0.07 to +0.07 C | tempco, every corner, 0 to 70 C, 1.8 V |
-| terr_mismatch | ±2.5 C | -0.015 to +0.005 C | tempco, tt, 30 samples |
-| ripple | <= 1 % | 0.009 to 0.083 % | ripple, every corner, 70 C, 1.8 V |
-| startup | <= 3 periods | 0 to 0.91 periods | startup, every corner, 0 and 70 C, 1.5 and 1.95 V |
-| code_70c | ±1 LSB | -0.66 (sf) to +0.64 (tt) LSB | system, every corner, 70 C, 1.8 V |
-| idd | <= 1.0 uA | 0.31 uA | current, tt, 27 C, 1.8 V |
+| f27_tt | 1 to 3 kHz | 1104 Hz | ring, tt, 27 C, 1.8 V |
+| f0_range | >= 8 Hz | 30.7 Hz (ss_cold, 1.5 V) to 1027 Hz (ff_hot, 1.95 V); tt 154.9, sf 539, fs 47.8 Hz | ring, every corner, 0 C |
+| vsupply | <= 8 % | 2.49 % tt, 4.49 % ss_cold, 4.05 % ff_hot, 3.66 % sf, 7.21 % fs | supply, every corner, 27 C |
+| terr | ±2.0 C | -0.150 (ff_hot) to +0.079 C (fs) | tempco, every corner, 0 to 70 C, 1.8 V |
+| terr_mismatch | ±2.5 C | -0.039 to +0.018 C | tempco, tt, 30 samples |
+| ripple | <= 1 % | 0.013 % (ss_cold) to 0.053 % (tt) | ripple, every corner, 70 C, 1.8 V |
+| startup | <= 3 periods | 0 to 0.90 periods | startup, every corner, 0 and 70 C, 1.5 and 1.95 V |
+| code_70c | ±1 LSB | -0.56 (ss_cold) to +0.30 (ff_hot) LSB | system, every corner, 70 C, 1.8 V |
+| idd | <= 1.0 uA | 0.312 uA | current, tt, 27 C, 1.8 V |
 | logic_checks, logic_failures, logic_reset_x | >= 20, 0, 0 | 65, 0, 0 | logic (rtl/tb_smoke.sv in Icarus) |
+| terr_stretch, vsupply_stretch (stretch) | ±1.0 C; <= 3 % at tt | -0.150 to +0.079 C; 2.49 % | tempco; supply |
+| out_high, out_low (own) | >= 500 ns | 6.09 us high, 9.71 us low (ff_hot) | ring, every corner, 70 C, 1.5 V |
+| vdds_filter (own) | <= -20 dB | -22.5 dB (ff_hot, 0 C) to -26.8 dB | header, every corner, 0 and 70 C, 1.95 V |
+| vdds_drop (own) | <= 30 mV | 4.7 to 17.3 mV | header, as above |
+| vdds_droop (own, open) | <= 50 mV | 63.7 to 84.4 mV: not met (signoff/pending) | header, as above |
 | model_fit, flow_* | | not built | |
 
-At tt, 27 C and 1.8 V the whole circuit converts once to code 5731 against
-a reference count of 5730.9 for the two periods it counted (+0.08 LSB;
-`make demo`, 48 minutes on one core). The stretch rows (error within 1.0 C,
-vsupply within 3% at tt) are met on the schematic too.
+korro_core alone (`signoff run signoff/korro_core.toml`, same CI run): DRC
+clean in KLayout's and Magic's decks, LVS match (134 devices, 6 ports),
+17343 um2 (191 x 91 um), 1448 fF of wiring; ring f at tt 1104 Hz, ss_cold
+30.0 Hz, ff_hot 66.7 kHz; the planted layout fault (a leak node's via left
+out) caught by LVS.
+
+![korro_core as drawn: one row, dummy, header, NAND and decoder, cells 5, 1, 4, 2, 3, squarer, dummy; the MIM bank below](doc/korro_core.png)
+
+The schematic's figures before drawing (CI run of commit acf8696): f27_tt
+1396 Hz, vsupply 2.7 to 7.1 %. At tt, 27 C and 1.8 V the whole circuit on
+the schematic converted once to code 5731 against a reference count of
+5730.9 (+0.08 LSB; `make demo` on commit acf8696, 48 minutes on one core);
+the demo has not been run on the extracted core.
 
 The whole circuit converting once, with the core on transistors and the
 controller in d_cosim:

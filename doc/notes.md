@@ -747,4 +747,36 @@ netlist (its extracted key); signoff/korro_core.toml keeps Magic's own.
 Ring bench at tt (signoff sim, extracted, the three runs of its rows):
 1103.73 Hz on both netlists, f0 154.912 Hz on both, OUT high and low times
 equal to 0.1 ns; 95.5 CPU s on Magic's netlist (commit 7daa2e7), 42.6 s
-merged (commit 6047f76).
+merged (commit 6047f76). Not the same at every corner: at ss_cold (0 C,
+1.5 V) the ring reads 29.953 Hz on Magic's netlist (signoff/korro_core.toml)
+and 30.729 Hz merged (signoff/korro.toml), 2.6% apart, in the clean-clone CI
+run of commit d686788. The cause is not found yet (the bins, W/nf, and the
+junction totals are the same on both; the dropped dummies have every
+terminal on VSS); it stays open in signoff/pending (extraction_nf).
+
+### Every bench at every corner, extracted (clean-clone CI run)
+
+.ci/run on a clean clone of commit d686788 with an empty HOME (20:59 to
+21:18 UTC): 18.6 minutes in all on 8 cores, of which `signoff run
+signoff/korro.toml` took 1050 s (spec) and `signoff run
+signoff/korro_core.toml` about 70 s (DRC, LVS, extraction, its ring row,
+the fault). Each run is one single-threaded ngspice; seconds below are each
+run folder's time from its deck to its log (wall time of a single-threaded
+run, with all 8 cores busy), so close to its CPU time. 136 run-minutes in
+all, against 339 CPU-minutes on the schematic before (CI run of acf8696).
+
+| Bench (runs a corner) | tt | ss_cold | ff_hot | sf | fs |
+|---|---|---|---|---|---|
+| system (1) | 177 | 610 | 79 | 114 | 335 |
+| ripple (1) | 207 | 855 | 73 | 136 | 421 |
+| tempco (1; tt: nominal with the guard, and 30 samples) | 3071 (31 runs, at most 119) | 101 | 95 | 113 | 87 |
+| startup (4) | 78 | 130 | 134 | 209 | 94 |
+| header (2) | 110 | 116 | 86 | 131 | 87 |
+| ring (tt 3, others 2) | 43 | 39 | 46 | 55 | 29 |
+| supply (1) | 54 | 62 | 59 | 65 | 50 |
+| current (1) | 16 | | | | |
+| logic (Icarus, no corner) | 13 | | | | |
+
+The longest single runs, ripple and system at ss_cold, 70 C (14 and 10
+minutes), set the wall time's tail; tempco's 31 runs at tt are the largest
+share (51 run-minutes).
