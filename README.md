@@ -157,18 +157,20 @@ command, its sign-off tool: only a run whose last line is SIGNOFF PASS is
 signed off. Until every row is met and every part built, its last line is
 SIGNOFF OPEN, with the open items listed in signoff/pending. The
 project also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, and the
-SKY130 kit under PDK_ROOT.
+SKY130 kit under PDK_ROOT, Magic, Netgen, and KLayout's Python module in
+$PYTHON_EXE.
 
 ## Layout of the project
 
 | Folder | What |
 |---|---|
 | cells/ | hand-written SPICE, one block a file: korro_cell, korro_ring, korro_header, korro_squarer, korro_core |
+| layout/ | korro_core.py (draws the core with klayout.db: `make layout`), fingers.py (Magic's extraction with parallel fingers merged: `make extract`), picture.py (doc/korro_core.png: `make picture`) |
 | rtl/ | korro_ctrl.sv (controller), korro_ctrl_cosim.sv (d_cosim wrapper), tb_smoke.sv (self-checking bench), Makefile |
 | benches/ | plain ngspice decks: cell, ring, supply, ripple, startup, current, system, modes, refpath; tempco.py (command bench) |
 | korro/ | product code: waveform frequency (korro.waveform), ln-law fit and conversion (korro.fit), `korro` command |
-| tests/ | pytest; tests/cases/ holds inputs written by tests/cases/make_cases.py |
-| signoff/ | korro.toml (configuration), korro.limits.toml (locked copy), pending (open items) |
+| tests/ | pytest; tests/cases/ holds inputs written by tests/cases/make_cases.py; tests/faults/ holds planted faults (patches that signoff applies to a copy) |
+| signoff/ | korro.toml (configuration), korro.limits.toml (locked copy), korro_core.toml (the drawn core alone: DRC, LVS, extraction), pending (open items) |
 | doc/ | design_review.rst (findings and their runs), notes.md (design failures, causes, fixes) |
 
 ## Product code
