@@ -369,8 +369,8 @@ What the crossings showed:
   the recharge takes a few R_on C (about 0.2 to 0.4 us) against leak times
   of 2 us and more. Fix, not made here (the layout is drawn against the
   header's sizes): eight 30 x 30 um MIM instead of six, 12.9 pF at cap low,
-  about 49 mV by scaling. Proposed row vdds_droop and its pending line in
-  benches/crossings/rows.toml.
+  about 49 mV by scaling (before the N-leak section grew; extracted, the
+  droop reached 84.4 mV: own row vdds_droop, open in signoff/pending).
 - The supply change from 1.5 to 1.95 V at the temperature ends (ring, no
   row: vsupply is at 27 C): fs 0 C -8.3% (65.12 to 59.69 Hz), sf 70 C
   +8.4% (40.89 to 44.31 kHz); fs 70 C +0.7%, sf 0 C +0.5%. The balance set
@@ -385,12 +385,12 @@ What the crossings showed:
 - The ring's f does not move with the MIM corner (ff 70 C 1.5 V: 84454 Hz
   typical, 84416 Hz cap high; ss 0 C: 38.420 and 38.440 Hz cap low).
 
-Proposed rows, for signoff/korro.toml (benches/crossings/rows.toml):
+Rows kept from these runs, in signoff/korro.toml beside the locked ones:
 out_high and out_low (ring.hi_ns, ring.lo_ns >= 500 ns at 70 C, 1.5 V),
-vdds_settle (vdds.tset_ns <= 20 us at 0 C, 1.5 V), vdds_drop
-(vdds.drop_mv <= 30 mV at 70 C, 1.95 V), vdds_filter
-(header.vdds_10m_db <= -20 dB at 0 C, 1.95 V) and vdds_droop
-(header.droop_mv <= 50 mV at 0 C, 1.95 V; pending: 65.2 mV).
+vdds_filter, vdds_drop and vdds_droop (header bench at 0 and 70 C, 1.95 V:
+<= -20 dB, <= 30 mV, <= 50 mV). VDDS settling (3.70 us at worst against
+20 us) has no row: the startup row, at every corner, holds the whole
+oscillation's start.
 
 ## gmin guard (R5)
 
