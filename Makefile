@@ -2,6 +2,7 @@
 #
 #   make setup      install the Python package (product code) and pytest
 #   make rtl        build the controller's Icarus image for ngspice d_cosim
+#   make model      compile the phase-domain model (model/korro_osc.va, OpenVAF)
 #   make test       the product code's tests and the controller's smoke bench
 #   make demo       the whole circuit converting once at 27 C, typical corner
 #   make signoff    signoff run on every configuration in signoff/
@@ -25,13 +26,20 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/korro*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup rtl test demo signoff check cell clean crossings gmin-guard leakage layout extract picture
+.PHONY: setup rtl model test demo signoff check cell clean crossings gmin-guard leakage layout extract picture
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -e ".[test]"
 
 rtl:
 	$(MAKE) -C rtl
+
+OPENVAF ?= openvaf
+OSDI := build/model/korro_osc.osdi
+model: $(OSDI)
+$(OSDI): model/korro_osc.va
+	@mkdir -p $(dir $@)
+	$(OPENVAF) $< -o $@
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
@@ -98,7 +106,7 @@ extract: layout
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/gds/korro_core.gds doc/korro_core.png
 
-signoff: rtl extract
+signoff: rtl model extract
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
 
 check: test signoff
