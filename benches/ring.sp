@@ -26,8 +26,10 @@ set tpws = "$&tpw"
 set tmxs = "$&tmx"
 set vsets = "$&vset"
 set vhalfs = "$&vhalf"
-* time-out: 20 predicted periods a wait (the corners spread f about 6x)
-set ntos = 20
+* time-out: 100 predicted periods a wait. The corners spread f about 6x; a
+* ring 30 times slower (a leak device of the wrong kind) is slow, not
+* stopped, and its frequency is measured.
+set ntos = 100
 set pass = 1
 destroy all
 repeat 2
