@@ -5,9 +5,17 @@ out as 36, and each end dummy's stack as 36 more with every terminal on VSS.
 The simulation cost follows the device count, so this writes the netlist that
 signoff/korro.toml simulates: fingers with the same model, gate, bulk,
 length, finger width and drain/source pair (either way round) become one
-device with nf fingers, w, ad, as, pd and ps summed, as the schematic draws
-them; devices with every terminal on one net are dropped; every capacitor
-and every other line is kept as Magic wrote it.
+finger with m = mult = the number of fingers, as the schematic draws them
+(ad, as, pd and ps the fingers' mean, so m restores their sums); devices
+with every terminal on one net are dropped; every capacitor and every other
+line is kept as Magic wrote it.
+
+Not nf: the kit's models take each corner's threshold shift from the
+instance's w, which with nf is the whole width, so at the ss, ff, sf and fs
+corners a device written with nf leaks 3 to 4% apart from its separate
+fingers (Korro design notes, "Merged fingers and the kit's corner shift").
+With m, each finger keeps its own width, and mult sizes the one mismatch
+draw to the fingers' whole area.
 
     fingers.py IN OUT
 """
@@ -65,8 +73,10 @@ def main(src, dst):
             if isinstance(item, tuple):
                 name, q = groups[item]
                 model, d, g, s, b = item[:5]
-                fo.write("%s %s %s %s %s %s w=%.6g l=%.6g nf=%d ad=%.6g as=%.6g pd=%.6g ps=%.6g\n"
-                         % (name, d, g, s, b, model, q["w"], q["l"], q["nf"], q["ad"], q["as"], q["pd"], q["ps"]))
+                n = q["nf"]
+                fo.write("%s %s %s %s %s %s w=%.6g l=%.6g mult=%d m=%d ad=%.6g as=%.6g pd=%.6g ps=%.6g\n"
+                         % (name, d, g, s, b, model, q["w"] / n, q["l"], n, n,
+                            q["ad"] / n, q["as"] / n, q["pd"] / n, q["ps"] / n))
             else:
                 fo.write(item + "\n")
     n = sum(1 for k in order)
