@@ -172,7 +172,10 @@ whose run does not exist yet says so, and its part stands in signoff/pending.
        bench at every corner in the clean-clone CI run, extracted); and
        "Extraction for simulation: fingers merged" (Magic's fingers merged
        into multi-finger devices: 376 to 134 devices, 2.2 times less CPU;
-       the same ring figure at tt, 2.6% apart at ss_cold, listed open).
+       the same ring figure at tt; 2.6% apart at ss_cold until the leak
+       devices were written as one finger with m, since the kit's corner
+       shift reads the instance's whole w: "Merged fingers and the kit's
+       corner shift").
    * - S5
      - Figures depend on the solver settings with no guard.
      - medium

@@ -750,9 +750,34 @@ equal to 0.1 ns; 95.5 CPU s on Magic's netlist (commit 7daa2e7), 42.6 s
 merged (commit 6047f76). Not the same at every corner: at ss_cold (0 C,
 1.5 V) the ring reads 29.953 Hz on Magic's netlist (signoff/korro_core.toml)
 and 30.729 Hz merged (signoff/korro.toml), 2.6% apart, in the clean-clone CI
-run of commit d686788. The cause is not found yet (the bins, W/nf, and the
-junction totals are the same on both; the dropped dummies have every
-terminal on VSS); it stays open in signoff/pending (extraction_nf).
+run of commit d686788. The cause was found later (next section).
+
+### Merged fingers and the kit's corner shift
+
+Cause of the 2.6% at ss_cold: the kit's models (sky130A, combined
+continuous set, as signoff includes them) give each corner's threshold
+shift as delvto = shift x (0.017 x 7/w + 0.983) x ..., with w the
+instance's w. With nf that is the whole width (89.6 um for the top leak
+device), not a finger's (11.2 um), so the shift is a little smaller and a
+merged device leaks differently from its separate fingers wherever the
+corner's shift is not zero. One lvt NMOS, w = 89.6 nf = 8 against eight
+w = 11.2 fingers, L = 0.15, VDS = 1.5 V, VGS = 0, 0 C, ngspice op with
+signoff's corner headers: tt 1.000003, ss 1.0317, ff 0.9711, sf 0.9579,
+fs 1.0442 (ratio of drain currents). BSIM4's own geometry takes W/nf; only
+the kit's corner term sees the whole w. The schematic's leak devices had
+the same error, since they were written with nf.
+
+Fix: one finger with m = mult = the finger count (xmnl1: w = 11.2, m = 8;
+xmnl2: w = 19.2, m = 28), in the schematic and in layout/fingers.py. The
+same op gives 1.000006 (ss) and 1.000000 (fs) against the separate
+fingers. mult enters only the kit's mismatch term, which is then sized to
+the fingers' whole area, as it was with nf. LVS matches (signoff extract).
+Ring at ss_cold, 0 C, 1.5 V on the new merged netlist (signoff sim, commit
+after 388c525): 29.9539 Hz, against 29.953 Hz on Magic's own netlist
+(signoff/korro_core.toml) and 30.7293 Hz with nf. Every figure at ss, ff,
+sf and fs moves by a few percent of frequency; the rows are ratios of
+frequencies and moved little (CPU table and figures: the clean-clone CI
+run, "Korro complete" below).
 
 ### Every bench at every corner, extracted (clean-clone CI run)
 
