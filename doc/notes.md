@@ -773,7 +773,7 @@ same op gives 1.000006 (ss) and 1.000000 (fs) against the separate
 fingers. mult enters only the kit's mismatch term, which is then sized to
 the fingers' whole area, as it was with nf. LVS matches (signoff extract).
 Ring at ss_cold, 0 C, 1.5 V on the new merged netlist (signoff sim, commit
-after 388c525): 29.9539 Hz, against 29.953 Hz on Magic's own netlist
+21038d2): 29.9539 Hz, against 29.953 Hz on Magic's own netlist
 (signoff/korro_core.toml) and 30.7293 Hz with nf. Every figure at ss, ff,
 sf and fs moves by a few percent of frequency; the rows are ratios of
 frequencies and moved little (CPU table and figures: the clean-clone CI
