@@ -16,6 +16,8 @@
 #   make layout     build/gds/korro_core.gds from layout/korro_core.py (klayout.db)
 #   make extract    build/extracted/korro_core_nf.spice: Magic's extraction, fingers merged
 #   make picture    doc/korro_core.png from that GDS (layout/picture.py)
+#   make flow       the controller through the stock ORFS flow to a routed
+#                   layout in build/flow, and its figures (flow/run.sh)
 #
 # signoff is the project's sign-off command (installed on this machine);
 # only its last line SIGNOFF PASS is signed off.
@@ -26,7 +28,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/korro*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup rtl model test demo signoff check cell clean crossings gmin-guard leakage layout extract picture
+.PHONY: setup rtl model test demo signoff check cell clean crossings gmin-guard leakage layout extract picture flow
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -e ".[test]"
@@ -105,6 +107,9 @@ extract: layout
 
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/gds/korro_core.gds doc/korro_core.png
+
+flow:
+	flow/run.sh
 
 signoff: rtl model extract
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
