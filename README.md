@@ -66,7 +66,9 @@ All figures are on the drawn core's extracted netlist (korro_core drawn by
 layout/korro_core.py; Magic's extraction, capacitance only, with parallel
 fingers merged by layout/fingers.py). They come from `signoff run
 signoff/korro.toml` in .ci/run on a clean clone of commit d686788,
-2026-12-24 (20:59 to 21:18 UTC, 18.6 minutes on 8 cores). The locked limits
+2026-12-24 (20:59 to 21:18 UTC, 18.6 minutes on 8 cores), except the
+flow_* rows: the controller's routed layout, from `signoff sim
+signoff/korro.toml flow` on commit f0f3ed6 (1.7 minutes, 2.1 CPU minutes). The locked limits
 are in signoff/korro.limits.toml; the rows out_high to vdds_droop are the
 project's own (signoff/korro.toml). What is not met or not built is in
 signoff/pending, with its best figure.
@@ -88,7 +90,10 @@ signoff/pending, with its best figure.
 | vdds_filter (own) | <= -20 dB | -22.5 dB (ff_hot, 0 C) to -26.8 dB | header, every corner, 0 and 70 C, 1.95 V |
 | vdds_drop (own) | <= 30 mV | 4.7 to 17.3 mV | header, as above |
 | vdds_droop (own, open) | <= 50 mV | 63.7 to 84.4 mV: not met (signoff/pending) | header, as above |
-| model_fit, flow_* | | not built | |
+| flow_setup | >= 0 ns | 9.279 ns (slow corner: the 10 ns bound on the asynchronous inputs; register to register 236.6 ns) | flow (stock ORFS, slow and fast Liberty, 5% derate) |
+| flow_hold | >= 0 ns | 0.093 ns (fast corner, count[4] to itself, with 0.25 ns of clock uncertainty) | flow |
+| flow_route, flow_derate | 0; >= 5 % | 0 violations; 5.000 % (the timer's arrivals 1.05 late, 0.95 early) | flow |
+| model_fit | | not built | |
 
 korro_core alone (`signoff run signoff/korro_core.toml`, same CI run): DRC
 clean in KLayout's and Magic's decks, LVS match (134 devices, 6 ports),
@@ -139,6 +144,7 @@ ends the run with an error: never a number.
 | cell | one korro_cell in N_leak between a Standard-mode driver and its real next stage, and a static copy with Y held 0.25 V under VDDS; at 1.5 and 1.95 V | tleak_us, swing_v, ileak_pa, cy_ff, iload_na |
 | leakage | one cell's leak node held 0.25 V under VDDS, settled for 1000 s; every current on Y from the devices' own probes, with copies of the drains at their whole drawn perimeter (the cell's pd leaves out the gate edges); 0, 20, 60 and 70 C (R6; `make leakage`) | stack, pullup, keeper, bypass, gate, jn, jp, jn_full, jp_full, ratio, ratio_all (pA) |
 | crossings/ | the shortest benches at the crossing corners (`make crossings`): vdds (VDDS settling and drop), squarer (trip levels, hysteresis, current), mim (C_VDDS at each capacitor corner) | see the design notes, "Crossings" |
+| flow (flow/run.sh; command bench, no corners) | korro_ctrl through the stock ORFS flow on sky130hd (Yosys's read_slang; CORNERS = slow fast: ss at -40 C, 1.6 V and ff at -40 C, 1.95 V, the logic supply's ends; flow/korro_ctrl.sdc: 250 ns clock, 5% derate, ring, start and rst_n asynchronous) to a routed layout in build/flow/results/sky130hd/korro_ctrl/base (6_final.odb, 6_final.gds); figures from the flow's final metrics (6_report.json), its router's count (5_2_route.json) and flow/timing.tcl on the routed layout; a missing or unread report fails (`make flow`) | setup_slack_ns, hold_slack_ns (worst of slow and fast), route_violations, derate_pct |
 
 rtl/ holds the controller's own benches: tb_smoke.sv (Icarus, self-checking)
 and benches/cosim_demo.sp, the controller alone in ngspice on an ideal 10 kHz
@@ -150,6 +156,7 @@ write).
     make setup        # the Python package korro (product code) and pytest
     make demo         # the whole circuit converting once at 27 C, typical
     make test         # pytest on the product code and the controller's bench
+    make flow         # the controller through the stock ORFS flow to a routed layout
 
 `make check` (what .ci/run calls) runs the tests and then `signoff run` on
 every configuration in signoff/. The project needs the machine's `signoff`
@@ -157,8 +164,10 @@ command, its sign-off tool: only a run whose last line is SIGNOFF PASS is
 signed off. Until every row is met and every part built, its last line is
 SIGNOFF OPEN, with the open items listed in signoff/pending. The
 project also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, and the
-SKY130 kit under PDK_ROOT, Magic, Netgen, and KLayout's Python module in
-$PYTHON_EXE.
+SKY130 kit under PDK_ROOT, Magic, Netgen, KLayout's Python module in
+$PYTHON_EXE, and for the controller's flow Yosys (with read_slang built in),
+OpenROAD and OpenROAD-flow-scripts in $FLOW_HOME. The flow's `make lvs` fails
+as installed, so LVS of the routed controller is not among its rows.
 
 ## Layout of the project
 
@@ -167,6 +176,7 @@ $PYTHON_EXE.
 | cells/ | hand-written SPICE, one block a file: korro_cell, korro_ring, korro_header, korro_squarer, korro_core |
 | layout/ | korro_core.py (draws the core with klayout.db: `make layout`), fingers.py (Magic's extraction with parallel fingers merged: `make extract`), picture.py (doc/korro_core.png: `make picture`) |
 | rtl/ | korro_ctrl.sv (controller), korro_ctrl_cosim.sv (d_cosim wrapper), tb_smoke.sv (self-checking bench), Makefile |
+| flow/ | the controller's flow: config.mk (stock ORFS, sky130hd, slow and fast corners), korro_ctrl.sdc, run.sh (runs it into build/flow and prints the figures), figures.py (reads the flow's reports), timing.tcl (each corner's slacks and the derate as timed on the routed layout) |
 | benches/ | plain ngspice decks: cell, ring, supply, ripple, startup, current, system, modes, refpath; tempco.py (command bench) |
 | korro/ | product code: waveform frequency (korro.waveform), ln-law fit and conversion (korro.fit), `korro` command |
 | tests/ | pytest; tests/cases/ holds inputs written by tests/cases/make_cases.py; tests/faults/ holds planted faults (patches that signoff applies to a copy) |
