@@ -834,6 +834,15 @@ Failures met:
   has no -corner in report_worst_slack: flow/timing.tcl takes each corner's
   worst from find_timing_paths -scenes.
 
+Again on commit cec5051 (the same flow files): the same four figures, 108 s
+wall, 2.1 CPU minutes user and 0.2 system.
+
+The hold repair put one delay cell (dlygate4sd3_1, about 1.2 ns at the slow
+corner) between the first and second flop of each synchroniser (ring_q,
+start_q, rst_q): it takes about 1.2 ns of the 250 ns that the first flop has
+to resolve, which moves the synchronisers' failure rate by a negligible
+factor; the rows do not judge it.
+
 Not among the rows: LVS of the routed controller (the flow's `make lvs`
 fails as installed). The 6_final.gds is not checked by the project's DRC
 decks.
