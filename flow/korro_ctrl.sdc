@@ -1,7 +1,10 @@
 # korro_ctrl: 4 MHz reference; host ports on that clock; ring, start and rst_n asynchronous.
 set period 250.0
 create_clock -name clk -period $period [get_ports clk]
-set_clock_uncertainty 0.25 [get_clocks clk]
+# Jitter and skew beyond the derate: 0.25 ns against setup; hold compares one
+# edge with itself, so jitter drops out and 0.1 ns is left for skew.
+set_clock_uncertainty -setup 0.25 [get_clocks clk]
+set_clock_uncertainty -hold 0.1 [get_clocks clk]
 set_clock_transition 0.5 [get_clocks clk]
 
 # On-chip variation: 5% on every cell and net, early and late.
