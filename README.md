@@ -68,8 +68,9 @@ fingers merged by layout/fingers.py). They come from `signoff run
 signoff/korro.toml` in .ci/run on a clean clone of commit d686788,
 2026-12-24 (20:59 to 21:18 UTC, 18.6 minutes on 8 cores), except the
 flow_* rows: the controller's routed layout, from `signoff sim
-signoff/korro.toml flow` on commit f0f3ed6 (1.7 minutes, 2.1 CPU minutes). The locked limits
-are in signoff/korro.limits.toml; the rows out_high to vdds_droop are the
+signoff/korro.toml flow` on commit 21bf5d5 (1.5 minutes, 2.1 CPU
+minutes). The locked limits are in signoff/korro.limits.toml; the rows
+out_high to vdds_droop are the
 project's own (signoff/korro.toml). What is not met or not built is in
 signoff/pending, with its best figure.
 
@@ -90,8 +91,8 @@ signoff/pending, with its best figure.
 | vdds_filter (own) | <= -20 dB | -22.5 dB (ff_hot, 0 C) to -26.8 dB | header, every corner, 0 and 70 C, 1.95 V |
 | vdds_drop (own) | <= 30 mV | 4.7 to 17.3 mV | header, as above |
 | vdds_droop (own, open) | <= 50 mV | 63.7 to 84.4 mV: not met (signoff/pending) | header, as above |
-| flow_setup | >= 0 ns | 9.279 ns (slow corner: the 10 ns bound on the asynchronous inputs; register to register 236.6 ns) | flow (stock ORFS, slow and fast Liberty, 5% derate) |
-| flow_hold | >= 0 ns | 0.093 ns (fast corner, count[4] to itself, with 0.25 ns of clock uncertainty) | flow |
+| flow_setup | >= 0 ns | 9.280 ns (slow corner: the 10 ns bound on the asynchronous inputs; register to register 236.6 ns) | flow (stock ORFS, slow and fast Liberty, 5% derate) |
+| flow_hold | >= 0 ns | 0.101 ns (fast corner: a removal check from the reset synchroniser) | flow |
 | flow_route, flow_derate | 0; >= 5 % | 0 violations; 5.000 % (the timer's arrivals 1.05 late, 0.95 early) | flow |
 | model_fit | | not built | |
 

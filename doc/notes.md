@@ -790,59 +790,59 @@ ends of the logic supply (vddd 1.6 to 1.95 V): CORNERS = slow fast with the
 kit's sky130_fd_sc_hd__ss_n40C_1v60 and ff_n40C_1v95 Liberty. The kit's ss
 at 1.6 V is slower at -40 C than at 100 C (nand2_1's rise 57 against 46 ps
 at the lightest load, dfrtp_1's clock to Q 604 against 580 ps), and both
--40 C views bound the sensor's 0 to 70 C. SDC: clk 250 ns (4 MHz) with
-0.25 ns of uncertainty; set_timing_derate -early 0.95 -late 1.05 (cells and
-nets); cfg and trim_* are host ports on the same clock (input delay 125 ns
-max, 1 ns min: a host register's tree and clock to Q); ring, start and
-rst_n each enter a two-flop synchroniser, so they are bounded into the
-first flop (set_max_delay -ignore_clock_latency 10 ns) with no hold check;
-outputs 125 ns max, 0 min, 20 fF. HOLD_SLACK_MARGIN 0.1 ns; NUM_CORES 2.
+-40 C views bound the sensor's 0 to 70 C. SDC: clk 250 ns (4 MHz), clock
+uncertainty 0.25 ns against setup and 0.1 ns against hold;
+set_timing_derate -early 0.95 -late 1.05 (cells and nets); cfg and trim_*
+are host ports on the same clock (input delay 125 ns max, 1 ns min: a host
+register's tree and clock to Q); ring, start and rst_n each enter a
+two-flop synchroniser, so they are bounded into the first flop
+(set_max_delay -ignore_clock_latency 10 ns) with no hold check; outputs
+125 ns max, 0 min, 20 fF. HOLD_SLACK_MARGIN 0.1 ns; NUM_CORES 2.
 
 Figures (`signoff sim signoff/korro.toml flow --out build/signoff/flow`,
-commit f0f3ed6; 99 s wall, 2.0 CPU minutes user and 0.2 system, on 2 cores):
+commit 21bf5d5; 91 s wall, 1.9 CPU minutes user and 0.2 system, on 2 cores):
 
 | Row | Limit | Figure | Where from |
 |---|---|---|---|
-| flow_setup | >= 0 ns | 9.2794 ns | 6_report.json finish__timing__setup__ws; the slow corner's worst, the ring's 10 ns bound. Register to register 236.60 ns, host ports 121.36 ns, recovery 244.99 ns (6_finish.rpt) |
-| flow_hold | >= 0 ns | 0.0929 ns | finish__timing__hold__ws; the fast corner, count[4] to itself (slow corner 0.4737 ns) |
-| flow_route | <= 0 | 0 | 5_2_route.json detailedroute__route__drc_errors (160, 102, 69 and 0 over the router's iterations) |
-| flow_derate | >= 5 % | 5.000 % | flow/timing.tcl: the worst register-to-register path of 6_final (its written SDC, its SPEF) timed with and without the derate: 13.6332 against 12.9840 ns late at slow (1.050000), 0.6002 against 0.6318 ns early at fast (0.950000) |
+| flow_setup | >= 0 ns | 9.2804 ns | 6_report.json finish__timing__setup__ws: the slow corner, start's 10 ns bound into its synchroniser. Register to register 236.63 ns, host ports 121.35 ns, recovery 246.33 ns (6_finish.rpt) |
+| flow_hold | >= 0 ns | 0.1008 ns | finish__timing__hold__ws: the fast corner, the removal check of start_q[1]'s reset from rst_q[1]; register to register 0.11 ns (rst_q[0] to rst_q[1]); slow corner 0.2999 ns |
+| flow_route | <= 0 | 0 | 5_2_route.json detailedroute__route__drc_errors (142, 88, 64 and 0 over the router's iterations) |
+| flow_derate | >= 5 % | 5.000 % | flow/timing.tcl: the worst register-to-register path of 6_final (its written SDC, its SPEF) timed with and without the derate: 13.6185 against 12.9700 ns late at slow (1.050000), 0.7594 against 0.7993 ns early at fast (0.950000) |
 
-The layout: die 109.5 x 109.5 um at 40% core utilisation; 739 cells (103
-registers, 184 timing-repair buffers: 27 input, 66 output and 12 placement
-buffers, 79 hold delay cells for the 0.1 ns margin), 6870 um2 of cells
-(4626 um2 after synthesis, 56% of it registers). flow/timing.tcl also times
-each corner alone and the bench fails if the flow's worst differs from the
-worse corner's by more than 2 ps, or if 6_finish.rpt does not name both
-corners. Checked by hand on copies of build/flow: with 6_report.json,
-5_2_route.json or 6_final.gds removed, 6_finish.rpt naming one corner, the
-derate lines taken out of 6_final.sdc, a hold metric that is not a number or
-that disagrees with the corners, or a Liberty path that names nothing,
-flow/figures.py exits 1 with a message.
+The layout: die 109.5 x 109.5 um at 40% core utilisation; 662 cells (103
+registers; 107 timing-repair buffers: 27 input, 66 output, 12 placement and
+2 hold), 6100 um2 of cells (4626 um2 after synthesis, 56% of it registers).
+flow/timing.tcl also times each corner alone, and the bench fails if the
+flow's worst differs from the worse corner's by more than 2 ps, or if
+6_finish.rpt does not name both corners. Checked by hand on copies of
+build/flow (commit f0f3ed6): with 6_report.json, 5_2_route.json or
+6_final.gds removed, 6_finish.rpt naming one corner, the derate lines taken
+out of 6_final.sdc, a hold metric that is not a number or that disagrees
+with the corners, or a Liberty path that names nothing, flow/figures.py
+exits 1 with a message.
 
 Failures met:
 - Hold repair after the tree stopped with RSZ-0060 (maximum buffer count):
   106 endpoints under 0.1 ns, worst -0.63 ns at trim20's inputs. Cause: the
   host ports had -min 0 against the tree's 0.6 to 0.9 ns of latency at the
   slow corner, as if the host's register had no clock tree. Fix: -min 1.0 ns
-  on the host ports (the host's own tree and its clock to Q); the repair then
-  took 79 hold buffers and ended at +0.10 ns.
+  on the host ports (the host's own tree and its clock to Q).
+- With one 0.25 ns uncertainty for setup and hold (commit f0f3ed6: setup
+  9.2794 ns, hold 0.0929 ns, route 0, derate 5.000 %), the hold repair put
+  79 delay cells in, one of them (dlygate4sd3_1, about 1.2 ns at the slow
+  corner) between the first and second flop of each synchroniser (ring_q,
+  start_q, rst_q), which takes that time from the first flop's resolution.
+  Cause: jitter counted against hold, where an edge meets itself. Fix: 0.1 ns
+  against hold, left for skew beyond the derate; 2 hold cells, none inside a
+  synchroniser.
 - flow/run.sh: `${FLOW_HOME:?...}` with an apostrophe in its message opened
-  a quoted string, and bash reported a syntax error 20 lines lower. Fix: no
+  a quoted string, and bash reported a syntax error lower down. Fix: no
   quote in the message.
 - OpenROAD's STA here takes -scenes, not -corner, in find_timing_paths and
   has no -corner in report_worst_slack: flow/timing.tcl takes each corner's
   worst from find_timing_paths -scenes.
 
-Again on commit cec5051 (the same flow files): the same four figures, 108 s
-wall, 2.1 CPU minutes user and 0.2 system.
-
-The hold repair put one delay cell (dlygate4sd3_1, about 1.2 ns at the slow
-corner) between the first and second flop of each synchroniser (ring_q,
-start_q, rst_q): it takes about 1.2 ns of the 250 ns that the first flop has
-to resolve, which moves the synchronisers' failure rate by a negligible
-factor; the rows do not judge it.
-
 Not among the rows: LVS of the routed controller (the flow's `make lvs`
 fails as installed). The 6_final.gds is not checked by the project's DRC
-decks.
+decks; read back with klayout.db it holds 67 cells and every via layer
+(2458 via, 657 via2, 555 via3 shapes on commit f0f3ed6).
