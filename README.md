@@ -70,9 +70,8 @@ signoff/korro.toml` in .ci/run on a clean clone of commit d686788,
 flow_* rows: the controller's routed layout, from `signoff sim
 signoff/korro.toml flow` on commit 21bf5d5 (1.5 minutes, 2.1 CPU
 minutes). The locked limits are in signoff/korro.limits.toml; the rows
-out_high to vdds_droop are the
-project's own (signoff/korro.toml). What is not met or not built is in
-signoff/pending, with its best figure.
+out_high to vdds_droop are the project's own (signoff/korro.toml). What is
+not met or not built is in signoff/pending, with its best figure.
 
 | Row | Limit | Figure (extracted) | Bench, corners |
 |---|---|---|---|
