@@ -842,6 +842,10 @@ Failures met:
   has no -corner in report_worst_slack: flow/timing.tcl takes each corner's
   worst from find_timing_paths -scenes.
 
+CPU for this section: six flow runs (one stopped at the tree, five whole,
+three of them through signoff sim) and the hand checks, about 11 CPU
+minutes in all, never more than two threads at once.
+
 Not among the rows: LVS of the routed controller (the flow's `make lvs`
 fails as installed). The 6_final.gds is not checked by the project's DRC
 decks; read back with klayout.db it holds 67 cells and every via layer
