@@ -11,6 +11,8 @@
 #   make corners    every bench at every corner (signoff run, whole)
 #   make crossings  each block's shortest bench at the crossing corners
 #                   (benches/crossings/crossings.toml; JOBS=2 runs two at once)
+#   make linearity  the model fitted at each corner, swept 0 to 70 C and trimmed
+#                   at 20 and 60 C: doc/linearity.md (JOBS=2 runs two at once)
 #   make gmin-guard ring at fs, 0 C with gmin 1e-18 and 1e-17 (design review R5)
 #   make leakage    the leakage breakdown on Y at tt and fs (design review R6)
 #   make layout     build/gds/korro_core.gds from layout/korro_core.py (klayout.db)
@@ -26,7 +28,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/korro*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup rtl model test demo signoff check cell clean crossings gmin-guard leakage layout extract picture
+.PHONY: setup rtl model test demo signoff check cell clean crossings linearity gmin-guard leakage layout extract picture
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -e ".[test]"
@@ -67,6 +69,11 @@ XDROOP := ff_0c_1v95_rclow
 
 crossings:
 	$(PYTHON) benches/crossings/run.py $(XCFG) $(XOUT) $(JOBS) ring:$(X14) vdds:$(X14) cell:$(X8) startup:$(XRC) squarer:$(X14) mim:$(XMIM) vdds:$(XDROOP) header:$(XDROOP)
+
+# The model bench at each corner into build/linearity/CORNER, then the model
+# alone 0 to 70 C; fails when a corner fails (and says so in the table).
+linearity: model
+	$(PYTHON) benches/linearity.py build/linearity $(JOBS) doc/linearity.md
 
 GOUT := build/gmin
 # Fails when f moves by 0.2% or more, or when a run gives no frequency.

@@ -49,9 +49,15 @@ def ring_circuit():
     return body.split(".control", 1)[0]
 
 
-def counted_run(label, tpw_expr, tmx_expr, nto):
-    """Control lines: one counted run, its checks, and vectors tper, ra, fa, rb."""
-    waits = ["v(xdut.vdds) > $vsets", "v(out) > 0.9", "v(out) < 0.9",
+def counted_run(label, tpw_expr, tmx_expr, nto, bench="tempco",
+                settle="v(xdut.vdds) > $vsets", leak_nodes=LEAK_NODES):
+    """Control lines: one counted run, its checks, and vectors tper, ra, fa, rb.
+
+    bench names the run in its error messages; settle is the first wait
+    (VDDS settled); leak_nodes are the nodes that must each fall once in the
+    counted period (none for a model).
+    """
+    waits = [settle, "v(out) > 0.9", "v(out) < 0.9",
              "v(out) > 0.9", "v(out) < 0.9", "v(out) > 0.9"]
     out = ["let tpw = %s" % tpw_expr,
            "let tmx = %s" % tmx_expr,
@@ -77,8 +83,8 @@ def counted_run(label, tpw_expr, tmx_expr, nto):
                 "    set waited = 1",
                 "  end",
                 "  if $waited = 0",
-                '    echo "tempco: error at %s: the ring stopped: wait %d met no '
-                'edge within $ntos predicted periods of $tpws s"' % (label, w),
+                '    echo "%s: error at %s: the ring stopped: wait %d met no '
+                'edge within $ntos predicted periods of $tpws s"' % (bench, label, w),
                 "    quit 1",
                 "  end",
                 '  set tw%d = "$&tnow"' % w]
@@ -100,9 +106,15 @@ def counted_run(label, tpw_expr, tmx_expr, nto):
             "let n = length(time)",
             "let win = (time[1,n-1] gt ra - 1e-3 * tper) * (time[1,n-1] lt rb - 1e-3 * tper)",
             "let ob = v(out) gt 0.9",
-            "let out_rises = mean(((ob[1,n-1] - ob[0,n-2]) gt 0.5) * win) * (n - 1)",
-            "let y_falls = vector(5)"]
-    for k, node in enumerate(LEAK_NODES):
+            "let out_rises = mean(((ob[1,n-1] - ob[0,n-2]) gt 0.5) * win) * (n - 1)"]
+    if not leak_nodes:
+        return out + ["if abs(out_rises - 1) ge 0.5",
+                      '  echo "%s: error at %s: the counted period from $&ra s holds '
+                      '$&out_rises OUT rises (1 expected)"' % (bench, label),
+                      "  quit 1",
+                      "end"]
+    out.append("let y_falls = vector(%d)" % len(leak_nodes))
+    for k, node in enumerate(leak_nodes):
         out += ["let yb = %s gt $vhalfs" % node,
                 "let y_falls[%d] = mean(((yb[0,n-2] - yb[1,n-1]) gt 0.5) * win) * (n - 1)" % k]
     out += ["set edges = 0",
@@ -110,8 +122,8 @@ def counted_run(label, tpw_expr, tmx_expr, nto):
             "  set edges = 1",
             "end",
             "if $edges = 0",
-            '  echo "tempco: error at %s: the counted period from $&ra s holds $&out_rises '
-            'OUT rises and leak-node falls $&y_falls (1 and 1 each expected)"' % label,
+            '  echo "%s: error at %s: the counted period from $&ra s holds $&out_rises '
+            'OUT rises and leak-node falls $&y_falls (1 and 1 each expected)"' % (bench, label),
             "  quit 1",
             "end"]
     return out
