@@ -136,9 +136,9 @@ def write_doc(path, outdir, results, commit, dirty):
         lines += ["| T (C) | F (Hz) | error after trim (C) |", "|---|---|---|"]
         for t, f, e in zip(SWEEP_C, r["f_hz"], r["error_c"]):
             lines.append("| %d | %.6g | %+.4f |" % (t, f, e))
-    lines += ["", "CPU seconds (model bench; sweep): " + "; ".join(
-        "%s %.0f; %.1f" % (c, results[c].get("bench_cpu_s", 0), results[c].get("sweep_cpu_s", 0))
-        for c in CORNERS), ""]
+    lines += ["", "CPU seconds, model bench + sweep: " + ", ".join(
+        "%s %.0f + %.1f" % (c, results[c].get("bench_cpu_s", 0), results[c].get("sweep_cpu_s", 0))
+        for c in CORNERS) + ".", ""]
     with open(path, "w") as f:
         f.write("\n".join(lines))
 

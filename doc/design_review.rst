@@ -118,10 +118,12 @@ whose run does not exist yet says so, and its part stands in signoff/pending.
      - model_fit: a two-parameter model fitted at the trim points cannot
        meet 3% if the sensor uses its error budget.
      - medium
-     - The model is not built yet; its plan takes a curvature term in 1/T
-       fitted from three block runs at other temperatures than 0, 27 and
-       70 C.
-     - Not built yet (listed under model).
+     - model/korro_osc.va takes a curvature term in 1/T, ln F = a_T/T +
+       b_T + c_T/T^2, fitted exactly through three runs of the core at
+       the same corner at 5, 35 and 65 C (not 0, 27 or 70 C).
+     - benches/model.py (model.err_pct, row model_fit): -0.19 to +0.20 %
+       at the five corners, extracted; runs in the design notes,
+       "Phase-domain model".
    * - S1
      - Ring return wires in an unfolded row cross four cells; the keeper
        gate's load set fs's supply slope, so vsupply at fs was not

@@ -88,7 +88,8 @@ signoff/pending, with its best figure.
 | vdds_filter (own) | <= -20 dB | -22.5 dB (ff_hot, 0 C) to -26.8 dB | header, every corner, 0 and 70 C, 1.95 V |
 | vdds_drop (own) | <= 30 mV | 4.7 to 17.3 mV | header, as above |
 | vdds_droop (own, open) | <= 50 mV | 63.7 to 84.4 mV: not met (signoff/pending) | header, as above |
-| model_fit, flow_* | | not built | |
+| model_fit | ±3 % | -0.187 (ff_hot, 0 C) to +0.198 % (ff_hot, 70 C); tt -0.016 to +0.029 % | model, every corner at its own supply, 0, 27 and 70 C (`signoff sim` runs of commit 25416e8, not yet a CI run; design notes, "Phase-domain model") |
+| flow_* | | not built | |
 
 korro_core alone (`signoff run signoff/korro_core.toml`, same CI run): DRC
 clean in KLayout's and Magic's decks, LVS match (134 devices, 6 ports),

@@ -780,3 +780,75 @@ all, against 339 CPU-minutes on the schematic before (CI run of acf8696).
 The longest single runs, ripple and system at ss_cold, 70 C (14 and 10
 minutes), set the wall time's tail; tempco's 31 runs at tt are the largest
 share (51 run-minutes).
+
+## Phase-domain model
+
+model/korro_osc.va integrates F = exp(a_T/T + b_T + c_T/T^2) (1 + s_V (V -
+v_nom)) on a phase node; benches/model.py (command bench `model`, row
+model_fit) takes its parameters from the core at the same corner and judges
+it against the core.
+
+### How the bench fits and checks
+
+- One ngspice process a corner (one mismatch draw), the ring bench's set-up
+  at the corner's own supply V1 (the model's v_nom): 0, 5, 27, 35, 65 and
+  70 C in rising order, then 35 C at a second supply V2, each one counted
+  steady period through tempco's counted_run (the same bounds, edge checks
+  and time-outs; each run also checks that the circuit's temperature and
+  VDD are the ones set).
+- Fit points 5, 35 and 65 C: the Chebyshev nodes of 0 to 70 C (35 ± 35 cos
+  30°, rounded). An exact three-point fit leaves an error that goes as
+  (T - T1)(T - T2)(T - T3) times the law's next term: 11375 K^3 at 0 and
+  70 C for these nodes against 24000 and 18000 for 10, 40 and 60 C. None
+  is a check temperature, so the check is never a fit point.
+- V2 = V1 + 0.15 V (1.95 V at tt, sf and fs; 1.65 V at ss_cold), or
+  V1 - 0.15 V where that would leave 1.5 to 1.95 V (1.8 V at ff_hot); s_V =
+  (F2/F1 - 1)/(V2 - V1) at 35 C. The check runs at v_nom, where s_V drops
+  out; s_V is for benches that move the supply (the logic bench).
+- The model runs in a second ngspice process (pre_osdi
+  build/model/korro_osc.osdi) at 0, 27 and 70 C with the fit, counted the
+  same way from its OUT (one OUT rise a counted period). Its counted
+  frequency agrees with its own law within 5e-6 at every corner and
+  temperature (runs below), so err_pct is the law's error, not the count's.
+- A two-term law through 5 and 65 C alone would miss the core by up to
+  0.67 % (sf, 27 C); the c_T term takes the worst to 0.20 %.
+
+### Runs (extracted core, commit 25416e8)
+
+`signoff sim signoff/korro.toml model --corner C -j 1 --out
+build/signoff/model_C`, 2026-12-24, two at a time. CPU is user plus system
+of the whole `signoff sim` (/usr/bin/time), against a budget of 15 minutes
+a corner. f in Hz from the core; err_pct is model less core, % of core.
+
+| Corner (V1, V2) | err 0 C | err 27 C | err 70 C | f 0 / 27 / 70 C (core) | a_t_k | b_t | c_t_k2 | s_v_per_v | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt (1.8, 1.95) | -0.0158 | +0.0134 | +0.0294 | 154.91 / 1103.76 / 13238.1 | -5847.430054 | 26.67257935 | -16600.79999 | 0.1889025861 | 86 |
+| ss_cold (1.5, 1.65) | +0.0379 | -0.0210 | -0.0369 | 30.728 / 243.451 / 3354.25 | -6278.868607 | 26.42041082 | -595.2434093 | -0.2055516382 | 91 |
+| ff_hot (1.95, 1.8) | -0.1872 | +0.1112 | +0.1982 | 1027.32 / 6484.67 / 65773.0 | -5112.517715 | 26.59140961 | -70260.52933 | 0.1467359646 | 94 |
+| sf (1.8, 1.95) | -0.0950 | +0.0553 | +0.1003 | 539.22 / 3307.45 / 32270.6 | -4999.361633 | 25.57479389 | -73342.09990 | 0.2025445716 | 106 |
+| fs (1.8, 1.95) | +0.0940 | -0.0342 | -0.0485 | 47.769 / 398.544 / 5957.78 | -6813.296735 | 28.09119472 | 53686.51549 | 0.1667836883 | 78 |
+
+model_fit (-3 to +3 %) is met at all five corners: -0.187 to +0.198 %,
+worst at ff_hot. The tt parameters at full precision are in
+build/signoff/model_tt/spec/model/tt/model_params.json (a_t_k =
+-5847.430053592911, b_t = 26.67257935114044, c_t_k2 = -16600.79998842616,
+s_v_per_v = 0.18890258611789326). The core's 27 C figure at tt (1103.76 Hz)
+is the ring bench's (1103.73 Hz, CI run of d686788) within 0.003 %. ff_hot
+and sf ran a second pass at 0 C (the first cut's law predicts a period
+more than 10 % long there); every other run took one.
+
+### Failures met
+
+- Bench, netlist named wrongly: the first tt run printed "schematic" on the
+  extracted core. Cause: the bench looked for Magic's own mark ("extracted
+  by Magic") above korro_core, but signoff marks the merged netlist that
+  korro.toml simulates "korro_core, extracted by the project". Fix: the
+  bench says "extracted" when signoff's mark "korro_core, extracted by" is
+  there, the cell is flat (no korro_ring, korro_header or korro_squarer in
+  it) and it holds the devices themselves; checked on a schematic run's
+  cells (supply bench, fs), an extraction by Magic and the merged one. The
+  figures were the same in both runs.
+
+tempco's counted_run now takes the bench's name, its first wait and its
+leak nodes as arguments; tempco's own deck text is unchanged (compared
+before and after), so its CPU figures stand.
