@@ -861,7 +861,7 @@ every printed digit as the runs above), then korro_osc alone from 0 to 70 C
 in 1 C steps with each fit, trimmed at 20 and 60 C by korro.fit. Worst error
 after trim: tt -0.034 C, ss_cold -0.001 C, ff_hot -0.155 C, sf -0.165 C, fs
 +0.102 C, each at 0 C; the tt table runs from -0.034 C at 0 C through 0 at
-the trim points to -0.014 C at 70 C. This is the curvature that the
+20 C, +0.011 C at 39 C and 0 at 60 C to -0.014 C at 70 C. This is the curvature that the
 two-point law leaves, as the model carries it; the ±2.0 C row (terr) is
 judged on the transistors by the tempco bench. 432 CPU s in all (user plus
 system, 249 s wall two at a time): 76 to 97 s a model bench, 1.0 to 1.3 s a
