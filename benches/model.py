@@ -72,7 +72,8 @@ def predicted(i, temps, var):
     """The predicted period of run i: tempco's law, then ln F on 1/T from the runs before."""
     inv = [1.0 / (t + ZERO_C) for t in temps]
     if i == 0:
-        return "%.6g" % (math.exp(LAW_K * (inv[0] - 1 / 300.15)) / LAW_F27), 20
+        # from the law alone: a ring far slower than planned is measured
+        return "%.6g" % (math.exp(LAW_K * (inv[0] - 1 / 300.15)) / LAW_F27), 100
     if i == 1:
         return "$%s_0 * exp(%.6g)" % (var, LAW_K * (inv[1] - inv[0])), 20
     c = (inv[i] - inv[i - 1]) / (inv[i - 1] - inv[i - 2])

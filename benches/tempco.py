@@ -146,7 +146,7 @@ def control(guard):
         out.append("option temp=%d" % tc)
         if i == 0:
             tpw = "%.6g" % (math.exp(LAW_K * (inv[0] - 1 / 300.15)) / LAW_F27)
-            nto = 20
+            nto = 100      # from the law alone: a ring far slower than planned is measured
         elif i == 1:
             tpw = "$tper_0 * exp(%.6g)" % (LAW_K * (inv[1] - inv[0]))
             nto = 20

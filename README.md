@@ -127,7 +127,9 @@ period predicted from an ln F law (tempco: from the temperatures before), and
 a second pass runs at 1/1000 of the measured period when the prediction was
 more than 10% off. Each counted period must hold one OUT rise and one fall of
 every leak node, and a ring that stops (no edge within 20 predicted periods;
-the ring bench waits 100, so that a ring far slower than planned is measured)
+100 where the prediction rests on the law alone: ring, and the first
+temperature of tempco and model, so that a ring far slower than planned is
+measured)
 ends the run with an error: never a number.
 
 | Bench | What it does | Prints |
