@@ -26,7 +26,7 @@ foreach vs 1.5 1.95
   stop when v(xl) > 1.2
   resume
   meas tran tx when v(x)=vh rise=1 td=20u
-  let tdk = tx + 2e-6
+  let tdk = tx + 0.2e-6
   meas tran tl when v(xl)=vh rise=1 td=$&tdk
   meas tran ystart find v(y) at=20u
   meas tran tk when v(xl)=0.2 rise=1 td=$&tdk

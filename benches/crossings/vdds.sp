@@ -11,10 +11,12 @@ xlp vlog out 0 vlog sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.26 as=0.26 pd=2.
 .control
 set num_threads=1
 save v(out) v(en) v(vdd) v(vlog) v(xdut.vdds)
-stop when v(out) > 0.9
+* OUT's edges are counted from 20 us, once VDDS has settled: at 70 C, 1.5 V
+* OUT rises at enable and again while VDDS rises (ss: 3.24 and 3.44 us)
+stop when time > 20u
 tran 1u 2 0 20u uic
 let k = 1
-while k < 3
+while k < 4
   delete all
   stop when v(out) < 0.9
   resume
@@ -24,12 +26,12 @@ while k < 3
   let k = k + 1
 end
 delete all
-meas tran c2 when v(out)=0.9 rise=2
-meas tran c3 when v(out)=0.9 rise=3
+meas tran c2 when v(out)=0.9 rise=2 td=20u
+meas tran c3 when v(out)=0.9 rise=3 td=20u
 let tmx = (c3 - c2) / 500
 set tmxs = "$&tmx"
 destroy all
-stop when v(out) > 0.9
+stop when time > 20u
 tran 100n 2 0 $tmxs uic
 let k = 1
 while k < 4
@@ -45,8 +47,8 @@ delete all
 let vh = v(vdd)[0]
 let vlh = 0.5 * v(vlog)[0]
 meas tran ten when v(en)=vlh rise=1
-meas tran r2 when v(out)=0.9 rise=3
-meas tran r3 when v(out)=0.9 rise=4
+meas tran r2 when v(out)=0.9 rise=2 td=20u
+meas tran r3 when v(out)=0.9 rise=3 td=20u
 meas tran vmean avg v(xdut.vdds) from=r2 to=r3
 meas tran vmax max v(xdut.vdds) from=r2 to=r3
 meas tran vmin min v(xdut.vdds) from=r2 to=r3

@@ -385,6 +385,40 @@ What the crossings showed:
 - The ring's f does not move with the MIM corner (ff 70 C 1.5 V: 84454 Hz
   typical, 84416 Hz cap high; ss 0 C: 38.420 and 38.440 Hz cap low).
 
+### Repeated on the final sizes
+
+`make crossings JOBS=2` again on the schematic of commit 9099204 (the N-leak
+section 1.6 times the first cut, the 1.3 um keeper, the leak devices as one
+finger with m): 57 runs, 56 ran and 1 failed, about 900 CPU s; each bench's
+failure below was a bench's own window, mended, and the two benches run again
+at every one of their crossings (build/crossings_cell, build/crossings_vdds).
+
+- cell at ff 70 C 1.5 V failed at 1.95 V: its measures start 2 us after X
+  rises, and the leak edge there now ends in 2.03 us (N-leak section 1.6
+  times wider). Fix: start 0.2 us after X; the eight crossings again: the
+  seven that ran before give the same figures to every printed digit, and
+  ff 70 C gives t_leak 2.45 / 2.03 us, S 0.62 / 0.64 V, C_Y 54.7 / 54.6 fF.
+  C_Y is 50 to 59 fF at every crossing (33 to 38 fF with the first cut).
+- vdds at ss 70 C 1.5 V read a droop of 452 mV and ran 209 CPU s: it
+  counted OUT's rises from the start, and at 70 C, 1.5 V OUT rises at
+  enable and again while VDDS rises (3.24 and 3.44 us), so its step bound
+  came from a 0.2 us "period" and its window began on VDDS's rise. Fix:
+  rises counted from 20 us (VDDS settles within 3.8 us at every crossing).
+  The fifteen crossings again: ss 70 C 1.5 V droop 44.0 mV, drop 3.9 mV;
+  the others as before to three digits.
+
+Against the rows and budgets that apply: f at 0 C at least 41.36 Hz (ss
+0 C 1.5 V; f0_range 8 Hz); OUT's shortest high and low 4.01 and 6.63 us
+(ff 70 C 1.5 V, cap high; 500 ns); f at 70 C at most 93.9 kHz (ff 70 C 1.5
+V); VDDS settled within 3.72 us (sf 0 C 1.5 V; 20 us), mean drop at most
+16.1 mV (fs 70 C 1.95 V; 30 mV); start-up 0.91 periods (ff 70 C 1.5 V, cap
+high); squarer hysteresis 575 to 971 mV; C_VDDS 9.65 pF at cap low (10 pF:
+missed, as before). VDDS droop at 1.95 V 58.4 to 76.0 mV (ff 0 C, cap low)
+and at 1.5 V 39.3 to 49.4 mV: the 50 mV budget is still missed at 1.95 V,
+as the extracted header bench shows (vdds_droop, open). The ring's supply
+change at the temperature ends: fs 0 C -7.8% (69.75 to 64.33 Hz), sf 70 C
++7.6% (46.26 to 49.78 kHz).
+
 Rows kept from these runs, in signoff/korro.toml beside the locked ones:
 out_high and out_low (ring.hi_ns, ring.lo_ns >= 500 ns at 70 C, 1.5 V),
 vdds_filter, vdds_drop and vdds_droop (header bench at 0 and 70 C, 1.95 V:
