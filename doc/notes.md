@@ -389,7 +389,8 @@ What the crossings showed:
 
 `make crossings JOBS=2` again on the schematic of commit 9099204 (the N-leak
 section 1.6 times the first cut, the 1.3 um keeper, the leak devices as one
-finger with m): 57 runs, 56 ran and 1 failed, about 900 CPU s; each bench's
+finger with m): 57 runs, 56 ran and 1 failed, 851 CPU s (user and system
+of the make); each bench's
 failure below was a bench's own window, mended, and the two benches run again
 at every one of their crossings (build/crossings_cell, build/crossings_vdds).
 
