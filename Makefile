@@ -18,6 +18,8 @@
 #   make layout     build/gds/korro_core.gds from layout/korro_core.py (klayout.db)
 #   make extract    build/extracted/korro_core_nf.spice: Magic's extraction, fingers merged
 #   make picture    doc/korro_core.png from that GDS (layout/picture.py)
+#   make plots      the datasheet's curves and results table from a signoff run
+#                   (RUN=build/signoff/korro/spec NAME='the run's name'; doc/plots.py)
 #   make flow       the controller through the stock ORFS flow to a routed
 #                   layout in build/flow, and its figures (flow/run.sh)
 #
@@ -30,7 +32,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/korro*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup rtl model test demo signoff check cell clean crossings linearity gmin-guard leakage layout extract picture flow
+.PHONY: setup rtl model test demo signoff check cell clean crossings linearity gmin-guard leakage layout extract picture plots flow
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -e ".[test]"
@@ -117,6 +119,11 @@ picture: layout
 
 flow:
 	flow/run.sh
+
+RUN ?= build/signoff/korro/spec
+NAME ?= signoff run in $(CURDIR)
+plots:
+	$(PYTHON) doc/plots.py $(RUN) "$(NAME)"
 
 signoff: rtl model extract
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
