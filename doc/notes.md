@@ -508,6 +508,29 @@ Crossings). korro_header's comment said the fast wave droops VDDS by under
 20 mV; it now gives the header bench's 33 to 52 mV at 70 C. Its step while
 the ripple is on stayed at or under 3.9 ns.
 
+### Droop: twice the MIM (attempt 1, not kept)
+
+The fix that the droop's first analysis named (VDDS sags by the charge of
+the leak nodes' recharge over C_VDDS, so twice the MIM halves it) was
+drawn: twelve 30 x 30 um units in two rows of six (mim_bank with rows = 2,
+the schematic's header with xhc1 to xhc12), DRC and LVS clean (`signoff run
+signoff/korro_core.toml`: SIGNOFF PASS, 23455 um2 against 17343). Header
+bench at ff_hot, extracted (signoff sim, 1.95 V): droop 63.6 mV at 0 C and
+50.9 mV at 70 C, against 84.4 and 62.4 mV with six units; the filter
+-28.0 dB (-22.5 with six); drop unchanged (11.2 and 17.3 mV). So twice the
+capacitance took a quarter off, not half: the droop is not a fixed charge
+over C_VDDS. A run of the same deck that also saved y1 and y5 (0 C): the
+deepest dip is 14 ns after y5 crosses 0.5 V on its rise, and the dips are
+about 56 ns wide at half depth, far shorter than R_on C_VDDS (about 0.5 us
+with twelve units), yet 63.6 mV on 21.8 pF is 1.4 pC, more than the 0.5 pC
+of five leak nodes of 55 fF (cell bench, crossings) swinging 1.95 V, and
+more than the 0.9 pC that six units gave. The charge drawn at y5's rise
+grows with C_VDDS, so something on VDDS other than the leak nodes' own
+capacitance draws it (the NAND's Y5 branch, whose stage-1 copy has the
+cell's 19 um footer, is the next suspect). Not kept: 35% more area for a
+budget still missed. The row stays open with its figures; the next attempt
+is to find what draws the charge at y5's rise.
+
 ## Bench CPU time (design review S4, S5, S6)
 
 ### What a run costs
