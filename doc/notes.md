@@ -516,9 +516,9 @@ drawn: twelve 30 x 30 um units in two rows of six (mim_bank with rows = 2,
 the schematic's header with xhc1 to xhc12), DRC and LVS clean (`signoff run
 signoff/korro_core.toml`: SIGNOFF PASS, 23455 um2 against 17343). Header
 bench at ff_hot, extracted (signoff sim, 1.95 V): droop 63.6 mV at 0 C and
-50.9 mV at 70 C, against 84.4 and 62.4 mV with six units; the filter
--28.0 dB (-22.5 with six); drop unchanged (11.2 and 17.3 mV). So twice the
-capacitance took a quarter off, not half: the droop is not a fixed charge
+50.9 mV at 70 C, against 84.4 and 80.7 mV with six units (CI run of
+1f0a4f3); the filter -28.0 dB (-22.5 with six); drop unchanged (11.2 and
+17.3 mV). So twice the capacitance took a quarter to a third off, not half: the droop is not a fixed charge
 over C_VDDS. A run of the same deck that also saved y1 and y5 (0 C): the
 deepest dip is 14 ns after y5 crosses 0.5 V on its rise, and the dips are
 about 56 ns wide at half depth, far shorter than R_on C_VDDS (about 0.5 us
