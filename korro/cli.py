@@ -2,6 +2,9 @@
 
     korro freq OUT.txt --lo 0.6 --hi 1.2 [--column 1] [--edge rise] [--periods N]
     korro degrees --trim CODE20 CODE60 CODE [CODE ...] [--f-ref 4e6]
+    korro system RUN.LOG|OUT  (a system bench log, or the one under a signoff
+                               sim --out folder: code, reference count, degrees
+                               with the typical corner's trim)
 
 Prints one number a line.  Any bad input prints ``korro: error: ...`` on
 stderr and exits with status 1, so a bench that cannot measure fails.
@@ -11,6 +14,7 @@ import argparse
 import sys
 
 from .fit import FitError, code_to_degrees, trim_from_codes
+from .readout import TYPICAL_TRIM, LogError, find_run_log, read_system_log
 from .waveform import WaveformError, frequency, read_wrdata
 
 
@@ -28,6 +32,8 @@ def _parser():
     d.add_argument("--trim", type=int, nargs=2, required=True, metavar=("CODE20", "CODE60"))
     d.add_argument("--f-ref", type=float, default=4e6, help="reference clock, Hz")
     d.add_argument("codes", type=int, nargs="+")
+    s = sub.add_parser("system", help="code and degrees from a system bench log, typical trim")
+    s.add_argument("log", help="run.log, or a folder holding exactly one")
     return p
 
 
@@ -38,11 +44,20 @@ def main(argv=None):
         if args.cmd == "freq":
             t, v = read_wrdata(args.path, args.column)
             print(f"{frequency(t, v, args.lo, args.hi, args.edge, args.periods):.9g}")
-        else:
+        elif args.cmd == "degrees":
             a_T, b_T = trim_from_codes(*args.trim, f_ref_hz=args.f_ref)
             for code in args.codes:
                 print(f"{code_to_degrees(code, a_T, b_T, args.f_ref):.4f}")
-    except (WaveformError, FitError) as err:
+        else:
+            log = find_run_log(args.log)
+            code, ref = read_system_log(log)
+            print(f"log: {log}")
+            t_c = code_to_degrees(code, *TYPICAL_TRIM)
+            print(f"code: {code}")
+            print(f"reference count of the two periods: {ref:.2f} ({code - ref:+.2f} LSB)")
+            print(f"temperature read back: {t_c:.2f} C (typical trim: a_T = {TYPICAL_TRIM[0]} K, "
+                  f"b_T = {TYPICAL_TRIM[1]}; tempco bench, tt, CI run of commit 1f0a4f3)")
+    except (WaveformError, FitError, LogError) as err:
         print(f"korro: error: {err}", file=sys.stderr)
         return 1
     return 0

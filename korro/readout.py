@@ -1,0 +1,73 @@
+"""The controller's code from a system bench log, read back as degrees.
+
+The system bench (benches/system.sp) prints ``count = N`` (the controller's
+code), ``ref_periods_count = X`` (2 f_ref times the two counted periods,
+from OUT's analog edges), ``code_err_lsb`` and ``err``.  ``read_system_log``
+takes the code and the reference count; ``code_to_degrees`` with
+``TYPICAL_TRIM`` gives the temperature the product code reads.
+"""
+
+import math
+import re
+from pathlib import Path
+
+# The typical corner's trim, typed in here only: tempco bench, tt, 1.8 V,
+# CI run of commit 1f0a4f3, two-point trim at 20 and 60 C through
+# 686.997 Hz and 7873.21 Hz.
+TYPICAL_TRIM = (-5954.73, 26.8452)          # (a_T in K, b_T)
+
+CODE_MIN = 32                # the controller's short-count error bound
+CODE_MAX = (1 << 20) - 1     # its saturation (overflow) value
+
+
+class LogError(ValueError):
+    """A system bench log that holds no good conversion."""
+
+
+def _value(text, name):
+    hits = re.findall(rf"^{name} = (\S*)\s*$", text, re.M)
+    if len(hits) != 1:
+        raise LogError(f"expected one line '{name} = ...', found {len(hits)}")
+    try:
+        x = float(hits[0])
+    except ValueError:
+        raise LogError(f"'{name} = {hits[0]}' is not a number") from None
+    if not math.isfinite(x):
+        raise LogError(f"'{name} = {hits[0]}' is not finite")
+    return x
+
+
+def find_run_log(path):
+    """path itself, or the one run.log under the folder path (a signoff sim --out folder)."""
+    path = Path(path)
+    if not path.is_dir():
+        return path
+    logs = sorted(path.glob("**/run.log"))
+    if len(logs) != 1:
+        raise LogError(f"expected one run.log under {path}, found {len(logs)}")
+    return logs[0]
+
+
+def read_system_log(path):
+    """(code, ref_periods_count) of the one conversion in a system bench log
+    (or in the one run.log under the folder path)."""
+    path = find_run_log(path)
+    try:
+        with open(path, encoding="utf-8", errors="replace") as f:
+            text = f.read()
+    except OSError as e:
+        raise LogError(f"can't read the system bench log {path}: {e.strerror}") from None
+    code = _value(text, "count")
+    ref = _value(text, "ref_periods_count")
+    err = _value(text, "err")
+    if code != round(code):
+        raise LogError(f"code {code} is not a whole number: the read-out is garbled")
+    code = int(round(code))
+    if err != 0:
+        raise LogError(f"the controller flagged an error (err = {err:g}), code {code}")
+    if not CODE_MIN <= code < CODE_MAX:
+        raise LogError(f"code {code} is outside the controller's range {CODE_MIN} to {CODE_MAX - 1}")
+    if not ref > 0:
+        raise LogError(f"reference count {ref} is not positive")
+    return code, ref
+
