@@ -174,6 +174,9 @@ def ngspice(tc, full):
         return
 
     # cfg 01 changed to 10 while counting: the cfg latched at start holds
+    mb, mc = val.word("m_before_count"), val.word("m_code")
+    check(mb is not None and mc is not None and 0 < mb < mc,
+          f"cfg 01 -> 10 mid-run at {tag}: the change comes while counting (count {mb} of {mc})")
     check_flags(val, "m_after_flags", RUN_N, f"cfg 01 -> 10 mid-run at {tag}, 1 us after the change")
     check_flags(val, "m_end_flags", DONE, f"cfg 01 -> 10 mid-run at {tag}, at the end")
     check_code(val, "m_code", "m_fmeas", "fn_law", f"cfg 01 -> 10 mid-run at {tag}")

@@ -21,19 +21,22 @@ Korro logic bench: korro_ctrl (Icarus, d_cosim) around the phase-domain model of
 .param pn = {1/fn} pp = {1/fp}
 * host edges 100 ns after a rising reference edge; reads 100 ns later
 .func q(t) {(floor(t/250n) + 1)*250n + 100n}
-* a conversion: start, 128 cycles of POWER, at most 6 ring periods, margin
-.func tconv(p) {40u + 6.5*p}
+* a conversion: start, synchronisers and 128 cycles of POWER (34 us), at most
+* 6 ring periods, margin
+.func tconv(p) {38u + 6.2*p}
 .param t_w1 = 2.1u t_w2 = 3.1u t_s00 = 5.1u t_s11 = 7.1u t_sn = 9.1u
 .param t_ne = {q(t_sn + tconv(pn))}
 .param t_sp = {t_ne + 1u}
 .param t_pe = {q(t_sp + tconv(pp))}
 * full: the cfg change mid-run, the stopped ring, reset mid-run, reload
 .param t_sm = {t_pe + 1u}
-.param t_cc = {q(t_sm + 40u + 5*pn)}
+* t_cc: inside COUNT whatever the ring's phase at start (COUNT holds from
+* 34 us + 4 periods to 34 us + 5 periods at least)
+.param t_cc = {q(t_sm + 34u + 4.5*pn)}
 .param t_me = {q(t_sm + tconv(pn))}
 .param t_ss = {t_me + 1u}
 .param t_st = {q(t_ss + 40u + 2.5*pp)}
-.param t_rs = {q(t_st + 20u + 3*pp)}
+.param t_rs = {q(t_st + 20u + 2*pp)}
 .param t_rr = {t_rs + 1u}
 .param t_r1 = {t_rr + 1u} t_r2 = {t_rr + 2u} t_sa = {t_rr + 4u}
 .param t_ae = {q(t_sa + tconv(pn))}
@@ -64,9 +67,10 @@ vlog vlog 0 {vddd}
 vdd vdd 0 {vdd}
 
 * ---- reference and host, on vddd, through 1 kohm, 1 ns edges -------------
+* no 10 fF on clka as in the system bench: the bridge draws nothing, and the
+* 10 ps time constant cost a third more CPU a reference edge
 vclk clk0 0 pulse(0 {vddd} 0 1n 1n 124n 250n)
 rclk clk0 clka 1k
-cclk clka 0 10f
 vrst rst0 0 pwl(0 0 1.1u 0 1.101u {vddd} {t_rs} {vddd} {t_rs+1n} 0 {t_rr} 0 {t_rr+1n} {vddd})
 rrst rst0 rsta 1k
 * start: 500 ns pulses (two reference cycles)
@@ -250,6 +254,8 @@ let p_fmeas = 2 / (p_r4 - p_r2)
 echo "p_fmeas = $&p_fmeas"
 if full > 0.5
 * ---- cfg 01 changed to 10 while counting ----
+  let t = t_cc - 150n
+  meas tran m_before_count find v(count) at=$&t
   let t = t_cc + 1u + rd
   meas tran m_after_flags find v(flags) at=$&t
   let t = t_me + rd

@@ -82,7 +82,7 @@ signoff/pending, with its best figure.
 | startup | <= 3 periods | 0 to 0.90 periods | startup, every corner, 0 and 70 C, 1.5 and 1.95 V |
 | code_70c | ±1 LSB | -0.56 (ss_cold) to +0.30 (ff_hot) LSB | system, every corner, 70 C, 1.8 V |
 | idd | <= 1.0 uA | 0.312 uA | current, tt, 27 C, 1.8 V |
-| logic_checks, logic_failures, logic_reset_x | >= 20, 0, 0 | 65, 0, 0 | logic (rtl/tb_smoke.sv in Icarus) |
+| logic_checks, logic_failures, logic_reset_x | >= 20, 0, 0 | 65, 0, 0 (CI: rtl/tb_smoke.sv alone); 118, 0, 0 with the bench around the model (`signoff sim ... logic`, commit COMMIT, not yet in a CI run) | logic (tb_smoke.sv in Icarus, then korro_ctrl around the model in ngspice) |
 | terr_stretch, vsupply_stretch (stretch) | ±1.0 C; <= 3 % at tt | -0.150 to +0.079 C; 2.49 % | tempco; supply |
 | out_high, out_low (own) | >= 500 ns | 6.09 us high, 9.71 us low (ff_hot) | ring, every corner, 70 C, 1.5 V |
 | vdds_filter (own) | <= -20 dB | -22.5 dB (ff_hot, 0 C) to -26.8 dB | header, every corner, 0 and 70 C, 1.95 V |
@@ -101,8 +101,11 @@ out) caught by LVS.
 The schematic's figures before drawing (CI run of commit acf8696): f27_tt
 1396 Hz, vsupply 2.7 to 7.1 %. At tt, 27 C and 1.8 V the whole circuit on
 the schematic converted once to code 5731 against a reference count of
-5730.9 (+0.08 LSB; `make demo` on commit acf8696, 48 minutes on one core);
-the demo has not been run on the extracted core.
+5730.9 (+0.08 LSB; the 27 C demo, now `make demo27`, on commit acf8696, 48
+minutes on one core). On the extracted core at tt, 70 C and 1.8 V, `make
+demo` converted to code 604 against a reference count of 604.36 (-0.36 LSB),
+which the product code reads back as 69.99 C with the typical corner's trim
+(DEMO_RUN; the design notes, "Demo").
 
 The whole circuit converting once, with the core on transistors and the
 controller in d_cosim:
@@ -135,20 +138,22 @@ ends the run with an error: never a number.
 | system | the core with korro_ctrl in d_cosim (Icarus): 4 MHz reference through 1 kohm with 1 ns edges, en, nleak and pleak through dac_bridges on vddd, OUT through an adc_bridge with in_low = in_high (R7); stops when done rises | code_err_lsb (code less 2 x 4 MHz x the two counted periods, from OUT's analog edges); count |
 | header | one steady period without ripple, then 50 mVpp at 10 MHz on VDD, projected on sine and cosine over 50 cycles after the filter's start | droop_mv (VDDS peak to peak a period), drop_mv (VDD less VDDS's mean), vdds_10m_db (R4), maxstep_ns |
 | modes | P_leak, Standard and reserved settings | f_pleak, f_standard, f_reserved |
+| logic (logic.py, logic.sp) | rtl/tb_smoke.sv in Icarus (the reset test with unknown inputs, trims, all four cfg codes, time-out at 2^20 cycles, overflow, short count), then korro_ctrl in d_cosim around the phase-domain model (OSDI) at 70, 65 and 60 C: the typical corner's N_leak parameters on en and nleak, a P_leak set on en and pleak; reference and host through 1 kohm with 1 ns edges, en through dac_bridges to the models' EN, OUT through adc_bridges with in_low = in_high (R7); each code against 2 f_ref / F from OUT, cfg 00 and 11, cfg 01 changed to 10 while counting (R9), a stopped ring, reset mid-run, trims written, read back and reloaded | checks, failures, unknown_outputs (one figure each for the whole bench); about 4.8 CPU-minutes |
 | refpath | the system bench's reference path with an ideal 50 us ring in place of the core (R7) | ref_count (400 expected), ref_err |
 | cell | one korro_cell in N_leak between a Standard-mode driver and its real next stage, and a static copy with Y held 0.25 V under VDDS; at 1.5 and 1.95 V | tleak_us, swing_v, ileak_pa, cy_ff, iload_na |
 | leakage | one cell's leak node held 0.25 V under VDDS, settled for 1000 s; every current on Y from the devices' own probes, with copies of the drains at their whole drawn perimeter (the cell's pd leaves out the gate edges); 0, 20, 60 and 70 C (R6; `make leakage`) | stack, pullup, keeper, bypass, gate, jn, jp, jn_full, jp_full, ratio, ratio_all (pA) |
 | crossings/ | the shortest benches at the crossing corners (`make crossings`): vdds (VDDS settling and drop), squarer (trip levels, hysteresis, current), mim (C_VDDS at each capacitor corner) | see the design notes, "Crossings" |
 
-rtl/ holds the controller's own benches: tb_smoke.sv (Icarus, self-checking)
-and benches/cosim_demo.sp, the controller alone in ngspice on an ideal 10 kHz
+rtl/ holds the controller's Icarus bench, tb_smoke.sv (self-checking; the
+logic bench runs it first), and benches/cosim_demo.sp, the controller alone in ngspice on an ideal 10 kHz
 ring (`make -C rtl cosim`; count 800 expected, and trim20 = 800 after a
 write).
 
 ## Set up, run, test
 
     make setup        # the Python package korro (product code) and pytest
-    make demo         # the whole circuit converting once at 27 C, typical
+    make demo         # the whole circuit converting once at tt, 70 C (about 3 minutes)
+    make demo27       # the same at 27 C (about 4 ms of reference: the longer run)
     make test         # pytest on the product code and the controller's bench
 
 `make check` (what .ci/run calls) runs the tests and then `signoff run` on
@@ -160,6 +165,15 @@ project also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, and the
 SKY130 kit under PDK_ROOT, Magic, Netgen, and KLayout's Python module in
 $PYTHON_EXE.
 
+`make demo` (after `make rtl extract`) runs the system bench at tt, 70 C and
+1.8 V: korro_core's extracted netlist on transistors, korro_ctrl in d_cosim,
+converting once. It prints the code, the reference count of the two counted
+periods (from OUT's analog edges) and the temperature that the product code
+(`korro system`) reads back from the code with the typical corner's trim,
+a_T = -5954.73 K and b_T = 26.8452 (tempco bench, tt, CI run of commit
+1f0a4f3; typed in once, in korro/readout.py). A missing tool, a failed
+simulation or a garbled code ends it with a message and a non-zero exit.
+
 ## Layout of the project
 
 | Folder | What |
@@ -167,8 +181,8 @@ $PYTHON_EXE.
 | cells/ | hand-written SPICE, one block a file: korro_cell, korro_ring, korro_header, korro_squarer, korro_core |
 | layout/ | korro_core.py (draws the core with klayout.db: `make layout`), fingers.py (Magic's extraction with parallel fingers merged: `make extract`), picture.py (doc/korro_core.png: `make picture`) |
 | rtl/ | korro_ctrl.sv (controller), korro_ctrl_cosim.sv (d_cosim wrapper), tb_smoke.sv (self-checking bench), Makefile |
-| benches/ | plain ngspice decks: cell, ring, supply, ripple, startup, current, system, modes, refpath; tempco.py (command bench) |
-| korro/ | product code: waveform frequency (korro.waveform), ln-law fit and conversion (korro.fit), `korro` command |
+| benches/ | plain ngspice decks: cell, ring, supply, ripple, startup, current, system, modes, refpath, logic; tempco.py and logic.py (command benches) |
+| korro/ | product code: waveform frequency (korro.waveform), ln-law fit and conversion (korro.fit), the system bench's code read back (korro.readout), `korro` command |
 | tests/ | pytest; tests/cases/ holds inputs written by tests/cases/make_cases.py; tests/faults/ holds planted faults (patches that signoff applies to a copy) |
 | signoff/ | korro.toml (configuration), korro.limits.toml (locked copy), korro_core.toml (the drawn core alone: DRC, LVS, extraction), pending (open items) |
 | doc/ | design_review.rst (findings and their runs), notes.md (design failures, causes, fixes) |
@@ -177,9 +191,10 @@ $PYTHON_EXE.
 
     korro freq WAVEFORM --lo 0.6 --hi 1.2      # ring frequency from an ngspice wrdata file
     korro degrees --trim CODE20 CODE60 CODE     # degrees C from a code, after two-point trim
+    korro system build/demo_70                  # code, reference count and degrees from a system bench run
 
-A missing, garbled or truncated waveform, or a stopped ring, is an error with
-a message, never a number.
+A missing, garbled or truncated waveform or log, a stopped ring, or a code
+flagged by the controller's err, is an error with a message, never a number.
 
 ## Reference
 
