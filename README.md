@@ -82,7 +82,7 @@ signoff/pending, with its best figure.
 | startup | <= 3 periods | 0 to 0.90 periods | startup, every corner, 0 and 70 C, 1.5 and 1.95 V |
 | code_70c | ±1 LSB | -0.56 (ss_cold) to +0.30 (ff_hot) LSB | system, every corner, 70 C, 1.8 V |
 | idd | <= 1.0 uA | 0.312 uA | current, tt, 27 C, 1.8 V |
-| logic_checks, logic_failures, logic_reset_x | >= 20, 0, 0 | 65, 0, 0 (CI: rtl/tb_smoke.sv alone); 118, 0, 0 with the bench around the model (`signoff sim ... logic`, commit COMMIT, not yet in a CI run) | logic (tb_smoke.sv in Icarus, then korro_ctrl around the model in ngspice) |
+| logic_checks, logic_failures, logic_reset_x | >= 20, 0, 0 | 65, 0, 0 (CI: rtl/tb_smoke.sv alone); 119, 0, 0 with the bench around the model (`signoff sim ... logic`, commit 927cb25, not yet in a CI run) | logic (tb_smoke.sv in Icarus, then korro_ctrl around the model in ngspice) |
 | terr_stretch, vsupply_stretch (stretch) | ±1.0 C; <= 3 % at tt | -0.150 to +0.079 C; 2.49 % | tempco; supply |
 | out_high, out_low (own) | >= 500 ns | 6.09 us high, 9.71 us low (ff_hot) | ring, every corner, 70 C, 1.5 V |
 | vdds_filter (own) | <= -20 dB | -22.5 dB (ff_hot, 0 C) to -26.8 dB | header, every corner, 0 and 70 C, 1.95 V |
@@ -105,7 +105,7 @@ the schematic converted once to code 5731 against a reference count of
 minutes on one core). On the extracted core at tt, 70 C and 1.8 V, `make
 demo` converted to code 604 against a reference count of 604.36 (-0.36 LSB),
 which the product code reads back as 69.99 C with the typical corner's trim
-(DEMO_RUN; the design notes, "Demo").
+(`make demo` on commit b865706, 3.5 minutes on one core; the design notes, "Demo").
 
 The whole circuit converting once, with the core on transistors and the
 controller in d_cosim:
@@ -138,7 +138,7 @@ ends the run with an error: never a number.
 | system | the core with korro_ctrl in d_cosim (Icarus): 4 MHz reference through 1 kohm with 1 ns edges, en, nleak and pleak through dac_bridges on vddd, OUT through an adc_bridge with in_low = in_high (R7); stops when done rises | code_err_lsb (code less 2 x 4 MHz x the two counted periods, from OUT's analog edges); count |
 | header | one steady period without ripple, then 50 mVpp at 10 MHz on VDD, projected on sine and cosine over 50 cycles after the filter's start | droop_mv (VDDS peak to peak a period), drop_mv (VDD less VDDS's mean), vdds_10m_db (R4), maxstep_ns |
 | modes | P_leak, Standard and reserved settings | f_pleak, f_standard, f_reserved |
-| logic (logic.py, logic.sp) | rtl/tb_smoke.sv in Icarus (the reset test with unknown inputs, trims, all four cfg codes, time-out at 2^20 cycles, overflow, short count), then korro_ctrl in d_cosim around the phase-domain model (OSDI) at 70, 65 and 60 C: the typical corner's N_leak parameters on en and nleak, a P_leak set on en and pleak; reference and host through 1 kohm with 1 ns edges, en through dac_bridges to the models' EN, OUT through adc_bridges with in_low = in_high (R7); each code against 2 f_ref / F from OUT, cfg 00 and 11, cfg 01 changed to 10 while counting (R9), a stopped ring, reset mid-run, trims written, read back and reloaded | checks, failures, unknown_outputs (one figure each for the whole bench); about 4.8 CPU-minutes |
+| logic (logic.py, logic.sp) | rtl/tb_smoke.sv in Icarus (the reset test with unknown inputs, trims, all four cfg codes, time-out at 2^20 cycles, overflow, short count), then korro_ctrl in d_cosim around the phase-domain model (OSDI) at 70, 65 and 60 C: the typical corner's N_leak parameters on en and nleak, a P_leak set on en and pleak; reference and host through 1 kohm with 1 ns edges, en through dac_bridges to the models' EN, OUT through adc_bridges with in_low = in_high (R7); each code against 2 f_ref / F from OUT, cfg 00 and 11, cfg 01 changed to 10 while counting (R9), a stopped ring, reset mid-run, trims written, read back and reloaded | checks, failures, unknown_outputs (one figure each for the whole bench); about 3.3 CPU-minutes |
 | refpath | the system bench's reference path with an ideal 50 us ring in place of the core (R7) | ref_count (400 expected), ref_err |
 | cell | one korro_cell in N_leak between a Standard-mode driver and its real next stage, and a static copy with Y held 0.25 V under VDDS; at 1.5 and 1.95 V | tleak_us, swing_v, ileak_pa, cy_ff, iload_na |
 | leakage | one cell's leak node held 0.25 V under VDDS, settled for 1000 s; every current on Y from the devices' own probes, with copies of the drains at their whole drawn perimeter (the cell's pd leaves out the gate edges); 0, 20, 60 and 70 C (R6; `make leakage`) | stack, pullup, keeper, bypass, gate, jn, jp, jn_full, jp_full, ratio, ratio_all (pA) |

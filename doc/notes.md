@@ -780,3 +780,115 @@ all, against 339 CPU-minutes on the schematic before (CI run of acf8696).
 The longest single runs, ripple and system at ss_cold, 70 C (14 and 10
 minutes), set the wall time's tail; tempco's 31 runs at tt are the largest
 share (51 run-minutes).
+
+## Logic bench around the model
+
+The logic bench (`signoff sim signoff/korro.toml logic --out
+build/signoff/logic`; command benches/logic.py) runs rtl/tb_smoke.sv in
+Icarus (the reset test with unknown inputs, 65 checks), then benches/logic.sp
+in ngspice three times: korro_ctrl in d_cosim around korro_osc (OSDI) at 70 C
+(the whole sequence) and at 65 and 60 C (cfg 00 and 11, one N_leak and one
+P_leak conversion each). Its three figures are summed over both parts.
+
+The model has no mode pin, so the deck holds two korro_osc instances: the
+N_leak set on en AND nleak, the P_leak set on en AND pleak, OUT their OR
+through adc_bridges (in_low = in_high, R7). The N_leak set is the typical
+corner's two-point fit (tempco bench, tt, CI run of commit 1f0a4f3: 686.997
+Hz at 20 C, 7873.21 Hz at 60 C: a_t = -5954.73 K, b_t = 26.8452). The
+P_leak set is fitted through the modes bench at tt, 1.8 V, extracted core,
+on commit 871054c (`signoff sim signoff/korro.toml modes --corner tt --at
+temp=20`, then `temp=60`, out build/signoff/modes_tt_20 and _60, 64 CPU s
+each): f_pleak = 236.36 Hz at 20 C and 2065.7 Hz at 60 C, so a_t = -5293.01
+K, b_t = 23.5210. Both sets are .param lines of benches/logic.sp and nowhere
+else; the deck derives the runs' timeline from them.
+
+What the controller does, at 70 C (commit 927cb25):
+
+| Case | Seen |
+|---|---|
+| N_leak, 70 / 65 / 60 C | codes 603, 780, 1016 against 2 f_ref / F from OUT = 603.59, 780.15, 1016.15 |
+| P_leak, 70 / 65 / 60 C | codes 2438, 3062, 3873 against 2437.49, 3061.92, 3872.76 |
+| cfg 00, cfg 11 | done and err 1.5 us after start, count 0, en never high |
+| cfg 01 changed to 10 while counting (count 284 of 604) | the cfg latched at start holds: nleak stays 1, pleak 0, the P_leak model never runs, code 604; the next start takes cfg 10 (pleak) |
+| ring stopped (the models' supply cut) in SETTLE | en, pleak and busy held, no done or err, for 20 us and two P_leak periods |
+| reset in the middle of that run | every flag, count and both trims 0 at once; idle after release; trims reloaded (AAAAAh, 55555h) and an N_leak conversion after it: code 604 |
+| trims | 55555h and AAAAAh written and read back; held while trim_d shows FFFFFh without trim_we |
+
+The time-out (err after 2^20 reference cycles of no ring edge) is checked in
+Icarus only (tb_smoke: err at 128 + 2^20 cycles, 1.5 cycles of bench
+latency). In ngspice each reference millisecond costs 12 CPU s (30.6 CPU s
+for the 2.56 ms run at 70 C without the full sequence): 2^20 cycles, 262 ms,
+would cost about 52 CPU-minutes, against 3.3 for the whole bench. The
+ngspice bench checks instead that a stopped ring leaves the controller
+waiting, and that a reset ends the wait.
+
+119 checks, 0 failures, 0 unknown outputs; 197.5 CPU s in the simulators
+(Icarus 11 s, ngspice the rest), 231 s elapsed (benches/logic.py by hand on
+the tree of commit 927cb25).
+
+The planted fault live_cfg (tests/faults/korro_ctrl_live_cfg.patch: nleak
+and pleak decoded from the cfg pins in place of the cfg latched at start),
+applied to a scratch copy of commit 927cb25 with `make rtl`, then
+benches/logic.py there: 6 failures of 119 checks (205 CPU s). tb_smoke's
+"start ignored while busy" (a start with cfg 10 while an N_leak run is
+busy); in ngspice, after cfg 01 went to 10 while counting: pleak high in
+place of nleak, the run still going at its end (the P_leak model drives the
+count, 814 so far against 603.59), the P_leak model's OUT up to 1.8 V, and
+the next run's start lost in the busy run (done where en, pleak and busy
+were expected). On the copy of commit b865706 (the change placed at 40 us
++ 5 periods) it failed 4 of 118.
+
+The signoff run, `signoff sim signoff/korro.toml logic --out
+build/signoff/logic` on commit 927cb25: logic_checks 119, logic_failures 0,
+logic_reset_x 0; 4.0 minutes elapsed, 203 CPU s (user 157, system 45.5:
+the d_cosim exchange with Icarus is most of the system time).
+
+Failures met:
+
+- The count read 512 high whenever cfg[1] was high (cfg 00 after 11: 512;
+  P_leak at 70 C: 2950 against 2437.5). Cause: the cfg sources' analog
+  nodes were named c00 and c10, and c10 is also the digital node of count
+  bit 10; ngspice took both without a message. Fix: the cfg sources' nodes
+  renamed cfg0s and cfg1s, no node name shared between the analog and the
+  digital side.
+- Counts of 1e5 to 1.9e9 where 0 to 3000 were expected. Cause: the read-out
+  dac_bridge had out_undef = 2^21, meant to make an unknown bit stand out in
+  the weighted sum; the bridge slews between its levels at a rate set by its
+  rise time, so after the first reset the count's bits took milliseconds to
+  come down from 2^21. Fix: out_undef = 0.5 in the read-out, and a separate
+  bridge (0 V for 0 and 1, 1 V unknown) whose sum counts unknown bits.
+- The model alone with EN held high from t = 0 gave no edge: OUT stuck at
+  0 V. Cause: in the operating point phi = F / g_ph (about 1e16 cycles),
+  since g_ph holds the phase at 0 only while EN is low. Fix in the bench: EN
+  is low at t = 0, as the controller holds it in every bench (the model
+  itself is another helper's file).
+- `option temp` in .control with `alterparam` and `reset` moves the model's
+  $temperature and the deck's timeline together: checked by F from OUT
+  against the law at each temperature (within 1e-5).
+- The first CPU figure, 289 to 301 CPU s, was near the 5 CPU-minute aim;
+  the 10 fF that the system bench puts on the reference's 1 kohm took a
+  third of it (46.3 against 30.6 CPU s for the 2.56 ms run at 70 C): its
+  10 ps time constant forces short steps at every reference edge, while the
+  adc_bridge draws nothing. Removed here; 197.5 CPU s after.
+- The cfg change was first placed at 40 us + 5 periods after start, which
+  lies in COUNT only for some phases of the model's ring at start. Moved to
+  34 us + 4.5 periods (inside COUNT for every phase), and checked: the count
+  is under way at the change (284 of 604).
+
+## Demo
+
+`make demo` (commit b865706, tt, 70 C, 1.8 V; the extracted core on
+transistors, korro_ctrl in d_cosim): 3 minutes 33 s elapsed, 202 CPU s.
+
+    demo: system bench, tt, 70 C, 1.8 V (extracted core, korro_ctrl in d_cosim)
+    log: build/demo_70/spec/system/tt_temp_70.0_vdd_1.8/run.log
+    code: 604
+    reference count of the two periods: 604.36 (-0.36 LSB)
+    temperature read back: 69.99 C (typical trim: a_T = -5954.73 K, b_T = 26.8452; tempco bench, tt, CI run of commit 1f0a4f3)
+
+The typical trim is the tempco bench's two-point fit at tt (CI run of
+commit 1f0a4f3), typed in once in korro/readout.py; the model's law at 70 C
+gives 603.59, the transistors' ring 604.36. Failure met: the first run
+found no log, since signoff names the run folder after the row's conditions
+(tt_temp_70.0_vdd_1.8); `korro system` now takes the --out folder and reads
+the one run.log under it (a second or none is an error).
