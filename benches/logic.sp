@@ -31,7 +31,7 @@ Korro logic bench: korro_ctrl (Icarus, d_cosim) around the phase-domain model of
 * full: the cfg change mid-run, the stopped ring, reset mid-run, reload
 .param t_sm = {t_pe + 1u}
 * t_cc: inside COUNT whatever the ring's phase at start (COUNT holds from
-* 34 us + 4 periods to 34 us + 5 periods at least)
+* 34 us + 4 periods to 33 us + 5 periods at least)
 .param t_cc = {q(t_sm + 34u + 4.5*pn)}
 .param t_me = {q(t_sm + tconv(pn))}
 .param t_ss = {t_me + 1u}
