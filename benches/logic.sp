@@ -6,9 +6,10 @@ Korro logic bench: korro_ctrl (Icarus, d_cosim) around the phase-domain model of
 .param vth = {vddd/2}
 
 * ---- the model's parameters, the typical corner: typed in here only ----
-* N_leak: tempco bench, tt, 1.8 V, CI run of commit 1f0a4f3; two-point fit
-* through 686.997 Hz at 20 C and 7873.21 Hz at 60 C.
-.param a_tn = -5954.73 b_tn = 26.8452 c_tn = 0 s_vn = 0
+* N_leak: the model bench's fit, tt, 1.8 V, extracted core (signoff sim
+* signoff/korro.toml model --corner tt, commit 25416e8: core runs at 5, 35
+* and 65 C, and 35 C at 1.95 V for s_v).
+.param a_tn = -5847.430053592911 b_tn = 26.67257935114044 c_tn = -16600.79998842616 s_vn = 0.18890258611789326
 * P_leak: modes bench, tt, 1.8 V, extracted core, commit 871054c (signoff
 * sim signoff/korro.toml modes --corner tt --at temp=20, then temp=60);
 * two-point fit through f_pleak = 236.36 Hz at 20 C and 2065.7 Hz at 60 C.

@@ -14,7 +14,9 @@
 // absdelay, but gets them wrong). OUT starts high, as the core's first
 // edge after enable: the squarer's output is high while the ring waits.
 // EN's level is read smoothly against VDD/2; with EN low the phase holds
-// and OUT is held low, as the gated-off core's.
+// and OUT is held low, as the gated-off core's. A bench starts with EN low
+// (or with uic): with EN high in the operating point, g_ph alone holds the
+// phase, at F / g_ph cycles.
 
 `include "disciplines.vams"
 `include "constants.vams"
