@@ -97,9 +97,12 @@ whose run does not exist yet says so, and its part stands in signoff/pending.
      - medium
      - korro_ctrl latches cfg at start; 00 and 11 set err at once, en stays
        low; counts below 32 set err.
-     - rtl/tb_smoke.sv (all four cfg codes); benches/modes.sp (P_leak,
-       Standard and reserved oscillate). A cfg change mid-run is in the
-       logic bench, not built yet (listed).
+     - rtl/tb_smoke.sv (all four cfg codes); benches/logic.sp around the
+       model (cfg 00 and 11: err at once, en never high; cfg 01 to 10 in
+       the middle of a count: nleak stays 1, the code is the N_leak one,
+       604; row logic_failures); the planted fault live_cfg (nleak and
+       pleak decoded from the cfg pins) is caught by logic_failures;
+       benches/modes.sp (P_leak, Standard and reserved oscillate).
    * - R10
      - The ripple run costs far more than the CPU budget.
      - medium
@@ -113,7 +116,10 @@ whose run does not exist yet says so, and its part stands in signoff/pending.
      - medium
      - korro_ctrl has trim_d[19:0]: trim_we writes it into the register
        chosen by trim_sel; reset clears both.
-     - rtl/tb_smoke.sv: write, read back, reset, reload.
+     - rtl/tb_smoke.sv: write, read back, reset, reload; benches/logic.sp
+       around the model: both trims written and read back, held while
+       trim_d moves, cleared by a reset in the middle of a run and
+       reloaded (row logic_failures).
    * - 2
      - model_fit: a two-parameter model fitted at the trim points cannot
        meet 3% if the sensor uses its error budget.
