@@ -1131,3 +1131,54 @@ gives 603.59, the transistors' ring 604.36. Failure met: the first run
 found no log, since signoff names the run folder after the row's conditions
 (tt_temp_70.0_vdd_1.8); `korro system` now takes the --out folder and reads
 the one run.log under it (a second or none is an error).
+
+## Korro complete: the clean-clone CI run of d49edc3
+
+.ci/run on a clean clone of commit d49edc3 with an empty HOME, 23:40 to
+00:03 UTC (22.2 minutes on 8 cores, exit 0): `signoff run
+signoff/korro.toml` SIGNOFF OPEN (spec 1026 s, 21 of 22 items; the one open
+item is vdds_droop, in signoff/pending), faults 3 of 3 caught (228 s);
+`signoff run signoff/korro_core.toml` SIGNOFF PASS (DRC, LVS, extraction,
+its ring row, the layout fault). Every figure is in the results table of
+README.md and doc/datasheet.md (doc/plots.py from this run's values).
+
+What moved since the CI run of d686788, with the leak devices now one
+finger with m (the kit's corner shift from a finger's w): f0 at ss_cold
+30.73 to 29.95 Hz, at ff_hot 1027 to 1047 Hz; vsupply at fs 7.21 to 6.94%
+(414.5, 393.2, 387.6 and 396.5 Hz at 1.5, 1.65, 1.8 and 1.95 V); code_70c
+-0.70 (fs) to +0.66 LSB; terr -0.152 to +0.080 C; tt unchanged (f27_tt
+1103.7 Hz, idd 0.312 uA, terr_mismatch -0.039 to +0.018 C).
+
+New rows and faults in this run: model_fit -0.189 to +0.199 % (ff_hot);
+logic 119 checks, 0 failures, 0 unknown outputs; flow setup 9.280 ns, hold
+0.1008 ns, 0 routing violations, derate 5 %. Planted faults: nleak_svt
+(the N-leak bottom device of standard Vt) f27_tt 40.84 Hz; footer_short
+(the stage-1 footer 1.9 um long) vsupply 11.98 to 28.60 %, every corner
+outside; live_cfg (nleak and pleak from the cfg pins) 6 logic failures;
+y_via (korro_core) caught by LVS. The model bench on a copy of d392332 with
+nleak_svt applied (signoff sim, tt): a_t_k -10931 K, b_t 34.33, c_t_k2
+521830 K^2, s_v_per_v 0.388, against -5847 K, 26.67, -16601 K^2 and 0.189
+on the design: the fault moves every figure of the model (its own error
+stays within 0.54 %, since it is fitted on the faulty core).
+
+Seconds from each run's deck to its log, summed over a bench's runs at a
+corner (single-threaded runs, all 8 cores busy: close to CPU time):
+
+| Bench (runs a corner) | tt | ss_cold | ff_hot | sf | fs |
+|---|---|---|---|---|---|
+| tempco (1; tt: nominal with the guard and 30 samples) | 2811 (31 runs, at most 108) | 89 | 81 | 94 | 75 |
+| ripple (1) | 200 | 804 | 78 | 125 | 383 |
+| system (1) | 174 | 583 | 80 | 110 | 326 |
+| startup (4) | 72 | 121 | 108 | 149 | 70 |
+| header (2) | 92 | 96 | 70 | 103 | 68 |
+| model (1: seven core runs and three model runs) | 81 | 94 | 87 | 97 | 80 |
+| supply (1) | 38 | 44 | 42 | 52 | 36 |
+| ring (tt 3, others 2) | 32 | 30 | 38 | 45 | 25 |
+| current (1) | 10 | | | | |
+| logic (Icarus, then ngspice around the model; no corner) | 144 | | | | |
+| flow (ORFS, 2 threads; no corner) | 100 | | | | |
+
+134 run-minutes in all (136 in the run of d686788); the model bench adds
+7.3 run-minutes over five corners, within its 15 a corner. The faults took
+228 s of wall time (each rebuilds its copy and reruns its row, and the
+clean copy's rows once).
