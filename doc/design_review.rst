@@ -183,7 +183,10 @@ whose run does not exist yet says so, and its part stands in signoff/pending.
        the same ring figure at tt; 2.6% apart at ss_cold until the leak
        devices were written as one finger with m, since the kit's corner
        shift reads the instance's whole w: "Merged fingers and the kit's
-       corner shift").
+       corner shift"). The whole CI with the model bench, the logic bench
+       around the model, the flow and four planted faults: 22.2 minutes,
+       134 run-minutes (clean-clone CI run of d49edc3, design notes,
+       "Korro complete").
    * - S5
      - Figures depend on the solver settings with no guard.
      - medium
