@@ -141,8 +141,7 @@ more than 10% off. Each counted period must hold one OUT rise and one fall of
 every leak node, and a ring that stops (no edge within 20 predicted periods;
 100 where the prediction rests on the law alone: ring, and the first
 temperature of tempco and model, so that a ring far slower than planned is
-measured)
-ends the run with an error: never a number.
+measured) ends the run with an error: never a number.
 
 | Bench | What it does | Prints |
 |---|---|---|
@@ -183,8 +182,8 @@ command, its sign-off tool: only a run whose last line is SIGNOFF PASS is
 signed off. Until every row is met and every part built, its last line is
 SIGNOFF OPEN, with the open items listed in signoff/pending. The
 project also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, and the
-SKY130 kit under PDK_ROOT, Magic, Netgen, KLayout's Python module in
-$PYTHON_EXE, and for the controller's flow Yosys (with read_slang built in),
+SKY130 kit under PDK_ROOT, OpenVAF (the model), Magic, Netgen, KLayout's
+Python module in $PYTHON_EXE, and for the controller's flow Yosys (with read_slang built in),
 OpenROAD and OpenROAD-flow-scripts in $FLOW_HOME. The flow's `make lvs` fails
 as installed, so LVS of the routed controller is not among its rows.
 
