@@ -12,7 +12,9 @@ xlp vlog out 0 vlog sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.26 as=0.26 pd=2.
 .control
 set num_threads=1
 save v(out) v(vdd) v(xdut.vdds)
-stop when v(out) > 0.9
+* OUT's edges are counted from 20 us, once VDDS has settled: OUT can rise
+* at enable and again while VDDS rises
+stop when time > 20u
 tran 1u 2 0 20u uic
 let k = 1
 while k < 4
@@ -25,13 +27,13 @@ while k < 4
   let k = k + 1
 end
 delete all
-meas tran c2 when v(out)=0.9 rise=2
-meas tran c4 when v(out)=0.9 rise=4
+meas tran c2 when v(out)=0.9 rise=1 td=20u
+meas tran c4 when v(out)=0.9 rise=3 td=20u
 let tmx = (c4 - c2) / 4000
 set tmxs = "$&tmx"
 destroy all
 * Pass 2: no ripple.
-stop when v(out) > 0.9
+stop when time > 20u
 tran 100n 2 0 $tmxs uic
 let k = 1
 while k < 4
@@ -45,8 +47,8 @@ while k < 4
 end
 delete all
 let vh = v(vdd)[0]
-meas tran r3 when v(out)=0.9 rise=3
-meas tran r4 when v(out)=0.9 rise=4
+meas tran r3 when v(out)=0.9 rise=2 td=20u
+meas tran r4 when v(out)=0.9 rise=3 td=20u
 meas tran vmean avg v(xdut.vdds) from=r3 to=r4
 meas tran vmax max v(xdut.vdds) from=r3 to=r4
 meas tran vmin min v(xdut.vdds) from=r3 to=r4

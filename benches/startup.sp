@@ -125,8 +125,10 @@ if $edges = 0
   echo "startup bench: error: the counted period from $&ra s holds $&out_rises OUT rises and leak-node falls $&y_falls (1 and 1 each expected)"
   quit 1
 end
-* the first period k (rise k to k+1, k = 1 to 3) within 10% of the steady one
-* with OUT rail to rail starts the steady oscillation
+* the first period k (rise k to k+1, k = 1 to 4) within 10% of the steady one
+* with OUT rail to rail starts the steady oscillation; periods is its start's
+* time from enable in steady periods (rises before it, at power-up or while
+* VDDS rises, count only as time)
 meas tran ten when v(en)=0.9 rise=1
 let r = vector(5)
 meas tran r1 when v(out)=0.9 rise=1
@@ -138,7 +140,7 @@ let r[2] = r3
 let r[3] = ra
 let r[4] = rb
 set found = 0
-foreach j 0 1 2
+foreach j 0 1 2 3
   if $found = 0
     let rj = r[$j]
     let rk = r[$j + 1]
@@ -152,7 +154,7 @@ foreach j 0 1 2
   end
 end
 if $found = 0
-  echo "startup bench: no steady full-swing period among the first three, so 99 periods (over the limit)"
+  echo "startup bench: no steady full-swing period among the first four, so 99 periods (over the limit)"
   let periods = 99
 end
 let f_hz = 1 / tper

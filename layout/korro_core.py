@@ -566,9 +566,9 @@ def header_block(ly):
     ptap_bus(c, 0.6, WH - 0.6, 12.8, WH - 0.15)
     c.box('nwell', 0.3, 15.5, WH - 0.5, 19.6)                   # VDD well
     t = tap(c, 0.9, 18.8, WH - 1.1, 19.21, 'n')
-    # restore EN -> enb (hvt PMOS, L = 1) and switch/clamp enb -> VDDS (PMOS L = 0.6)
+    # restore EN -> enb (hvt PMOS, L = 1) and switch/clamp enb -> VDDS (PMOS 0.84 / 0.6)
     na, pa, ia = cmos(c, 1.3, 13.6, 16.2, lp=1.0, vtp='hvt', py=14.45)
-    nb, pb, ib = cmos(c, 3.6, 13.6, 16.2, lp=0.6, py=14.45)
+    nb, pb, ib = cmos(c, 3.6, 13.6, 16.2, lp=0.6, wp=0.84, py=14.45)
     for n in (na, nb):
         vw(c, 'li', mid(n.sd[0])[0], 12.9, n.sd[0].top, 0.17)
     for p in (pa, pb):                                          # VDD sources
@@ -739,21 +739,27 @@ def dummy_block(ly):
 MIM_Y = -43.4                  # capm bottom edge; the row's channel ends at -11.1
 
 
-def mim_bank(c, x0, n=6, w=30.0, gap=2.0):
-    """n capm units on one metal-3 VSS plate (it reaches up to VSS track 0),
-    each under its own metal-4 VDDS plate with via3s, the plates joined."""
+def mim_bank(c, x0, n=6, rows=2, w=30.0, gap=2.0):
+    """rows of n capm units on one metal-3 VSS plate (it reaches up to VSS
+    track 0), each under its own metal-4 VDDS plate with via3s, the plates
+    joined along each row and up each column."""
     x1 = x0 + n * w + (n - 1) * gap
-    c.box('m3', x0 - 0.5, MIM_Y - 0.5, x1 + 0.5, TRACK[0] + 0.4)
-    for k in range(n):
-        cx = x0 + k * (w + gap)
-        c.box('capm', cx, MIM_Y, cx + w, MIM_Y + w)
-        c.box('m4', cx + 0.2, MIM_Y + 0.2, cx + w - 0.2, MIM_Y + w - 0.2)
-        for i in range(29):
-            for j in range(29):
-                x, y = cx + 1.0 + i, MIM_Y + 1.0 + j
-                c.box('via3', x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        if k:
-            c.box('m4', cx - gap - 0.2, MIM_Y + w / 2 - 1, cx + 0.2, MIM_Y + w / 2 + 1)
+    y0 = MIM_Y - (rows - 1) * (w + gap)
+    c.box('m3', x0 - 0.5, y0 - 0.5, x1 + 0.5, TRACK[0] + 0.4)
+    for r in range(rows):
+        cy = MIM_Y - r * (w + gap)
+        for k in range(n):
+            cx = x0 + k * (w + gap)
+            c.box('capm', cx, cy, cx + w, cy + w)
+            c.box('m4', cx + 0.2, cy + 0.2, cx + w - 0.2, cy + w - 0.2)
+            for i in range(29):
+                for j in range(29):
+                    x, y = cx + 1.0 + i, cy + 1.0 + j
+                    c.box('via3', x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+            if k:
+                c.box('m4', cx - gap - 0.2, cy + w / 2 - 1, cx + 0.2, cy + w / 2 + 1)
+            if r:
+                c.box('m4', cx + w / 2 - 1, cy + w - 0.2, cx + w / 2 + 1, cy + w + gap + 0.2)
     return x1
 
 

@@ -531,6 +531,55 @@ cell's 19 um footer, is the next suspect). Not kept: 35% more area for a
 budget still missed. The row stays open with its figures; the next attempt
 is to find what draws the charge at y5's rise.
 
+### Droop: the crowbar's sag and the fast wave (attempt 2, kept)
+
+Where the charge goes: the extracted netlist of the header bench (ff_hot,
+0 C, 1.95 V) with VDDS split by block through 0 V sources (each device and
+wiring capacitor on VDDS moved to a node of its cell, the squarer, the
+header, the NAND and decoder with the wiring to the ring's X and Y nets,
+the MIM, or the wiring to VSS; ngspice by hand, commit 67187b5). All five
+leak nodes rise within 60 ns of each other at the start of each period
+(y1 to y5 through 0.975 V at 1544.236 to 1544.295 us), and the deepest dip
+follows at 1544.306 us. Over 600 ns around it the cells draw 0.13 to 0.16
+pC each (0.71 pC), the NAND, decoder and wiring 0.51 pC, the squarer 0.07
+pC, and the header's switch brings 1.36 pC back. Droop (p-p over a
+period), same netlist and deck:
+
+| C_VDDS | switch | droop (mV) | deepest dip |
+|---|---|---|---|
+| six units, 10.9 pF | W 0.42 | 63.5 | at the fast wave |
+| six units plus an ideal 10.9 pF | W 0.42 | 54.2 | 10 us before the fast wave |
+| six units | two W 0.42 in parallel | 44.3 | 15 us after the fast wave |
+| six units plus an ideal 10.9 pF | two W 0.42 in parallel | 36.5 | |
+
+So the droop has two parts: the fast wave's charge over C_VDDS, and a slow
+sag of the stage-1 crowbar (a few uA for microseconds around each leak
+edge) times R_on, which no capacitance removes. Attempt 1 halved the first
+and left the second. A wider switch alone takes the sag down but halves
+R_on C_VDDS, the 10 MHz filter (vdds_filter, -22.5 dB at worst, would lose
+about 6 dB). Fix: twelve MIM units and the switch W 0.84 / L 0.6, so R_on
+C_VDDS stays and both parts halve; 23455 um2 against 17343 (+35%).
+
+Header bench, extracted, signoff sim (1.95 V, 0 and 70 C):
+
+| corner | droop (mV) | drop (mV) | VDDS/VDD at 10 MHz (dB) |
+|---|---|---|---|
+| tt | 40.5, 41.0 | 4.1, 5.7 | -25.3 to -24.6 |
+| ss_cold | 34.0, 35.6 | 2.5, 3.7 | -26.9 to -26.2 |
+| ff_hot | 46.9, 44.6 | 6.2, 9.9 | -22.9 to -24.0 |
+| fs | 42.5, 43.0 | 5.3, 9.0 | -24.8 to -24.0 |
+
+With the stronger switch VDDS rises faster at enable, and at fs 0 C 1.95 V
+OUT rose once more while it did (2.54 us, after the rise at enable). Two
+benches counted OUT's rises by index from the start and read that as a
+period: the header bench read a droop of 844 mV (its window began on
+VDDS's rise) and the startup bench found no steady period among rises 1 to
+3 (99 periods). Fixes: the header bench counts OUT's rises from 20 us, as
+the vdds crossing bench does; the startup bench looks for the first steady
+full-swing period among rises 1 to 4 and still gives its start's time from
+enable in steady periods (fs: 0.52 to 0.62 periods). The controller skips
+such rises: it counts nothing for 128 reference cycles (32 us) after en.
+
 ## Bench CPU time (design review S4, S5, S6)
 
 ### What a run costs
