@@ -52,8 +52,11 @@ whose run does not exist yet says so, and its part stands in signoff/pending.
      - ripple at 70 C: 10 MHz ripple moves the stage-1 trip and makes
        stages chatter.
      - high
-     - korro_header is a low-pass filter: PMOS switch W 0.42 / L 0.6
-       (about 20 kohm at ff, 70 C) and 10.8 pF of MIM capacitance.
+     - korro_header is a low-pass filter: PMOS switch W 0.84 / L 0.6
+       (about 10 kohm at ff, 70 C) and 21.8 pF of MIM capacitance (first
+       cut: W 0.42 and 10.8 pF, the same R_on C; the switch and the MIM
+       were doubled for the droop: design notes, "Droop: the crowbar's sag
+       and the fast wave").
      - benches/ripple.sp (row ripple) also prints out_edges, OUT rising
        edges per ring period; benches/header.sp prints VDDS/VDD at 10 MHz,
        held to -20 dB by the project's row vdds_filter at 0 and 70 C,

@@ -11,7 +11,7 @@ code fits a_T and b_T from the two trim counts and converts codes to degrees.
 
 ```
  VDD ──► korro_header ──VDDS──► korro_ring (5 × korro_cell + enable NAND) ──TAP = X3──► korro_squarer ──OUT──► korro_ctrl (SystemVerilog)
- EN ───►  (PMOS switch + 10.8 pF  NLEAK, PLEAK ──► decoder ─► NBYP, PBYPB            (starved Schmitt,        4 MHz reference, 20-bit count
+ EN ───►  (PMOS switch + 21.8 pF  NLEAK, PLEAK ──► decoder ─► NBYP, PBYPB            (starved Schmitt,        4 MHz reference, 20-bit count
            MIM low-pass, clamp)                                                       VDD isolation NOR)       of two ring periods, trim registers
                     └──────────────────────── korro_core (cells/korro_core.spice) ─────────────────────┘
 ```
@@ -32,7 +32,7 @@ supply, and the leak time holds from 1.5 to 1.95 V (Korro design notes, "vsupply
 |---|---|---|
 | korro_cell (cells/korro_cell.spice) | A X Y K NBYP NTIE PBYPB VDDS VSS | Non-inverting two-stage cell. X: stage-1 output (the tap, and the previous cell's K). Y: leak node. K: the next stage's X, the keeper's gate. |
 | korro_ring (cells/korro_ring.spice) | EN NLEAK PLEAK TAP VDDS VSS Y1 Y2 Y3 Y4 Y5 | Five cells and a stacked NAND2 (EN, Y5): eleven inversions. TAP = X3, high for about three leak times and low for two. Y1 to Y5, the leak nodes, are ports only so that korro_core names them (y1 to y5) alike on the schematic and the extracted netlist, where the benches probe them; nothing outside the ring connects to them. |
-| korro_header (cells/korro_header.spice) | EN VDD VDDS VSS | EN restored on VDD; PMOS switch VDD to VDDS with 10.8 pF of MIM: a low-pass filter; clamp holds VDDS at VSS while EN is low. |
+| korro_header (cells/korro_header.spice) | EN VDD VDDS VSS | EN restored on VDD; PMOS switch (W 0.84 / L 0.6) VDD to VDDS with 21.8 pF of MIM: a low-pass filter; clamp holds VDDS at VSS while EN is low. |
 | korro_squarer (cells/korro_squarer.spice) | IN OUT EN VDD VDDS VSS | Starved Schmitt trigger on VDDS, inverter, NOR on VDD holding OUT low while EN is low. OUT = not TAP. |
 | korro_core (cells/korro_core.spice) | VDD VSS EN NLEAK PLEAK OUT | Header, ring and squarer: the drawn block. |
 | korro_ctrl (rtl/korro_ctrl.sv) | clk rst_n start cfg[1:0] ring trim_we trim_sel trim_d[19:0] -> en nleak pleak busy done err count[19:0] trim20[19:0] trim60[19:0] | The counting controller, 4 MHz reference domain. |

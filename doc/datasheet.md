@@ -14,7 +14,7 @@ leakage of stacks of cut-off NMOS whose gates are tied to VSS, so that
 
 A controller counts a 4 MHz reference over two ring periods (code = 2 f_ref
 / F); the host trims the law at 20 and 60 C and converts each later code to
-degrees. The sensor core (korro_core: power-gating header with a 10.8 pF MIM
+degrees. The sensor core (korro_core: power-gating header with a 21.8 pF MIM
 low-pass, the ring, a starved Schmitt squarer) draws about 0.3 uA while it
 runs at 27 C (row idd) and is switched off between conversions. The controller (korro_ctrl,
 SystemVerilog) runs on the logic supply vddd.
@@ -22,7 +22,7 @@ SystemVerilog) runs on the logic supply vddd.
 | | |
 |---|---|
 | Technology | SKY130 (sky130A), 1.8 V devices; MIM capacitor (cap_mim_m3_1) |
-| Core area | 191 x 91 um (17343 um2), one row, drawn by layout/korro_core.py |
+| Core area | 191 x 123 um (23455 um2): one row over two rows of MIM, drawn by layout/korro_core.py |
 | Controller | 662 sky130_fd_sc_hd cells, 109.5 x 109.5 um die in the stock flow (flow/) |
 | Range | 0 to 70 C, VDD 1.5 to 1.95 V |
 | Accuracy | within ±2.0 C after a two-point trim at 20 and 60 C (specification) |
@@ -128,10 +128,11 @@ controller's benches and routed flow); out_high, out_low, vdds_* (the
 project's own: OUT's high and low time against the synchroniser, the
 header's filter, DC drop and droop).
 
-Not met: vdds_droop, the project's own 50 mV budget for VDDS's peak to peak
-over a period at 1.95 V (the ring's fast wave recharges the five leak nodes
-from the MIM). The locked rows it could touch, ripple and vsupply, hold.
-The fix, about twice the MIM, is not made (signoff/pending).
+Every row is met. The last to be met, vdds_droop (the project's own 50 mV
+budget for VDDS's peak to peak over a period at 1.95 V), took twelve MIM
+units and a switch twice as wide: the droop is the five leak nodes' joint
+recharge over C_VDDS plus the stage-1 crowbar's sag over R_on (Korro
+design notes, "Droop: the crowbar's sag and the fast wave").
 
 ## Trim and conversion
 

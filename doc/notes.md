@@ -560,7 +560,7 @@ R_on C_VDDS, the 10 MHz filter (vdds_filter, -22.5 dB at worst, would lose
 about 6 dB). Fix: twelve MIM units and the switch W 0.84 / L 0.6, so R_on
 C_VDDS stays and both parts halve; 23455 um2 against 17343 (+35%).
 
-Header bench, extracted, signoff sim (1.95 V, 0 and 70 C):
+Header bench, extracted, signoff sim (1.95 V; droop and drop at 0 and 70 C):
 
 | corner | droop (mV) | drop (mV) | VDDS/VDD at 10 MHz (dB) |
 |---|---|---|---|
@@ -568,6 +568,7 @@ Header bench, extracted, signoff sim (1.95 V, 0 and 70 C):
 | ss_cold | 34.0, 35.6 | 2.5, 3.7 | -26.9 to -26.2 |
 | ff_hot | 46.9, 44.6 | 6.2, 9.9 | -22.9 to -24.0 |
 | fs | 42.5, 43.0 | 5.3, 9.0 | -24.8 to -24.0 |
+| sf | 38.0, 37.8 | 3.4, 5.4 | -25.9 to -25.1 |
 
 With the stronger switch VDDS rises faster at enable, and at fs 0 C 1.95 V
 OUT rose once more while it did (2.54 us, after the rise at enable). Two
