@@ -420,6 +420,21 @@ as the extracted header bench shows (vdds_droop, open). The ring's supply
 change at the temperature ends: fs 0 C -7.8% (69.75 to 64.33 Hz), sf 70 C
 +7.6% (46.26 to 49.78 kHz).
 
+### Repeated with the doubled header
+
+`make crossings JOBS=2` once more on the schematic of commit 54928dd
+(twelve MIM units, switch W 0.84): 57 runs, none failed, 881 CPU s (user
+and system of the make); the MIM bench then still drew six units, and its
+three crossings were run again with twelve (build/crossings_mim). Against
+the rows and budgets: f at 0 C at least 41.20 Hz (ss 0 C 1.5 V); OUT's
+shortest high and low 4.05 and 6.64 us (ff 70 C 1.5 V); VDDS settled within
+4.10 us (sf 0 C 1.5 V; 20 us), mean drop at most 8.95 mV (fs 70 C 1.95 V);
+droop 20.4 to 41.4 mV at every crossing (ff 0 C 1.95 V, cap low: 41.4 mV;
+50 mV budget met); the header's filter at that crossing -22.3 dB (-20 dB);
+start-up 0.92 periods (ff 70 C 1.5 V, cap high); C_VDDS 21.82 pF typical,
+24.48 pF high, 19.29 pF low (10 pF budget met at every cap corner); squarer
+hysteresis 575 to 971 mV as before.
+
 Rows kept from these runs, in signoff/korro.toml beside the locked ones:
 out_high and out_low (ring.hi_ns, ring.lo_ns >= 500 ns at 70 C, 1.5 V),
 vdds_filter, vdds_drop and vdds_droop (header bench at 0 and 70 C, 1.95 V:
