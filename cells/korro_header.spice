@@ -26,7 +26,8 @@ xhcl VDDS enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * wave (all five leak nodes pulled up together at the start of each period)
 * (within 60 ns of each other) draws about 0.7 pC from VDDS: with six units and W 0.42 it
 * drooped VDDS by 63.7 to 84.4 mV p-p at 1.95 V (header bench, extracted, CI
-* run of commit d49edc3) against the 50 mV budget.
+* run of commit d49edc3) against the 50 mV budget; with twelve and W 0.84,
+* 34.0 to 46.9 mV (CI run of commit 54928dd).
 xhc1 VDDS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xhc2 VDDS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xhc3 VDDS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30

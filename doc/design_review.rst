@@ -189,7 +189,8 @@ whose run does not exist yet says so, and its part stands in signoff/pending.
        corner shift"). The whole CI with the model bench, the logic bench
        around the model, the flow and four planted faults: 22.2 minutes,
        134 run-minutes (clean-clone CI run of d49edc3, design notes,
-       "Korro complete").
+       "Korro complete"); with the doubled header, 25.9 minutes (CI run of
+       54928dd, the crossings running beside it).
    * - S5
      - Figures depend on the solver settings with no guard.
      - medium

@@ -1247,3 +1247,42 @@ corner (single-threaded runs, all 8 cores busy: close to CPU time):
 7.3 run-minutes over five corners, within its 15 a corner. The faults took
 228 s of wall time (each rebuilds its copy and reruns its row, and the
 clean copy's rows once).
+
+## The doubled header in CI: the clean-clone CI run of 54928dd
+
+.ci/run on a clean clone of commit 54928dd (twelve MIM units, switch W
+0.84) with an empty HOME, 00:17 to 00:43 UTC (25.9 minutes on 8 cores, exit
+0; `make crossings JOBS=2` ran beside it for its first 10 minutes): `signoff
+run signoff/korro.toml` SIGNOFF PASS (spec 22 of 22 items, 1232 s; faults
+3 of 3, 248 s: nleak_svt f27_tt 40.37 Hz, footer_short vsupply 12.1 to
+28.6 %, live_cfg 6 logic failures); `signoff run signoff/korro_core.toml`
+SIGNOFF PASS (140 devices and 6 ports match, 1939 fF of wiring, 23455 um2).
+signoff/pending is empty. Figures: the results table of README.md and
+doc/datasheet.md, generated from this run. What the header moved, against
+the run of d49edc3: vdds_droop 63.7 to 84.4 mV to 34.0 to 46.9 mV;
+vdds_drop at most 17.3 to 9.9 mV; vdds_filter at worst -22.46 to -22.94 dB;
+f27_tt 1103.7 to 1099.7 Hz; vsupply 2.49 to 6.94 % to 2.55 to 6.69 %;
+ripple at most 0.053 to 0.073 % (fs); code_70c -0.52 to +0.54 LSB; startup
+at most 0.90 periods; model_fit -0.195 to +0.200 %.
+
+Seconds from each run's deck to its log, summed over a bench's runs at a
+corner (single-threaded runs, with the crossings' two processes beside CI's
+eight, so about a quarter over CPU time):
+
+| Bench (runs a corner) | tt | ss_cold | ff_hot | sf | fs |
+|---|---|---|---|---|---|
+| tempco (1; tt: nominal with the guard and 30 samples) | 3195 (31 runs, at most 155) | 136 | 124 | 136 | 112 |
+| ripple (1) | 274 | 1012 | 101 | 183 | 508 |
+| system (1) | 245 | 782 | 107 | 160 | 495 |
+| startup (4) | 74 | 118 | 115 | 155 | 60 |
+| header (2) | 103 | 107 | 108 | 101 | 85 |
+| model (1) | 81 | 86 | 81 | 93 | 72 |
+| supply (1) | 40 | 46 | 42 | 51 | 36 |
+| ring (tt 3, others 2) | 31 | 32 | 41 | 47 | 24 |
+| current (1) | 10 | | | | |
+| logic (no corner) | 140 | | | | |
+| flow (2 threads; no corner) | 95 | | | | |
+
+161 run-minutes in all (134 in the run of d49edc3 on a machine with
+nothing beside CI). `make demo` on commit e9bfacc: code 606 against 606.52
+(-0.52 LSB), read back as 69.92 C, 3.2 minutes.
