@@ -45,7 +45,7 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-from tempco import LAW_F27, LAW_K, LEAK_NODES, ZERO_C, counted_run, ring_circuit  # noqa: E402
+from tempco import LEAK_NODES, ZERO_C, counted_run, predicted, ring_circuit  # noqa: E402
 
 FIT_C = [5, 35, 65]
 CHECK_C = [0, 27, 70]
@@ -66,18 +66,6 @@ def second_supply(v1):
     if v2 > V_RANGE[1] + 1e-9:
         v2 = v1 - DV
     return round(v2, 4)
-
-
-def predicted(i, temps, var):
-    """The predicted period of run i: tempco's law, then ln F on 1/T from the runs before."""
-    inv = [1.0 / (t + ZERO_C) for t in temps]
-    if i == 0:
-        # from the law alone: a ring far slower than planned is measured
-        return "%.6g" % (math.exp(LAW_K * (inv[0] - 1 / 300.15)) / LAW_F27), 100
-    if i == 1:
-        return "$%s_0 * exp(%.6g)" % (var, LAW_K * (inv[1] - inv[0])), 20
-    c = (inv[i] - inv[i - 1]) / (inv[i - 1] - inv[i - 2])
-    return "$%s_%d * exp(%.6g * ln($%s_%d / $%s_%d))" % (var, i - 1, c, var, i - 1, var, i - 2), 4
 
 
 def checks(label, temp_c, vdd):

@@ -129,6 +129,20 @@ def counted_run(label, tpw_expr, tmx_expr, nto, bench="tempco",
     return out
 
 
+def predicted(i, temps, var):
+    """Run i's predicted period and time-out (predicted periods) at temps[i]:
+    the law alone (0), the law's slope from run 0 (1), then ln F extrapolated
+    on 1/T from the two runs before; $var_K holds run K's measured period."""
+    inv = [1.0 / (t + ZERO_C) for t in temps]
+    if i == 0:
+        # from the law alone: a ring far slower than planned is measured
+        return "%.6g" % (math.exp(LAW_K * (inv[0] - 1 / 300.15)) / LAW_F27), 100
+    if i == 1:
+        return "$%s_0 * exp(%.6g)" % (var, LAW_K * (inv[1] - inv[0])), 20
+    c = (inv[i] - inv[i - 1]) / (inv[i - 1] - inv[i - 2])
+    return "$%s_%d * exp(%.6g * ln($%s_%d / $%s_%d))" % (var, i - 1, c, var, i - 1, var, i - 2), 4
+
+
 def control(guard):
     """The .control section: every temperature, then the guard runs."""
     out = ["set num_threads=1",
@@ -140,20 +154,10 @@ def control(guard):
            'set vsets = "$&vset"',
            'set vhalfs = "$&vhalf"',
            "destroy all"]
-    inv = [1.0 / (t + ZERO_C) for t in TEMPS_C]
     for i, tc in enumerate(TEMPS_C):
         out.append("* %d C" % tc)
         out.append("option temp=%d" % tc)
-        if i == 0:
-            tpw = "%.6g" % (math.exp(LAW_K * (inv[0] - 1 / 300.15)) / LAW_F27)
-            nto = 100      # from the law alone: a ring far slower than planned is measured
-        elif i == 1:
-            tpw = "$tper_0 * exp(%.6g)" % (LAW_K * (inv[1] - inv[0]))
-            nto = 20
-        else:
-            c = (inv[i] - inv[i - 1]) / (inv[i - 1] - inv[i - 2])
-            tpw = "$tper_%d * exp(%.6g * ln($tper_%d / $tper_%d))" % (i - 1, c, i - 1, i - 2)
-            nto = 4
+        tpw, nto = predicted(i, TEMPS_C, "tper")
         # 5% under the prediction, so an extrapolation a little long needs no second run
         out += counted_run("%d C" % tc, tpw, "tpw / 1050", nto)
         out += ["let f = 1 / tper",
