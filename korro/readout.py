@@ -16,8 +16,30 @@ from pathlib import Path
 # 686.997 Hz and 7873.21 Hz.
 TYPICAL_TRIM = (-5954.73, 26.8452)          # (a_T in K, b_T)
 
-CODE_MIN = 32                # the controller's short-count error bound
-CODE_MAX = (1 << 20) - 1     # its saturation (overflow) value
+# The controller's code range is stated once, in its source: CMIN (a count
+# below it is flagged as a short period) and CMAX (the saturation value,
+# flagged as an overflow). controller_code_range() reads both from there.
+CONTROLLER_SV = Path(__file__).resolve().parent.parent / "rtl" / "korro_ctrl.sv"
+
+
+def controller_code_range(path=CONTROLLER_SV):
+    """(CMIN, CMAX) from the controller's localparams: a good code c has
+    CMIN <= c < CMAX. A missing file or localparam is an error."""
+    try:
+        text = Path(path).read_text(encoding="utf-8", errors="replace")
+    except OSError as e:
+        raise LogError(f"can't read the controller's source {path}: {e.strerror}") from None
+    out = []
+    for name in ("CMIN", "CMAX"):
+        hits = re.findall(rf"localparam\s+logic\s*\[19:0\]\s*{name}\s*=\s*20'([dh])([0-9A-Fa-f_]+)\s*;", text)
+        if len(hits) != 1:
+            raise LogError(f"expected one localparam {name} = 20'd... or 20'h... in {path}, found {len(hits)}")
+        radix, digits = hits[0]
+        out.append(int(digits.replace("_", ""), 10 if radix == "d" else 16))
+    lo, hi = out
+    if not 0 < lo < hi:
+        raise LogError(f"the controller's range CMIN = {lo}, CMAX = {hi} in {path} is not a range")
+    return lo, hi
 
 
 class LogError(ValueError):
@@ -65,8 +87,9 @@ def read_system_log(path):
     code = int(round(code))
     if err != 0:
         raise LogError(f"the controller flagged an error (err = {err:g}), code {code}")
-    if not CODE_MIN <= code < CODE_MAX:
-        raise LogError(f"code {code} is outside the controller's range {CODE_MIN} to {CODE_MAX - 1}")
+    code_min, code_max = controller_code_range()
+    if not code_min <= code < code_max:
+        raise LogError(f"code {code} is outside the controller's range {code_min} to {code_max - 1}")
     if not ref > 0:
         raise LogError(f"reference count {ref} is not positive")
     return code, ref

@@ -4,7 +4,7 @@ import pytest
 
 from korro.cli import main
 from korro.fit import code_to_degrees, freq_to_degrees
-from korro.readout import TYPICAL_TRIM, LogError, read_system_log
+from korro.readout import TYPICAL_TRIM, LogError, controller_code_range, read_system_log
 
 GOOD = "t1 = 1e-3\ncount = 604\nref_periods_count = 603.9\ncode_err_lsb = 0.1\nerr = 0\n"
 
@@ -69,3 +69,24 @@ def test_folder(tmp_path, capsys):
     empty.mkdir()
     assert main(["system", str(empty)]) == 1
     assert "found 0" in capsys.readouterr().err
+
+
+def test_code_range_from_the_controller():
+    # the controller's own localparams: a count below 32 is flagged short, 2^20 - 1 is its saturation
+    assert controller_code_range() == (32, (1 << 20) - 1)
+
+
+@pytest.mark.parametrize("text, says", [
+    ("", "found 0"),
+    ("localparam logic [19:0] CMIN   = 20'd32;\n", "CMAX"),
+    ("localparam logic [19:0] CMIN = 20'd32;\nlocalparam logic [19:0] CMIN = 20'd33;\n"
+     "localparam logic [19:0] CMAX = 20'hFFFFF;\n", "found 2"),
+    ("localparam logic [19:0] CMIN = 20'hFFFFF;\nlocalparam logic [19:0] CMAX = 20'd32;\n", "not a range"),
+])
+def test_code_range_garbled(tmp_path, text, says):
+    p = tmp_path / "ctrl.sv"
+    p.write_text(text)
+    with pytest.raises(LogError, match=says):
+        controller_code_range(p)
+    with pytest.raises(LogError, match="can't read"):
+        controller_code_range(tmp_path / "none.sv")
