@@ -1286,3 +1286,44 @@ eight, so about a quarter over CPU time):
 161 run-minutes in all (134 in the run of d49edc3 on a machine with
 nothing beside CI). `make demo` on commit e9bfacc: code 606 against 606.52
 (-0.52 LSB), read back as 69.92 C, 3.2 minutes.
+
+## History of the cell's sizes
+
+The cell's comments (cells/korro_cell.spice) keep each device's reason and
+the run that shows it; how the sizes were reached is kept here.
+
+- Stage 1 head: L = 2 to 12 were run with the tie and the keeper in place
+  (the table in "vsupply: the trip's slope against the stack's shape"); L = 8
+  with the 1 um, L = 0.25 lvt keeper was chosen (attempt 6 there). The
+  footer's L = 19 is the longest that starts at ss.
+- Keeper: a minimum standard-Vt K device let the next X creep from 0.2 to
+  0.5 V for up to a third of the leak time at fs, longer at higher supply
+  (ring runs, fs: 13% slower from 1.5 to 1.95 V); lvt at 1 um cut that creep
+  to 29 of 430 us (fs, 1.95 V). At L = 0.15 its off leakage, a single device
+  with full DIBL, lifted ff by 5.6% from 1.8 to 1.95 V (at 2 um wide, +67%
+  from 1.5 to 1.95 V); L = 0.25 holds it. With the N-leak section 1.6 times
+  the first cut, C_Y grew about 1.3 times and the 1 um keeper let fs fall
+  with supply again (supply bench, fs, schematic: 9.1% at 1 um, 7.0% at
+  1.3 um).
+- N-leak section: the first cut was 8 x 7 um over 28 x 12 um. Both were made
+  1.6 times wider so that the stack's I(Y) shape holds while the leak
+  current per fF of fixed wiring (about 16 fF on each drawn Y) rises:
+  extracted ring at tt, 27 C, 878.5 Hz with the first cut's stack, 1103.8 Hz
+  with this one (commit 5c0f506; "Layout of korro_core"). Leakage per um is
+  within 1% from 7 to 10.5 um fingers (one BSIM4 bin at L = 0.15, tt op).
+  The stack's current grows nearly in proportion to Y (I ~ Y^0.9 from 0.6 to
+  1.5 V, stack DC runs at every corner: the same shape, only the scale
+  moves), which the swing's slope cancels.
+- Leak devices as one finger with m, not nf: the kit takes each corner's
+  threshold shift from the instance's w, the whole width with nf, and such a
+  device leaks 3 to 4% apart from its fingers at ss, ff, sf and fs ("Merged
+  fingers and the kit's corner shift").
+- Foot tie: with nb floating while Y was high, nm rose on the stack's own
+  leakage for as long as the cell waited, and the next edge started only
+  once nm had leaked back down through the cut-off bottom device. Tied, the
+  stack carries its nA from the pull-up while Y is high and nm waits where
+  the edge starts (cells 2 to 5 wait a leak time or more; cell 1, pulled up
+  just before its edge, starts from a lower nm and runs faster, the same
+  share at every period). A reset of nm to VSS while A is high was tried and
+  dropped: each edge then began by charging nm's 0.4 pF from Y, a step that
+  grew with supply (ring runs, ff: +52% from 1.5 to 1.95 V).
