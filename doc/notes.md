@@ -1327,3 +1327,93 @@ the run that shows it; how the sizes were reached is kept here.
   share at every period). A reset of nm to VSS while A is high was tried and
   dropped: each edge then began by charging nm's 0.4 pF from Y, a step that
   grew with supply (ring runs, ff: +52% from 1.5 to 1.95 V).
+
+## The ring's supply balance over temperature (design review T1)
+
+The supply bench on the extracted core at 0 and 70 C misses the 8% of the
+project's row vsupply_temp at fs, 0 C (9.64%: 50.48, 47.31, 46.04 and 46.55
+Hz at 1.5, 1.65, 1.8 and 1.95 V) and at sf, 70 C (8.0024%), commit 30dbece.
+
+### Where it lives
+
+The edges bench (benches/edges.sp, no row) splits the counted period at 1.5
+and 1.95 V into each leak edge (X_k through VDD/2 to X_(k+1) through 0.2 V),
+its creep (X_(k+1) from 0.2 V to VDD/2, the keeper's snap) and the fast
+wave. Extracted core, commit 30dbece, `signoff sim signoff/korro.toml edges
+--corner C --at temp=T` (one run each, about 45 CPU s). Change from 1.5 to
+1.95 V; "middle" is cells 2 to 4 (the leak part); the trip ratio is
+S(1.95 V) / S(1.5 V) with S = Y at the edge's start less Y at the next
+stage's trip, from the ring and from a DC sweep of stage 1 alone (the
+kit's models, no ring):
+
+| corner, T | f | middle leak | creep (us, 1.5 / 1.95 V) | edge 1 | edge 5 (NAND) | trip ratio, ring / DC |
+|---|---|---|---|---|---|---|
+| fs, 0 C | -7.8% | +9.4% | 18.6 / 174 | -6.1% | -5.7% | 1.386 / 1.384 |
+| ss, 0 C | -4.8% | +7.9% | | | | 1.387 / (no DC point) |
+| tt, 0 C | -3.3% | +6.3% | 4.0 / 21.3 | -4.6% | -8.9% | 1.348 / 1.345 |
+| ff, 0 C | -5.1% | +5.1% | | | | 1.269 / 1.263 |
+| sf, 0 C | -0.1% | +3.3% | | | | 1.307 / 1.308 |
+| fs, 27 C | -4.1% | +0.2% | 5.0 / 46.5 | -16% | -10% | 1.30 / 1.290 |
+| tt, 27 C | +0.2% | +0.1% | | -6.2% | -9.0% | 1.294 / 1.291 |
+| tt, 70 C | +5.6% | -11.6% | 0.40 / 1.86 | -22% | -19% | 1.176 / 1.174 |
+| sf, 70 C | +8.3% | -9.4% | 0.17 / 0.46 | -16% | -20% | 1.205 / 1.205 |
+| ff, 70 C | +3.8% | -17.4% (with creep +0.3%) | | -15% | -7.8% | 1.041 / 1.039 |
+
+The stack's own shape barely moves with temperature (DC of the N-leak
+section alone, tt: I ~ Y^0.92 at 0 C, 0.89 at 70 C; fs and sf alike). The
+stage-1 trip does: its swing grows 35 to 39% from 1.5 to 1.95 V at 0 C and
+only 4 to 20% at 70 C, and the DC trip ratio of stage 1 alone reproduces the
+ring's to 0.003. The middle edges follow it, about 105 x (ratio - 1.29)
+percent. Cause: at the trip the lvt pair runs in moderate inversion and the
+NMOS pair in weak inversion, and the current that the footer lets through
+triples from 1.5 to 1.95 V at 0 C but only doubles at 70 C (DC, tt: 0.34 to
+1.02 uA, 0.42 to 0.86 uA); the pair's VSG and the head's drop follow it. The
+balance the cell was tuned to (ratio 1.29) holds at 27 C only. Edge 1
+(started at once from a low nm) and the NAND's edge (head L = 2) fall with
+supply at every temperature, 6 to 22%; the creep grows with supply at 0 C.
+
+### Attempts
+
+Ring figures on the schematic unless said (edges bench, `--schematic`); the
+schematic of the present cell runs at 1566 to 1574 Hz at tt, 27 C, the
+extracted core at 1125 to 1128 Hz (the Y wiring, 13 to 19 fF a leak node,
+is the difference).
+
+- Attempt 1: both stage-1 PMOS of standard Vt, head L = 4, and the NAND's
+  Y5 branch a copy of it. The DC trip ratio no longer moves with
+  temperature (tt 1.285, 1.281, 1.268 at 0, 27, 70 C; fs 1.324 to 1.306; sf
+  1.256 to 1.240) and the creep falls to 0.6 us (tt, 27 C). Ring, change
+  from 1.5 to 1.95 V: tt 27 C -0.3%, fs 0 C -5.8%, sf 70 C +5.8% (middle
+  edges +1.7, +7.9, -4.4%). But f at tt, 27 C is 1010 Hz at 1.5 V: about
+  720 Hz once extracted, against the locked f27_tt's 1000 Hz. Cause: the
+  swing at 1.8 V, tt, 27 C is 1.00 V against 0.80 V (DC), and with I ~ Y^0.92
+  the leak time from a trip 0.2 V lower is about 37% longer. Not kept.
+- Attempt 2: the pair mixed (lvt at the head, standard Vt at X), head L = 2,
+  footer L = 10, the NAND a copy: DC ratio 1.25 to 1.33 over every corner
+  and temperature, swing 0.98 V. Ring, change from 1.5 to 1.95 V: tt 27 C
+  -0.9%, tt 70 C +1.0%, fs 0 C -6.1%, fs 70 C -2.7%, sf 70 C +4.1%; f at tt,
+  27 C 1028 to 1038 Hz (schematic): f27_tt fails once extracted. Not kept.
+- Attempt 3: attempt 2 with the input NMOS at L = 0.3 and head L = 4 (DC
+  ratio 1.266 to 1.318, the fs-to-sf spread halved), and the top leak
+  fingers 8.4 um in place of 11.2 um to win back frequency (nm 21 to 17 mV,
+  14% more leakage per um, I ~ Y^1.05). Ring, schematic, change from 1.5 to
+  1.95 V: tt 27 C +1.6%, tt 70 C +3.4%, fs 0 C -1.6%, fs 70 C +1.8%, sf 70 C
+  +4.8%, ff 0 C -4.8%, ff 70 C -0.4%, ss 0 C +1.5%, ss 70 C +1.9%: every
+  point within 5%. Drawn (the NAND's branch drawn by the cell's stage-1
+  code; DRC clean, LVS 140 devices match, 22920 um2) and extracted: 700.0 Hz
+  at 1.5 V and 712.5 Hz at 1.95 V at tt, 27 C, against f27_tt's 1000 Hz (the
+  same as the extracted netlist of the present layout with those devices
+  edited in: 700 Hz). Cause: the Y wiring is a fixed part of C_Y, so the
+  narrower stack loses more current than capacitance. Not kept.
+
+DC sweeps of stage 1 alone over about 120 variants (pair Vt and L, NMOS L,
+head L and type, footer L and type; five corners at 0, 27 and 70 C) show
+the trade: a trip ratio within 0.05 of 1.29 at every corner and
+temperature comes only with a swing of 0.95 V or more at 1.8 V (tt, 27 C),
+and every variant with a swing of 0.82 V or less has a ratio that falls
+by 0.1 to 0.25 from 0 to 70 C. The locked f27_tt (extracted 1126 Hz, 12%
+over its limit) cannot pay for the larger swing with this stack and
+wiring. vsupply_temp stays in signoff/pending with the present design's
+figure (fs, 0 C, 9.64%); the cell and the layout are unchanged. What would
+reach it: less wiring on each Y (a third of C_Y when extracted) to pay
+for the larger swing, then attempt 2's stage 1.
