@@ -1409,9 +1409,11 @@ is the difference).
 DC sweeps of stage 1 alone over about 120 variants (pair Vt and L, NMOS L,
 head L and type, footer L and type; five corners at 0, 27 and 70 C) show
 the trade: a trip ratio within 0.05 of 1.29 at every corner and
-temperature comes only with a swing of 0.95 V or more at 1.8 V (tt, 27 C),
-and every variant with a swing of 0.82 V or less has a ratio that falls
-by 0.1 to 0.25 from 0 to 70 C. The locked f27_tt (extracted 1126 Hz, 12%
+temperature comes only with a swing of 0.95 V or more at 1.8 V (tt, 27 C;
+least 0.969 V), and every variant with a swing of 0.82 V or less has a
+ratio that falls by 0.08 or more from 0 to 70 C at one corner or more (the
+present cell: 0.17 at tt, 0.25 at fs). The sweeps are not committed: each
+point is one DC sweep of the cell's stage 1 copied into a scratch deck. The locked f27_tt (extracted 1126 Hz, 12%
 over its limit) cannot pay for the larger swing with this stack and
 wiring. vsupply_temp stays in signoff/pending with the present design's
 figure (fs, 0 C, 9.64%); the cell and the layout are unchanged. What would
