@@ -12,7 +12,8 @@ a mismatch sample keeps its draw, runs the set-up of benches/ring.sp at
 - 35 C at a second supply V2 (V1 + 0.15 V, or V1 - 0.15 V where that would
   leave 1.5 to 1.95 V), for the supply slope s_V,
 
-each one counted steady period (benches/tempco.py: counted_run), in rising
+each one counted steady period (benches/counted.ctl, through tempco.py's
+counted_run), in rising
 temperature, each bound from the temperatures before as tempco's. Then
 
     ln F = a_T / T + b_T + c_T / T^2   exactly through the three fit points,
@@ -150,7 +151,9 @@ def model_deck(path, params, v1, temps=CHECK_C):
            "stop when time > 2n",
            "tran 1n 1 0 1n uic",
            "let vset = 0.9 * mean(v(vdd))",
+           "let vhalf = 0.5 * mean(v(vdd))",
            'set vsets = "$&vset"',
+           'set vhalfs = "$&vhalf"',
            "destroy all"]
     for i, tc in enumerate(temps):
         label = "%d C, %g V" % (tc, v1)
@@ -158,7 +161,7 @@ def model_deck(path, params, v1, temps=CHECK_C):
         out.append("* %d C" % tc)
         out.append("option temp=%d" % tc)
         out += counted_run(label, tpw, "tpw / 1050", nto, bench=BENCH,
-                           settle="v(en) > $vsets", leak_nodes=[])
+                           settle="v(en)", leak=False)
         out += checks(label, tc, v1)
         out += ["let f = 1 / tper",
                 'set mper_%d = "$&tper"' % i,

@@ -30,7 +30,6 @@ set vsets = "$&vset"
 set vhalfs = "$&vhalf"
 * time-out: 20 predicted periods a wait (the corners spread f about 6x)
 set ntos = 20
-set pass = 1
 destroy all
 foreach rp 0 1
   if $rp = 1
@@ -38,109 +37,33 @@ foreach rp 0 1
     alterparam tr = $trs
     reset
   end
-  repeat 2
-* waits: VDDS settled, OUT high, OUT low, then rises ra, rb, rc with the falls between
-  foreach w 0 1 2 3 4 5 6 7
-    delete all
-    if $w = 0
-      let tlim = $ntos * $tpws
-    else
-      let tlim = time[length(time) - 1] + $ntos * $tpws
-    end
-    set tlims = "$&tlim"
-    stop when time > $tlims
-    if $w = 0
-      stop when v(xdut.vdds) > $vsets
-    end
-    if $w = 1
-      stop when v(out) > 0.9
-    end
-    if $w = 2
-      stop when v(out) < 0.9
-    end
-    if $w = 3
-      stop when v(out) > 0.9
-    end
-    if $w = 4
-      stop when v(out) < 0.9
-    end
-    if $w = 5
-      stop when v(out) > 0.9
-    end
-    if $w = 6
-      stop when v(out) < 0.9
-    end
-    if $w = 7
-      stop when v(out) > 0.9
-    end
-    if $w = 0
-      tran 100n 2 0 $tmxs uic
-    else
-      resume
-    end
-    set waited = 0
-    let tnow = time[length(time) - 1]
-    if tnow lt $tlims
-      set waited = 1
-    end
-    if $waited = 0
-      echo "ripple bench: error: the ring stopped: pass $rp wait $w met no edge within $ntos predicted periods of $tpws s"
-      quit 1
-    end
-    set tw$w = "$&tnow"
+* two counted periods (benches/counted.ctl): VDDS settled, OUT high, OUT low,
+* then rises ra, (ra + rb) / 2 and rb with the falls between; the edge check
+* holds two OUT rises and two falls of each leak node. Second pass at 1/1000
+* of the period in the clean run only: the ripple run keeps the clean run's bound.
+  setcs cerr = "ripple bench: error: pass $rp"
+  set csettle = 1
+  set csnode = "v(xdut.vdds)"
+  set cskip = 1
+  set cper = 2
+  set cpasses = 2
+  if $rp = 1
+    set cpasses = 1
   end
-  delete all
-  meas tran ra when v(out)=0.9 rise=1 td=$tw2
-  meas tran rb when v(out)=0.9 rise=1 td=$tw4
-  meas tran rc when v(out)=0.9 rise=1 td=$tw6
-  let tper = (rc - ra) / 2
-* bound over 1/1000 of the period by more than 10%: once more at 1/1000 (clean run only)
-  if $tmxs le 1.1e-3 * tper or $rp = 1
-    break
-  end
-  let tmx = 1e-3 * tper
-  set tmxs = "$&tmx"
-  set tpws = "$&tper"
-  set ntos = 4
-  set pass = 2
-  destroy all
-  end
-* the two counted periods: two OUT rises, two falls of each leak node
-  let n = length(time)
-  let win = (time[1,n-1] gt ra - 1e-3 * tper) * (time[1,n-1] lt rc - 1e-3 * tper)
-  let ob = v(out) gt 0.9
-  let out_rises = mean(((ob[1,n-1] - ob[0,n-2]) gt 0.5) * win) * (n - 1)
-  let y_falls = vector(5)
-  let yb = v(xdut.y1) gt $vhalfs
-  let y_falls[0] = mean(((yb[0,n-2] - yb[1,n-1]) gt 0.5) * win) * (n - 1)
-  let yb = v(xdut.y2) gt $vhalfs
-  let y_falls[1] = mean(((yb[0,n-2] - yb[1,n-1]) gt 0.5) * win) * (n - 1)
-  let yb = v(xdut.y3) gt $vhalfs
-  let y_falls[2] = mean(((yb[0,n-2] - yb[1,n-1]) gt 0.5) * win) * (n - 1)
-  let yb = v(xdut.y4) gt $vhalfs
-  let y_falls[3] = mean(((yb[0,n-2] - yb[1,n-1]) gt 0.5) * win) * (n - 1)
-  let yb = v(xdut.y5) gt $vhalfs
-  let y_falls[4] = mean(((yb[0,n-2] - yb[1,n-1]) gt 0.5) * win) * (n - 1)
-  set edges = 0
-  if abs(out_rises - 2) lt 0.5 and vecmax(abs(y_falls - 2)) lt 0.5
-    set edges = 1
-  end
-  if $edges = 0
-    echo "ripple bench: error: pass $rp: the two counted periods from $&ra s hold $&out_rises OUT rises and leak-node falls $&y_falls (2 and 2 each expected)"
-    echo "out_edges = $&out_rises"
-    quit 1
-  end
+  set cleak = 1
+  .include $ROOT/benches/counted.ctl
   let f = 1 / tper
   set f_$rp = "$&f"
   if $rp = 0
-    set trs = "$tw2"
+    set trs = "$tws"
+    set pass0 = "$pass"
     set tpws = "$&tper"
     set ntos = 4
   end
   if $rp = 1
 * largest time step while the ripple is on, to the last counted rise
     let dt = time[1,n-1] - time[0,n-2]
-    let on = (time[1,n-1] gt $trs) * (time[1,n-1] lt rc)
+    let on = (time[1,n-1] gt $trs) * (time[1,n-1] lt rb)
     let max_step_ns = vecmax(dt * on) * 1e9
     let out_edges = out_rises / 2
     set mss = "$&max_step_ns"
@@ -156,7 +79,7 @@ echo "fshift_pct = $&fshift_pct"
 echo "out_edges = $oes"
 echo "max_step_ns = $mss"
 echo "bound_ns = $&bound_ns"
-echo "passes = $pass"
+echo "passes = $pass0"
 if $mss gt 10
   echo "ripple bench: error: the largest time step while the ripple is on is $mss ns, over 10 ns"
   quit 1

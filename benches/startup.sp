@@ -31,100 +31,17 @@ let vfull = mean(v(vdd))
 set vfulls = "$&vfull"
 * time-out: 20 predicted periods a wait (the corners spread f about 6x)
 set ntos = 20
-set pass = 1
-destroy all
-repeat 2
-* waits: OUT's rises r1 to r5 from enable, with the falls between
-  foreach w 0 1 2 3 4 5 6 7 8
-    delete all
-    if $w = 0
-      let tlim = $ntos * $tpws
-    else
-      let tlim = time[length(time) - 1] + $ntos * $tpws
-    end
-    set tlims = "$&tlim"
-    stop when time > $tlims
-    if $w = 0
-      stop when v(out) > 0.9
-    end
-    if $w = 1
-      stop when v(out) < 0.9
-    end
-    if $w = 2
-      stop when v(out) > 0.9
-    end
-    if $w = 3
-      stop when v(out) < 0.9
-    end
-    if $w = 4
-      stop when v(out) > 0.9
-    end
-    if $w = 5
-      stop when v(out) < 0.9
-    end
-    if $w = 6
-      stop when v(out) > 0.9
-    end
-    if $w = 7
-      stop when v(out) < 0.9
-    end
-    if $w = 8
-      stop when v(out) > 0.9
-    end
-    if $w = 0
-      tran 100n 2 0 $tmxs uic
-    else
-      resume
-    end
-    set waited = 0
-    let tnow = time[length(time) - 1]
-    if tnow lt $tlims
-      set waited = 1
-    end
-    if $waited = 0
-      echo "startup bench: error: the ring stopped: wait $w met no edge within $ntos predicted periods of $tpws s"
-      quit 1
-    end
-  end
-  delete all
-  meas tran ra when v(out)=0.9 rise=4
-  meas tran rb when v(out)=0.9 rise=5
-  let tper = rb - ra
-* bound over 1/1000 of the period by more than 10%: once more at 1/1000
-  if $tmxs le 1.1e-3 * tper
-    break
-  end
-  let tmx = 1e-3 * tper
-  set tmxs = "$&tmx"
-  set tpws = "$&tper"
-  set ntos = 4
-  set pass = 2
-  destroy all
-end
-* the steady period, r4 to r5: one OUT rise, one fall of each leak node
-let n = length(time)
-let win = (time[1,n-1] gt ra - 1e-3 * tper) * (time[1,n-1] lt rb - 1e-3 * tper)
-let ob = v(out) gt 0.9
-let out_rises = mean(((ob[1,n-1] - ob[0,n-2]) gt 0.5) * win) * (n - 1)
-let y_falls = vector(5)
-let yb = v(xdut.y1) gt $vhalfs
-let y_falls[0] = mean(((yb[0,n-2] - yb[1,n-1]) gt 0.5) * win) * (n - 1)
-let yb = v(xdut.y2) gt $vhalfs
-let y_falls[1] = mean(((yb[0,n-2] - yb[1,n-1]) gt 0.5) * win) * (n - 1)
-let yb = v(xdut.y3) gt $vhalfs
-let y_falls[2] = mean(((yb[0,n-2] - yb[1,n-1]) gt 0.5) * win) * (n - 1)
-let yb = v(xdut.y4) gt $vhalfs
-let y_falls[3] = mean(((yb[0,n-2] - yb[1,n-1]) gt 0.5) * win) * (n - 1)
-let yb = v(xdut.y5) gt $vhalfs
-let y_falls[4] = mean(((yb[0,n-2] - yb[1,n-1]) gt 0.5) * win) * (n - 1)
-set edges = 0
-if abs(out_rises - 1) lt 0.5 and vecmax(abs(y_falls - 1)) lt 0.5
-  set edges = 1
-end
-if $edges = 0
-  echo "startup bench: error: the counted period from $&ra s holds $&out_rises OUT rises and leak-node falls $&y_falls (1 and 1 each expected)"
-  quit 1
-end
+* one counted period (benches/counted.ctl) without the VDDS wait: OUT's
+* rises 1 to 3 from enable with the falls between are skipped, rise 4 to 5 is
+* the steady period (ra, rb); second pass at 1/1000 of it; the edge check
+setcs cerr = "startup bench: error"
+set csettle = 0
+set csnode = "none"
+set cskip = 3
+set cper = 1
+set cpasses = 2
+set cleak = 1
+.include $ROOT/benches/counted.ctl
 * the first period k (rise k to k+1, k = 1 to 4) within 10% of the steady one
 * with OUT rail to rail starts the steady oscillation; periods is its start's
 * time from enable in steady periods (rises before it, at power-up or while

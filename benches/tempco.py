@@ -3,8 +3,9 @@
 
 A command bench (signoff/korro.toml). One ngspice process, so a mismatch
 sample keeps its draw at every temperature, runs the set-up of
-benches/ring.sp at 0, 10, ... 70 C. Each temperature is one counted run:
-start-up, then one steady OUT period, with the step bound 1/1000 of a
+benches/ring.sp at 0, 10, ... 70 C. Each temperature is one counted run
+(benches/counted.ctl, as in every ring bench's deck): start-up, then one
+steady OUT period, with the step bound 1/1000 of a
 predicted period (0 C: ln F = a/T + b through the first cut's tt figures;
 10 C: the same slope from 0 C; then ln F extrapolated on 1/T from the last
 two points), run once more at 1/1000 of the measured period when the
@@ -49,84 +50,32 @@ def ring_circuit():
     return body.split(".control", 1)[0]
 
 
+COUNTED = os.path.join(ROOT, "benches", "counted.ctl")
+
+
 def counted_run(label, tpw_expr, tmx_expr, nto, bench="tempco",
-                settle="v(xdut.vdds) > $vsets", leak_nodes=LEAK_NODES):
+                settle="v(xdut.vdds)", leak=True):
     """Control lines: one counted run, its checks, and vectors tper, ra, fa, rb.
 
-    bench names the run in its error messages; settle is the first wait
-    (VDDS settled); leak_nodes are the nodes that must each fall once in the
-    counted period (none for a model).
+    The run itself is benches/counted.ctl, included by its absolute path;
+    these lines set its inputs. bench names the run in its error messages;
+    settle is the node whose rise over $vsets is the first wait (VDDS
+    settled); leak checks one fall of each leak node in the counted period
+    (none for a model).
     """
-    waits = [settle, "v(out) > 0.9", "v(out) < 0.9",
-             "v(out) > 0.9", "v(out) < 0.9", "v(out) > 0.9"]
-    out = ["let tpw = %s" % tpw_expr,
-           "let tmx = %s" % tmx_expr,
-           'set tpws = "$&tpw"',
-           'set tmxs = "$&tmx"',
-           "set ntos = %d" % nto,
-           "set pass = 1",
-           "destroy all",
-           "repeat 2"]
-    for w, cond in enumerate(waits):
-        out.append("  delete all")
-        if w == 0:
-            out.append("  let tlim = $ntos * $tpws")
-        else:
-            out.append("  let tlim = time[length(time) - 1] + $ntos * $tpws")
-        out += ['  set tlims = "$&tlim"',
-                "  stop when time > $tlims",
-                "  stop when %s" % cond,
-                "  tran 100n 2 0 $tmxs uic" if w == 0 else "  resume",
-                "  set waited = 0",
-                "  let tnow = time[length(time) - 1]",
-                "  if tnow lt $tlims",
-                "    set waited = 1",
-                "  end",
-                "  if $waited = 0",
-                '    echo "%s: error at %s: the ring stopped: wait %d met no '
-                'edge within $ntos predicted periods of $tpws s"' % (bench, label, w),
-                "    quit 1",
-                "  end",
-                '  set tw%d = "$&tnow"' % w]
-    out += ["  delete all",
-            "  meas tran ra when v(out)=0.9 rise=1 td=$tw2",
-            "  meas tran fa when v(out)=0.9 fall=1 td=$tw3",
-            "  meas tran rb when v(out)=0.9 rise=1 td=$tw4",
-            "  let tper = rb - ra",
-            "  if $tmxs le 1.1e-3 * tper",
-            "    break",
-            "  end",
-            "  let tmx = 1e-3 * tper",
-            '  set tmxs = "$&tmx"',
-            '  set tpws = "$&tper"',
-            "  set ntos = 4",
-            "  set pass = 2",
-            "  destroy all",
-            "end",
-            "let n = length(time)",
-            "let win = (time[1,n-1] gt ra - 1e-3 * tper) * (time[1,n-1] lt rb - 1e-3 * tper)",
-            "let ob = v(out) gt 0.9",
-            "let out_rises = mean(((ob[1,n-1] - ob[0,n-2]) gt 0.5) * win) * (n - 1)"]
-    if not leak_nodes:
-        return out + ["if abs(out_rises - 1) ge 0.5",
-                      '  echo "%s: error at %s: the counted period from $&ra s holds '
-                      '$&out_rises OUT rises (1 expected)"' % (bench, label),
-                      "  quit 1",
-                      "end"]
-    out.append("let y_falls = vector(%d)" % len(leak_nodes))
-    for k, node in enumerate(leak_nodes):
-        out += ["let yb = %s gt $vhalfs" % node,
-                "let y_falls[%d] = mean(((yb[0,n-2] - yb[1,n-1]) gt 0.5) * win) * (n - 1)" % k]
-    out += ["set edges = 0",
-            "if abs(out_rises - 1) lt 0.5 and vecmax(abs(y_falls - 1)) lt 0.5",
-            "  set edges = 1",
-            "end",
-            "if $edges = 0",
-            '  echo "%s: error at %s: the counted period from $&ra s holds $&out_rises '
-            'OUT rises and leak-node falls $&y_falls (1 and 1 each expected)"' % (bench, label),
-            "  quit 1",
-            "end"]
-    return out
+    return ["let tpw = %s" % tpw_expr,
+            "let tmx = %s" % tmx_expr,
+            'set tpws = "$&tpw"',
+            'set tmxs = "$&tmx"',
+            "set ntos = %d" % nto,
+            'setcs cerr = "%s: error at %s"' % (bench, label),
+            "set csettle = 1",
+            'set csnode = "%s"' % settle,
+            "set cskip = 1",
+            "set cper = 1",
+            "set cpasses = 2",
+            "set cleak = %d" % (1 if leak else 0),
+            ".include %s" % COUNTED]
 
 
 def predicted(i, temps, var):

@@ -134,7 +134,9 @@ Plain ngspice decks (benches/) on korro_core with the set-up of the ring
 bench unless said: the core at the corner's VDD; EN, NLEAK and PLEAK from the
 logic supply vddd through 1 kohm with 1 ns edges; EN rises at 2 us; OUT loads
 a sky130_fd_sc_hd__inv_1's two devices on vddd, as the controller's
-synchroniser does. Every run is counted, not timed: it waits for VDDS within
+synchroniser does. Every run is counted, not timed, by one ngspice control
+script, benches/counted.ctl, that each of these decks (and the decks that
+tempco.py and model.py write) includes in its .control section: it waits for VDDS within
 10% of VDD, then counts whole OUT periods; its step bound is 1/1000 of a
 period predicted from an ln F law (tempco: from the temperatures before), and
 a second pass runs at 1/1000 of the measured period when the prediction was
@@ -205,7 +207,7 @@ simulation or a garbled code ends it with a message and a non-zero exit.
 | layout/ | korro_core.py (draws the core with klayout.db: `make layout`), fingers.py (Magic's extraction with parallel fingers merged: `make extract`), picture.py (doc/korro_core.png: `make picture`) |
 | rtl/ | korro_ctrl.sv (controller), korro_ctrl_cosim.sv (d_cosim wrapper), tb_smoke.sv (self-checking bench), Makefile |
 | flow/ | the controller's flow: config.mk (stock ORFS, sky130hd, slow and fast corners), korro_ctrl.sdc, run.sh (runs it into build/flow and prints the figures), figures.py (reads the flow's reports), timing.tcl (each corner's slacks and the derate as timed on the routed layout) |
-| benches/ | plain ngspice decks: cell, ring, supply, ripple, startup, current, system, modes, refpath, logic; tempco.py, model.py and logic.py (command benches); linearity.py (`make linearity`) |
+| benches/ | plain ngspice decks: cell, ring, supply, ripple, startup, current, edges, system, modes, refpath, logic; counted.ctl (the counted period's control lines, included by the ring decks); tempco.py, model.py and logic.py (command benches); linearity.py (`make linearity`) |
 | model/ | korro_osc.va, the phase-domain model (OpenVAF: `make model`) |
 | korro/ | product code: waveform frequency (korro.waveform), ln-law fit and conversion (korro.fit), the system bench's code read back (korro.readout), `korro` command |
 | tests/ | pytest; tests/cases/ holds inputs written by tests/cases/make_cases.py; tests/faults/ holds planted faults (patches that signoff applies to a copy) |
