@@ -47,6 +47,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from tempco import LEAK_NODES, ZERO_C, counted_run, predicted, ring_circuit  # noqa: E402
+from tempco import checks as tempco_checks  # noqa: E402
 
 FIT_C = [5, 35, 65]
 CHECK_C = [0, 27, 70]
@@ -56,9 +57,6 @@ DV = 0.15
 OSDI = os.path.join(ROOT, "build", "model", "korro_osc.osdi")
 VA = os.path.join(ROOT, "model", "korro_osc.va")
 BENCH = "model bench"
-# largest error of the run's temperature (C) and supply (V) against the set one
-TEMP_TOL = 0.01
-VDD_TOL = 1e-3
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -71,13 +69,7 @@ def second_supply(v1):
 
 def checks(label, temp_c, vdd):
     """Control lines: the run's temperature and supply as set, else an error."""
-    return ["let tk_run = mean(v(tk))",
-            "let vdd_run = mean(v(vdd))",
-            "if abs(tk_run - %g) gt %g or abs(vdd_run - %g) gt %g" % (temp_c, TEMP_TOL, vdd, VDD_TOL),
-            '  echo "%s: error at %s: the run is at $&tk_run C and $&vdd_run V '
-            '(%g C and %g V set)"' % (BENCH, label, temp_c, vdd),
-            "  quit 1",
-            "end"]
+    return tempco_checks(label, temp_c, vdd, bench=BENCH)
 
 
 def core_control(v1, v2):
@@ -128,12 +120,7 @@ def core_control(v1, v2):
 
 
 def core_deck(path, header, netlist, v1, v2):
-    circuit = ring_circuit()
-    supply = "vdd vdd 0 {vdd}\n"
-    if supply not in circuit:
-        raise SystemExit("%s: error: benches/ring.sp has no line %r to set the supply from"
-                         % (BENCH, supply.strip()))
-    circuit = circuit.replace(supply, ".param vsup = {vdd}\nvdd vdd 0 {vsup}\n", 1)
+    circuit = ring_circuit(BENCH)
     with open(path, "w") as f:
         f.write("Korro model bench: the core at %s C, %g V, and %d C, %g V\n"
                 % (" ".join(str(t) for t in sorted(FIT_C + CHECK_C)), v1, SUPPLY_C, v2))

@@ -13,15 +13,28 @@ bound is more than 10% over it. It trims with the product code (korro.fit:
 ln F = a_T/T + b_T through 20 C and 60 C) and prints the error of every
 temperature as "error_c = ..." (estimated less true, in C).
 
+The nominal run (no mismatch), after those temperatures and the guard, runs
+every temperature again at each other specified supply (1.5 and 1.95 V when
+the run is at 1.8 V), in the same process (alterparam and reset, then the
+temperature set again), each one counted period bound from the run's own
+supply's period at that temperature. It reads those frequencies through the
+same trim (korro.fit: trim_from_points, errors_with_law) and prints
+"error_supply_c = ..." for every temperature at every supply, the run's own
+included, and error_150_0c and so on. A mismatch sample stays at its own
+supply and prints no error_supply_c.
+
 Checks, each a non-zero exit with its reason:
 - ring stopped: no edge within 20 predicted periods (4 once a period is known);
 - each counted period holds one OUT rise and one fall of each leak node;
 - solver guard (design review S5; tt, nominal only): 20 C and 60 C again at
   half the step bound, printed as guard_20c_pct and guard_60c_pct, over 0.3%
-  fails.
+  fails;
+- the other supplies' runs: each at its temperature and supply as set, and
+  none missing (nominal run).
 
 Inputs from signoff: SIGNOFF_HEADER (models, corner, seed, supplies),
-SIGNOFF_NETLIST (the cells), SIGNOFF_DIR (work folder), SIGNOFF_CORNER.
+SIGNOFF_NETLIST (the cells), SIGNOFF_DIR (work folder), SIGNOFF_CORNER,
+SIGNOFF_VDD.
 """
 import math
 import os
@@ -31,7 +44,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from korro.fit import errors_after_trim  # noqa: E402
+from korro.fit import errors_after_trim, errors_with_law, trim_from_points  # noqa: E402
 
 TEMPS_C = [0, 10, 20, 30, 40, 50, 60, 70]
 GUARD_C = [20, 60]
@@ -41,13 +54,30 @@ ZERO_C = 273.15
 LAW_K = 5968.0
 LAW_F27 = 1400.0
 LEAK_NODES = ["v(xdut.y%d)" % k for k in range(1, 6)]
+# the specified supplies (V): the nominal run, trimmed at its own supply (1.8 V
+# for the rows), runs every temperature again at the others
+SUPPLIES_V = [1.5, 1.8, 1.95]
+# largest error of a run's temperature (C) and supply (V) against the set one
+TEMP_TOL = 0.01
+VDD_TOL = 1e-3
 
 
-def ring_circuit():
-    """The circuit lines of benches/ring.sp (title and .control left out)."""
+def ring_circuit(bench="tempco"):
+    """The circuit lines of benches/ring.sp (title and .control left out), with
+    the supply as parameter vsup (= vdd), which alterparam can change."""
     text = open(os.path.join(ROOT, "benches", "ring.sp")).read()
     body = "\n".join(text.splitlines()[1:])
-    return body.split(".control", 1)[0]
+    circuit = body.split(".control", 1)[0]
+    supply = "vdd vdd 0 {vdd}\n"
+    if supply not in circuit:
+        raise SystemExit("%s: error: benches/ring.sp has no line %r to set the supply from"
+                         % (bench, supply.strip()))
+    return circuit.replace(supply, ".param vsup = {vdd}\nvdd vdd 0 {vsup}\n", 1)
+
+
+def supply_name(v):
+    """1.5 V as "150", 1.95 V as "195": the supply in figure names."""
+    return "%d" % round(v * 100)
 
 
 COUNTED = os.path.join(ROOT, "benches", "counted.ctl")
@@ -78,6 +108,22 @@ def counted_run(label, tpw_expr, tmx_expr, nto, bench="tempco",
             ".include %s" % COUNTED]
 
 
+def checks(label, temp_c, vdd, bench="tempco"):
+    """Control lines: the run's temperature and supply as set, else an error
+    (the flag is set only when the good condition evaluates true)."""
+    return ["let tk_run = mean(v(tk))",
+            "let vdd_run = mean(v(vdd))",
+            "set cok = 0",
+            "if abs(tk_run - %g) lt %g and abs(vdd_run - %g) lt %g" % (temp_c, TEMP_TOL, vdd, VDD_TOL),
+            "  set cok = 1",
+            "end",
+            "if $cok = 0",
+            '  echo "%s: error at %s: the run is at $&tk_run C and $&vdd_run V '
+            '(%g C and %g V set)"' % (bench, label, temp_c, vdd),
+            "  quit 1",
+            "end"]
+
+
 def predicted(i, temps, var):
     """Run i's predicted period and time-out (predicted periods) at temps[i]:
     the law alone (0), the law's slope from run 0 (1), then ln F extrapolated
@@ -92,10 +138,11 @@ def predicted(i, temps, var):
     return "$%s_%d * exp(%.6g * ln($%s_%d / $%s_%d))" % (var, i - 1, c, var, i - 1, var, i - 2), 4
 
 
-def control(guard):
-    """The .control section: every temperature, then the guard runs."""
+def control(guard, supplies):
+    """The .control section: every temperature, then the guard runs, then
+    every temperature again at each of supplies (V)."""
     out = ["set num_threads=1",
-           "save v(out) v(vdd) v(xdut.vdds) " + " ".join(LEAK_NODES),
+           "save v(out) v(vdd) v(tk) v(xdut.vdds) " + " ".join(LEAK_NODES),
            "stop when time > 2n",
            "tran 1n 1 0 1n uic",
            "let vset = 0.9 * mean(v(vdd))",
@@ -126,16 +173,39 @@ def control(guard):
                     'echo "tempco_guard_%d = $&f"' % tc,
                     'echo "tempco_guard_bound_%d = $tmxs"' % tc,
                     "destroy all"]
+    if supplies:
+        # alterparam and reset as the supply bench; reset returns to the
+        # header's .temp, so each temperature is set after it, and checked
+        for v in supplies:
+            vs = supply_name(v)
+            out += ["* every temperature again at %g V" % v,
+                    "alterparam vsup = %g" % v,
+                    "reset",
+                    'set vsets = "%g"' % (0.9 * v),
+                    'set vhalfs = "%g"' % (0.5 * v)]
+            for i, tc in enumerate(TEMPS_C):
+                label = "%d C, %g V" % (tc, v)
+                out.append("* %s" % label)
+                out.append("option temp=%d" % tc)
+                # from the 1.8 V period at this temperature, 5% under it
+                out += counted_run(label, "$tper_%d" % i, "tpw / 1050", 4)
+                out += checks(label, tc, v)
+                out += ["let f = 1 / tper",
+                        'echo "tempco_fv_%s_%d = $&f"' % (vs, tc),
+                        'echo "tempco_bound_%s_%d = $tmxs"' % (vs, tc),
+                        'echo "tempco_passes_%s_%d = $pass"' % (vs, tc),
+                        "destroy all"]
     return "\n".join(out)
 
 
-def write_deck(path, header, netlist, guard):
+def write_deck(path, header, netlist, guard, supplies):
     temps = " ".join(str(t) for t in TEMPS_C)
     with open(path, "w") as f:
-        f.write("Korro tempco: ring frequency at %s C\n" % temps)
+        f.write("Korro tempco: ring frequency at %s C%s\n"
+                % (temps, "".join(", %g V" % v for v in supplies)))
         f.write(".include %s\n.include %s\n" % (header, netlist))
         f.write(ring_circuit())
-        f.write(".control\n%s\n.endc\n.end\n" % control(guard))
+        f.write(".control\n%s\n.endc\n.end\n" % control(guard, supplies))
 
 
 def is_nominal(header):
@@ -148,9 +218,13 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     work = os.path.abspath(os.environ.get("SIGNOFF_DIR", "."))
-    guard = os.environ.get("SIGNOFF_CORNER") == "tt" and is_nominal(header)
+    nominal = is_nominal(header)
+    guard = os.environ.get("SIGNOFF_CORNER") == "tt" and nominal
+    # the other supplies: nominal runs only (a mismatch sample stays at its own supply)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    supplies = [v for v in SUPPLIES_V if abs(v - vdd) > 1e-6] if nominal else []
     deck = os.path.join(work, "tempco.sp")
-    write_deck(deck, header, netlist, guard)
+    write_deck(deck, header, netlist, guard, supplies)
     log = os.path.join(work, "tempco.log")
     with open(log, "w") as out:
         rc = subprocess.call(["ngspice", "-b", deck], stdout=out,
@@ -163,9 +237,16 @@ def main():
         freqs[int(m.group(1))] = float(m.group(2))
     for m in re.finditer(r"^tempco_guard_(\d+) = (\S+)", text, re.M):
         guards[int(m.group(1))] = float(m.group(2))
+    fv = {v: {} for v in supplies}
+    for m in re.finditer(r"^tempco_fv_(\d+)_(\d+) = (\S+)", text, re.M):
+        for v in supplies:
+            if m.group(1) == supply_name(v):
+                fv[v][int(m.group(2))] = float(m.group(3))
     missing = [t for t in TEMPS_C if t not in freqs]
     if guard:
         missing += ["guard %d" % t for t in GUARD_C if t not in guards]
+    if supplies:
+        missing += ["%d at %g V" % (t, v) for v in supplies for t in TEMPS_C if t not in fv[v]]
     if rc != 0 or missing:
         sys.stderr.write("tempco: ngspice exit %d; no frequency at %s C; see %s\n"
                          % (rc, missing, log))
@@ -177,6 +258,21 @@ def main():
     for t, e in zip(temps, errors):
         print("error_c = %.4f" % e)
         print("error_%dc = %.4f" % (t, e))
+    if supplies:
+        # every supply read through the trim at the run's own supply (20 and 60
+        # C), as a part is trimmed once
+        a_t, b_t = trim_from_points(temps, [freqs[t] for t in temps])
+        print("trim_a_t_k = %.8g" % a_t)
+        print("trim_b_t = %.8g" % b_t)
+        for t, e in zip(temps, errors):
+            print("error_supply_c = %.4f" % e)
+        for v in supplies:
+            vs = supply_name(v)
+            ev = errors_with_law(temps, [fv[v][t] for t in temps], a_t, b_t)
+            for t, e in zip(temps, ev):
+                print("f_%s_%dc_hz = %.6g" % (vs, t, fv[v][t]))
+                print("error_supply_c = %.4f" % e)
+                print("error_%s_%dc = %.4f" % (vs, t, e))
     if guard:
         worst = 0.0
         for t in GUARD_C:

@@ -129,15 +129,20 @@ def trim_from_codes(code20, code60, f_ref_hz=F_REF_HZ, periods=PERIODS):
     return fit_two_point(TRIM_C[0], f20, TRIM_C[1], f60)
 
 
-def errors_after_trim(temps_c, freqs_hz, trim=TRIM_C):
-    """Errors (estimated - true, C) at each point after a two-point trim.
-
-    The law is fitted through the data's own points at the two trim
-    temperatures, which must each appear exactly once.
-    """
+def _points(temps_c, freqs_hz):
+    """Temperatures and frequencies as two 1-D arrays of one length."""
     t, f = np.asarray(temps_c, dtype=float), np.asarray(freqs_hz, dtype=float)
     if t.ndim != 1 or t.shape != f.shape:
         raise FitError(f"need two 1-D arrays of one length, got {t.shape} and {f.shape}")
+    return t, f
+
+
+def trim_from_points(temps_c, freqs_hz, trim=TRIM_C):
+    """(a_T, b_T) through the data's own points at the two trim temperatures.
+
+    Each trim temperature must appear exactly once in temps_c.
+    """
+    t, f = _points(temps_c, freqs_hz)
     if len(trim) != 2:
         raise FitError(f"trim must name two temperatures, got {trim}")
     anchors = []
@@ -146,5 +151,21 @@ def errors_after_trim(temps_c, freqs_hz, trim=TRIM_C):
         if hits.size != 1:
             raise FitError(f"need exactly one point at the trim temperature {t_trim} C, found {hits.size}")
         anchors.append(f[hits[0]])
-    a_T, b_T = fit_two_point(trim[0], anchors[0], trim[1], anchors[1])
+    return fit_two_point(trim[0], anchors[0], trim[1], anchors[1])
+
+
+def errors_with_law(temps_c, freqs_hz, a_T, b_T):
+    """Errors (estimated - true, C) at each point read through a given law,
+    e.g. the trim taken at another supply."""
+    t, f = _points(temps_c, freqs_hz)
     return [float(e) for e in np.atleast_1d(freq_to_degrees(f, a_T, b_T)) - t]
+
+
+def errors_after_trim(temps_c, freqs_hz, trim=TRIM_C):
+    """Errors (estimated - true, C) at each point after a two-point trim.
+
+    The law is fitted through the data's own points at the two trim
+    temperatures, which must each appear exactly once.
+    """
+    a_T, b_T = trim_from_points(temps_c, freqs_hz, trim)
+    return errors_with_law(temps_c, freqs_hz, a_T, b_T)

@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from korro.fit import (ZERO_C, FitError, code_to_degrees, code_to_freq, errors_after_trim,
-                       fit_lsq, fit_two_point, freq_to_degrees, trim_from_codes)
+                       errors_with_law, fit_lsq, fit_two_point, freq_to_degrees, trim_from_codes,
+                       trim_from_points)
 
 A_T = -7000.0                                  # K: about 0.6 eV leakage activation
 B_T = math.log(2e3) - A_T / (27 + ZERO_C)      # F(27 C) = 2 kHz
@@ -73,6 +74,19 @@ def test_errors_after_trim():
     assert max(abs(e) for i, e in enumerate(errors) if i != 4) < TOL_C
 
 
+def test_trim_at_one_supply_read_at_another():
+    a_T, b_T = trim_from_points(TEMPS, FREQS)
+    assert a_T == pytest.approx(A_T, rel=1e-9)
+    assert b_T == pytest.approx(B_T, rel=1e-9)
+    assert errors_with_law(TEMPS, FREQS, a_T, b_T) == pytest.approx(errors_after_trim(TEMPS, FREQS), abs=TOL_C)
+    # another supply 2 % fast at every temperature reads hot: T' = a_T / (a_T/T + ln 1.02)
+    T = TEMPS + ZERO_C
+    expected = A_T / (A_T / T + math.log(1.02)) - T
+    errors = errors_with_law(TEMPS, 1.02 * FREQS, a_T, b_T)
+    np.testing.assert_allclose(errors, expected, rtol=0, atol=TOL_C)
+    assert all(0.2 < e < 0.4 for e in errors)
+
+
 @pytest.mark.parametrize("call, words", [
     (lambda: fit_two_point(20, 1e3, 20, 2e3), "must differ"),
     (lambda: fit_two_point(20, 0.0, 60, 2e3), "finite and positive"),
@@ -89,6 +103,8 @@ def test_errors_after_trim():
     (lambda: code_to_freq(2.5), "positive integer"),
     (lambda: trim_from_codes(0, 398), "positive integer"),
     (lambda: errors_after_trim(TEMPS[TEMPS != 60], FREQS[TEMPS != 60]), "trim temperature 60"),
+    (lambda: trim_from_points(TEMPS[TEMPS != 20], FREQS[TEMPS != 20]), "trim temperature 20"),
+    (lambda: errors_with_law(TEMPS, FREQS[:-1], A_T, B_T), "one length"),
 ])
 def test_bad_inputs(call, words):
     with pytest.raises(FitError, match=words):

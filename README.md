@@ -70,8 +70,11 @@ from `signoff run signoff/korro.toml` in .ci/run on a clean clone of commit
 SIGNOFF PASS on both configurations); the table is generated from that
 run's values by doc/plots.py, the same as in doc/datasheet.md. The
 locked limits are in signoff/korro.limits.toml; the rows out_high to
-vdds_droop are the project's own (signoff/korro.toml). signoff/pending is
-empty. The same run caught the four planted faults: nleak_svt (f27_tt 40.4
+vdds_droop are the project's own (signoff/korro.toml). signoff/pending was
+empty then. Rows added since, not in that run: vsupply_temp, open in
+signoff/pending (9.64 % at fs, 0 C: supply bench, signoff sim), terr_supply
+(-0.28 to +0.80 C at tt, -0.04 to +1.15 C at fs: tempco bench, nominal,
+signoff sim) and their stretch rows. The same run caught the four planted faults: nleak_svt (f27_tt 40.4
 Hz), footer_short (vsupply up to 28.6 %), live_cfg (6 logic failures) and,
 in korro_core's run, y_via (LVS).
 
@@ -150,7 +153,7 @@ measured) ends the run with an error: never a number.
 |---|---|---|
 | ring | one counted steady period in N_leak | f_hz; hi_ns, lo_ns (OUT's high and low time, R3) |
 | supply | one counted period at each of 1.5, 1.65, 1.8 and 1.95 V, each bound from the supply before | fchange_pct ((largest - smallest) / f at 1.8 V) |
-| tempco (tempco.py) | 0 to 70 C in 10 C steps, one counted period each; trim at 20 and 60 C through the product code; at tt, nominal: 20 and 60 C again at half the step bound (S5) | error_c at each temperature; guard_20c_pct, guard_60c_pct (fails over 0.3%) |
+| tempco (tempco.py) | 0 to 70 C in 10 C steps, one counted period each; trim at 20 and 60 C through the product code; at tt, nominal: 20 and 60 C again at half the step bound (S5); nominal, every corner: every temperature again at 1.5 and 1.95 V in the same process, read through the 1.8 V trim | error_c at each temperature; guard_20c_pct, guard_60c_pct (fails over 0.3%); error_supply_c at each temperature and supply (nominal), error_150_0c and so on |
 | model (model.py) | in one ngspice process at the corner's own supply: 0, 5, 27, 35, 65 and 70 C, then 35 C at a second supply (0.15 V up, or down at 1.95 V), one counted period each; ln F = a_T/T + b_T + c_T/T^2 exactly through 5, 35 and 65 C (the Chebyshev nodes of 0 to 70 C), s_V from the two supplies; then the model (model/korro_osc.va, `make model`) with that fit at 0, 27 and 70 C, one counted period of its OUT each; the fit also in model_params.json | err_pct at 0, 27 and 70 C (model less core, % of core); a_t_k, b_t, c_t_k2, s_v_per_v; f_0c_core_hz, f_0c_model_hz and so on at each temperature |
 | ripple | two counted periods without and with 50 mVpp, 10 MHz on VDD from the clean run's OUT fall | fshift_pct; out_edges (OUT rises a ring period); max_step_ns (largest step under ripple; fails over 10 ns, S6) |
 | startup | OUT rises 1 to 5 from EN; rise 4 to 5 is the steady period | periods (EN to the first full-swing period within 10% of steady) |

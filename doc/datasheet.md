@@ -128,7 +128,13 @@ controller's benches and routed flow); out_high, out_low, vdds_* (the
 project's own: OUT's high and low time against the synchroniser, the
 header's filter, DC drop and droop).
 
-Every row is met. The last to be met, vdds_droop (the project's own 50 mV
+Every row of that run is met. Rows added since, not in that run (the
+project's own): vsupply_temp (at most 8 % from 1.5 to 1.95 V at 0 and 70
+C) is open, 9.64 % at fs, 0 C (supply bench, signoff sim; signoff/pending);
+terr_supply (error after the 1.8 V trim at 1.5, 1.8 and 1.95 V, within
+±2.0 C) reads -0.28 to +0.80 C at tt and -0.04 to +1.15 C at fs (tempco
+bench, nominal, signoff sim); their stretch rows (3 %, ±1.0 C) gate
+nothing. The last to be met, vdds_droop (the project's own 50 mV
 budget for VDDS's peak to peak over a period at 1.95 V), took twelve MIM
 units and a switch twice as wide: the droop is the five leak nodes' joint
 recharge over C_VDDS plus the stage-1 crowbar's sag over R_on (Korro
