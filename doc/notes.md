@@ -1286,3 +1286,139 @@ eight, so about a quarter over CPU time):
 161 run-minutes in all (134 in the run of d49edc3 on a machine with
 nothing beside CI). `make demo` on commit e9bfacc: code 606 against 606.52
 (-0.52 LSB), read back as 69.92 C, 3.2 minutes.
+
+## One control script for the counted period
+
+The counted period (the waits for VDDS settled, OUT high, OUT low, then
+rise, fall, rise; the time-out of N predicted periods; the second pass at
+1/1000 of the measured period when the bound was more than 10% over it; the
+edge check of one OUT rise and one fall of each leak node Y1 to Y5) was
+written out in ring.sp, supply.sp, current.sp, ripple.sp, startup.sp and
+edges.sp, and generated again by tempco.py's counted_run() for tempco.py and
+model.py. It is now one file of control lines, benches/counted.ctl, and each
+of those decks holds only its inputs, set as strings before the line
+`.include $ROOT/benches/counted.ctl` inside its .control section (tempco.py
+and model.py write the absolute path into the decks they write).
+
+How the file is run:
+
+- `.include` inside .control is read in place when ngspice reads the deck,
+  also indented inside a foreach (ngspice 45 by hand, a 1 kohm deck). signoff
+  reads the line too: the run.sp of a ring run holds the file's lines in
+  place, with $ROOT replaced and its comments left out.
+- `source FILE` and a script called by its name were tried first, and both
+  are wrong here. Without a title line and .control, ngspice reads the lines
+  as a netlist: "if" is a current source ("Error in line if, Not enough
+  parameters"). With them, ngspice loads the file as a new circuit and
+  makes it the current one (`setcirc` listed "* sub script" as current), so
+  the deck's own vectors were gone afterwards ("vector a is not available").
+- `set` lowers the case of a string ("5 C, 1.8 V" became "5 c, 1.8 v");
+  `setcs` keeps it. The error prefix cerr is set with setcs.
+- The script checks that its twelve inputs are set ($?NAME) and quits with
+  a message if one is not. The first run of the model bench's korro_osc
+  deck stopped there, since that deck had no vhalfs (it has no leak nodes);
+  the deck now sets it.
+
+Inputs: cerr (the start of each error message), tpws, tmxs, ntos, vsets,
+vhalfs, and the ways the decks differ: csettle and csnode (the first wait:
+v(xdut.vdds) rising over vsets, v(en) for the model; none for startup, which
+counts OUT's rises from enable), cskip (whole OUT periods waited for before
+the counted ones: 1, or 3 for startup's rises 1 to 3), cper (counted
+periods: 1, or 2 for ripple), cpasses (2, or 1 for ripple's run with
+ripple, which keeps the clean run's bound) and cleak (0 for the model:
+only OUT is checked). Outputs: ra, fa, rb, tper = (rb - ra) / cper, and
+tws, the stop before ra (ripple's start). What stays in a deck is its own
+work: the law's prediction, the supply and temperature loops, startup's
+search for the first steady period, ripple's ripple and largest step, the
+edges bench's measures.
+
+Changed beside the figures: startup measures ra and rb as the first rises
+after its waits' stops in place of OUT's 4th and 5th rise counted from 0
+(the same crossings); ripple's last rise is rb (was rc) and it no longer
+prints out_edges before it quits on a failed edge check; a second pass also
+ends the loop when it misses the bound again, where the old code destroyed
+the plot it had just measured; the messages read "the counted periods from
+... hold ...". The model bench's check of each run's temperature and supply
+(now tempco.checks, shared) sets its flag only when the good condition
+evaluates true; it was written "if bad then fail", which passes silently
+when the expression cannot be evaluated.
+
+Each bench once at tt (signoff sim -j 1 ... --corner tt, extracted, each
+with its own --out), before on commit 30dbece (a clean worktree of it), after
+on commit d96f9b1. CPU seconds are user + system of the signoff sim command;
+five or six ran at a time on the 8 cores. Every printed figure of every run
+is the same string before and after (run.log and command.log compared line
+by line); the after runs print fa more in ripple and startup.
+
+| Bench | Runs | CPU before (s) | CPU after (s) | Figures (before = after) |
+|---|---|---|---|---|
+| ring | tt: 27 C; 0 C; 70 C 1.5 V | 59.5 | 56.5 | f_hz 1099.66, 154.302, 13021; hi_ns/lo_ns at 70 C 1.5 V 29956.6/46840.5 |
+| supply | tt, 27 C (four supplies) | 69.2 | 70.2 | fchange_pct 2.5516 (f_150 1125.4, f_180 1099.7, f_195 1127.8 Hz) |
+| current | tt, 27 C | 23.3 | 21.9 | idd_ua 0.310994 |
+| edges | tt, 27 C (1.5 and 1.95 V) | 38.5 | 37.9 | all 46 printed values, e.g. f_150 1125.41, f_195 1127.76, leak1_us_150 151.296, fast_us_150 0.1897 |
+| startup | tt: 0 and 70 C, 1.5 and 1.95 V | 117.9 | 109.7 | periods 0.000288234, 3.62727e-08, 0.898199, 0.842976 |
+| ripple | tt, 70 C | 303.1 | 300.8 | fshift_pct 0.00379052, max_step_ns 2.82887, out_edges 1 |
+| tempco | tt, nominal (--samples 0) | 177.9 | 178.8 | error_c -0.0283 to 0.0137; guard_20c_pct -0.0085, guard_60c_pct -0.0047 |
+| tempco | fs, nominal (--samples 0) | 128.1 | 126.9 | error_c -0.0384 to 0.0785 (f_0c_hz 46.0277) |
+| model | tt | 123.6 | 123.2 | err_pct -0.017, 0.0139, 0.0303 |
+
+## tempco at 1.5 and 1.95 V: error after the 1.8 V trim (terr_supply)
+
+The rows terr_supply (within ±2.0 C at every corner) and
+terr_supply_stretch (±1.0 C) judge tempco.error_supply_c: the error from 0
+to 70 C at 1.5, 1.8 and 1.95 V of a part trimmed once, at 1.8 V, 20 and 60
+C. tempco.py's nominal run (no mismatch), after the 1.8 V temperatures and
+the guard, runs every temperature again at 1.5 V and then at 1.95 V in the
+same ngspice process: `alterparam vsup` and `reset` once a supply (as the
+supply bench), then `option temp` at each temperature, since reset returns
+to the header's .temp; each run checks its temperature (a B source on
+temper) and supply and quits otherwise. Each period is bound from the 1.8 V
+period at that temperature (5% under it), with a time-out of 4 of them. The
+frequencies are read through the 1.8 V trim by the product code
+(korro.fit.trim_from_points, errors_with_law; tests/test_fit.py). A mismatch
+sample stays at 1.8 V and prints no error_supply_c; the rows take no samples.
+A supply point missing from the nominal run fails the bench (exit 1, "no
+frequency at [...]").
+
+The new rows vsupply_temp (at most 8% from 1.5 to 1.95 V at 0 and 70 C)
+and vsupply_temp_stretch (3%, at 0, 27 and 70 C) judge the supply bench at
+0 and 70 C. supply at fs, 0 C (signoff sim, extracted): fchange_pct 9.640 %
+(f_150 50.4796, f_180 46.0413, f_195 46.5457 Hz): vsupply_temp fails there
+(signoff/pending). The ring runs 9.6% fast at 1.5 V at fs and 0 C.
+
+Runs on commit 373593e, which adds the rows (signoff sim -j 1, extracted,
+nominal, --samples 0; before: d96f9b1):
+
+| Run | CPU before (s) | CPU after (s) | 1.8 V figures | error_supply_c |
+|---|---|---|---|---|
+| tempco tt | 178.8 | 427.8 | unchanged: every tempco_f_, guard and bound line of tempco.log the same | -0.2812 to 0.8048 (23 values) |
+| tempco fs | 126.9 | 348.1 | unchanged | -0.0384 to 1.149 (terr_supply_stretch missed, 2 outside ±1.0) |
+| model tt | 123.2 | 125.3 | err_pct -0.017, 0.0139, 0.0303 (unchanged) | |
+
+error_150_Tc and error_195_Tc at 0, 10, ... 70 C (1.8 V: error_c above):
+
+| Corner, supply | 0 | 10 | 20 | 30 | 40 | 50 | 60 | 70 |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.5 V | 0.5613 | 0.4996 | 0.4216 | 0.3266 | 0.2125 | 0.0763 | -0.0861 | -0.2812 |
+| tt, 1.95 V | 0.1375 | 0.2268 | 0.3205 | 0.4182 | 0.5186 | 0.6193 | 0.7164 | 0.8048 |
+| fs, 1.5 V | 1.1490 | 1.0531 | 0.9542 | 0.8564 | 0.7633 | 0.6794 | 0.6091 | 0.5565 |
+| fs, 1.95 V | 0.2071 | 0.2313 | 0.2689 | 0.3239 | 0.3996 | 0.5005 | 0.6316 | 0.7982 |
+
+Against the supply bench, same corner and temperature: tt, 30 C
+(`supply --corner tt --at temp=30`): f_150 1366.24 and f_195 1374.37 Hz
+against tempco's 1366.26 and 1374.37; fs, 0 C: 50.4796 and 46.5457 Hz
+against 50.4872 and 46.5436 (0.015% and 0.005%; the step bounds differ:
+the supply bench bounds each supply from the one before it). The ring
+bench at tt, 70 C, 1.5 V reads 13021 Hz, tempco 13021.4. Every supply point
+took one pass.
+
+The nominal tempco run now costs about 2.4 to 2.7 times as much (it
+simulates three supplies); a mismatch sample costs what it did.
+
+What signoff does with the samples: `signoff sim ... tempco --corner tt
+--samples 2` (commit 373593e, 719 s CPU for the nominal run and two
+samples) judged terr_supply and terr_supply_stretch on the nominal run
+alone ("23 values from -0.2812 to 0.8048", as with --samples 0) and
+terr_mismatch on the two samples ("sample 1; 14 values"); the samples'
+command.log holds no error_supply_c, and no row reported a missing value.
+A row without samples is judged on the nominal runs only.
