@@ -1355,7 +1355,7 @@ by line); the after runs print fa more in ripple and startup.
 | ring | tt: 27 C; 0 C; 70 C 1.5 V | 59.5 | 56.5 | f_hz 1099.66, 154.302, 13021; hi_ns/lo_ns at 70 C 1.5 V 29956.6/46840.5 |
 | supply | tt, 27 C (four supplies) | 69.2 | 70.2 | fchange_pct 2.5516 (f_150 1125.4, f_180 1099.7, f_195 1127.8 Hz) |
 | current | tt, 27 C | 23.3 | 21.9 | idd_ua 0.310994 |
-| edges | tt, 27 C (1.5 and 1.95 V) | 38.5 | 37.9 | all 46 printed values, e.g. f_150 1125.41, f_195 1127.76, leak1_us_150 151.296, fast_us_150 0.1897 |
+| edges | tt, 27 C (1.5 and 1.95 V) | 38.5 | 37.9 | all 52 echoed values, e.g. f_150 1125.41, f_195 1127.76, leak1_us_150 151.296, fast_us_150 0.1897 |
 | startup | tt: 0 and 70 C, 1.5 and 1.95 V | 117.9 | 109.7 | periods 0.000288234, 3.62727e-08, 0.898199, 0.842976 |
 | ripple | tt, 70 C | 303.1 | 300.8 | fshift_pct 0.00379052, max_step_ns 2.82887, out_edges 1 |
 | tempco | tt, nominal (--samples 0) | 177.9 | 178.8 | error_c -0.0283 to 0.0137; guard_20c_pct -0.0085, guard_60c_pct -0.0047 |
