@@ -1541,6 +1541,19 @@ is the difference).
   edited in: 700 Hz). Cause: the Y wiring is a fixed part of C_Y, so the
   narrower stack loses more current than capacitance. Not kept.
 
+- Attempt 4: keep the small swing and lessen the trip's tilt over
+  temperature instead: lvt pair at L = 0.5, input NMOS at L = 0.2, head
+  L = 4, the NAND's branch a copy (DC swing 0.81 V at 1.8 V, tt, 27 C; DC
+  ratio 1.27 to 1.31 at 0 C, 1.07 to 1.23 at 70 C). Run on the extracted
+  netlist with those stage-1 devices edited in (the cell and the NAND alike;
+  for attempt 3 the edited netlist and the drawn one agreed, 700.0 and 700.05
+  Hz), supply bench, 1.5 to 1.95 V: fs 0 C 3.86%, tt 0 C 3.17%, ss 0 C 2.45%,
+  sf 0 C 3.57%, ff 0 C 3.18% (each U-shaped, least at 1.65 or 1.8 V), but
+  fs 70 C 7.61%, ss 70 C 6.05%, ff 70 C 7.27%, tt 70 C 9.54%, sf 70 C
+  10.85% (rising with supply); ring at tt, 27 C 1010.8 Hz. The tilt moved
+  the worst case from cold to hot and f27_tt kept 1% of margin (the NAND's
+  copied head alone costs about 5%: its edge was the short one). Not kept.
+
 DC sweeps of stage 1 alone over about 120 variants (pair Vt and L, NMOS L,
 head L and type, footer L and type; five corners at 0, 27 and 70 C) show
 the trade: a trip ratio within 0.05 of 1.29 at every corner and
