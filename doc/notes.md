@@ -1544,7 +1544,7 @@ is the difference).
 - Attempt 4: keep the small swing and lessen the trip's tilt over
   temperature instead: lvt pair at L = 0.5, input NMOS at L = 0.2, head
   L = 4, the NAND's branch a copy (DC swing 0.81 V at 1.8 V, tt, 27 C; DC
-  ratio 1.27 to 1.31 at 0 C, 1.07 to 1.23 at 70 C). Run on the extracted
+  ratio 1.20 to 1.31 at 0 C, 1.07 to 1.23 at 70 C). Run on the extracted
   netlist with those stage-1 devices edited in (the cell and the NAND alike;
   for attempt 3 the edited netlist and the drawn one agreed, 700.0 and 700.05
   Hz), supply bench, 1.5 to 1.95 V: fs 0 C 3.86%, tt 0 C 3.17%, ss 0 C 2.45%,
