@@ -7,23 +7,32 @@
 * Junctions (R6): outer strip ad = 0.29 W, pd = W + 0.58; shared strip
 * ad = 0.145 W, pd = 0.29; series gap ad = 0.105 W, pd = 0.21.
 
-* ---- Stage 1, A -> X: stacked inverter with a long footer (R8) ----------
+* ---- Stage 1, A -> X: stacked inverter with a footer (R8) ---------------
 * Its trip for a falling A sets the timed swing S = VDDS - trip. S is the
-* lvt pair's VSG plus the head's drop, both growing with VDDS, so S grows
-* nearly in proportion to VDDS and cancels the leak stack's DIBL (I ~ Y^0.9):
-* supply bench, 27 C, every corner ("vsupply: the trip's slope against the
-* stack's shape"). Head and footer also bound the crowbar while A ramps (R8).
-* Head: gate VSS, L = 8 sets the head drop's share of S (L = 2 to 12 tried).
-xmph  ph VSS VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
-* Pair: minimum lvt (L = 0.35, the kit's least): a small swing (R1), four
-* small gates on the previous cell's Y.
+* lvt pair's VSG plus the head's drop; it grows nearly in proportion to
+* VDDS, which cancels the leak stack's DIBL (I ~ Y^0.9), and it must do so
+* alike at 0 and 70 C: the trip's supply ratio S(1.95 V)/S(1.5 V) sets each
+* edge's supply change (edges bench; Korro design notes, "The ring's supply
+* balance over temperature"). The NAND's Y5 branch is a copy of this stage.
+* Head: gate VSS, L = 1. Short: a long head's drop grows with supply more at
+* 0 C than at 70 C (the former stage, head L = 8 over a footer L = 19: the
+* trip's ratio 1.35 at 0 C, 1.17 at 70 C, tt; stage-1 DC runs).
+xmph  ph VSS VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
+* Pair: minimum lvt (L = 0.35, the kit's least): a small swing (R1), small
+* gates on the previous cell's Y.
 xmp1a p1 A ph   VDDS sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0441 as=0.0441 pd=0.21 ps=0.21
 xmp1b X  A p1   VDDS sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
-xmn1a X  A n1   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
-xmn1b n1 A n2   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.0441 pd=0.21 ps=0.21
-* Footer: gate VDDS, L = 19, about 2 uA at VGS = 1.8 V; the kit's ss models
-* fail to start at L >= 19.9 ("Kit: nfet_01v8 at L = 20").
-xmnf  n2 VDDS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.0441 as=0.1218 pd=0.21 ps=1.0
+* Input NMOS L = 0.5: the trip's ratio alike at fs and sf (stage-1 DC runs:
+* 0.03 to 0.04 apart; at L = 0.15, 0.10 to 0.16).
+xmn1a X  A n1   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
+xmn1b n1 A n2   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.0441 as=0.0441 pd=0.21 ps=0.21
+* Footer: gate VDDS, L = 6. It lets about 1.9 uA through at the trip (tt,
+* 27 C, 1.8 V, DC), so the lvt pair runs in strong inversion, where its VSG
+* grows with supply alike over temperature: the trip's ratio moves 0.05 to
+* 0.07 from 0 to 70 C at every corner, against 0.10 to 0.25 for the former
+* stage (stage-1 DC runs). The price is the crowbar (R8): about twice the
+* supply current, and a header sized for its sag (korro_header).
+xmnf  n2 VDDS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.0441 as=0.1218 pd=0.21 ps=1.0
 
 * ---- Stage 2, X -> Y: pull-up ------------------------------------------
 * P-leak section next to VDDS (not on Y): two cut-off lvt PMOS, gates tied

@@ -3,7 +3,8 @@ Korro design review: findings and the runs that cover them
 
 One round of review of the plan, before design work, found R1 to R10; a
 second reading of the plan found cases 1 and 2; a review of the first cut as
-built found S1 to S6. The plan was fixed accordingly. This table keeps each finding, its failing
+built found S1 to S6; a third round, on the extracted core beyond the
+specification's points, found T1 to T3. The plan was fixed accordingly. This table keeps each finding, its failing
 case, the fix and the test or run of this project that covers it. A finding
 whose run does not exist yet says so, and its part stands in signoff/pending.
 
@@ -165,12 +166,13 @@ whose run does not exist yet says so, and its part stands in signoff/pending.
      - The NAND's Y5 branch head is L = 2, the cell's L = 8, against its
        comment.
      - medium
-     - Kept at L = 2, with the reason beside the device: the ring's
-       supply balance was set with it; at L = 8 vsupply at fs went from
-       7.1 to 8.6% (over the 8% row). The layout draws the NAND's head
-       apart from the cell's stage 1, and LVS matches it.
+     - First kept at L = 2 (the ring's supply balance at 27 C was set with
+       it; at L = 8 vsupply at fs went from 7.1 to 8.6%). With stage 1
+       redesigned for the supply over temperature (T1) the branch is an
+       exact copy of the cell's stage 1, drawn by the cell's stage-1 code.
      - Supply bench at tt, sf and fs with each head (design notes, "The
-       NAND's head").
+       NAND's head"); LVS of korro_core (the branch and the cell's stage
+       1 from one drawing function); supply bench at every corner (T1).
    * - S4
      - CI time: tempco took 250 of 339 CPU-min (a coarse pass and six
        periods at each of eight temperatures); extraction about doubles it.
@@ -205,3 +207,37 @@ whose run does not exist yet says so, and its part stands in signoff/pending.
      - The ripple bench prints its largest step while the ripple is on
        and fails over 10 ns.
      - benches/ripple.sp (max_step_ns).
+   * - T1
+     - The ring's supply balance holds at 27 C only: supply bench,
+       extracted, 9.64% at fs, 0 C and 8.00% at sf, 70 C (own row
+       vsupply_temp, 8%); the supply alone moves the reading by up to
+       1.15 C after the 1.8 V trim.
+     - high
+     - The stage-1 trip's supply ratio moved with temperature (its swing
+       grew 35 to 39% from 1.5 to 1.95 V at 0 C, 4 to 20% at 70 C; the
+       edges bench and stage-1 DC runs). Stage 1 now runs its lvt pair in
+       strong inversion (footer L 19 to 6, head L 8 to 1, input NMOS L
+       0.15 to 0.5), the NAND's Y5 branch is its copy (S3), and the
+       header's switch and C_VDDS are 1.5 times larger for the doubled
+       crowbar's sag. Five attempts are in the design notes, "The ring's
+       supply balance over temperature".
+     - Supply bench at 0, 27 and 70 C at every corner, extracted (rows
+       vsupply, vsupply_temp, vsupply_temp_stretch); tempco at 1.5, 1.8
+       and 1.95 V through the 1.8 V trim (rows terr_supply,
+       terr_supply_stretch); benches/edges.sp (no row).
+   * - T2
+     - The counted period's edge check was copied in five decks and
+       generated again by tempco.py.
+     - medium
+     - One control script, benches/counted.ctl, included by the ring,
+       supply, current, ripple, startup and edges decks and by the decks
+       that tempco.py and model.py write.
+     - Each bench at tt before and after (commits 30dbece and d96f9b1):
+       the same figures, to the printed digit (design notes, "One control
+       script for the counted period").
+   * - T3
+     - The trim needs two temperatures.
+     - opportunity
+     - A one-point trim with b_T fixed, in the on-chip conversion: not
+       built yet (it comes with the converter).
+     - None yet; listed in signoff/pending (one_point_trim).

@@ -1,4 +1,4 @@
-Korro MIM bench: C_VDDS of the header's twelve MIM capacitors at the corner's passive set
+Korro MIM bench: C_VDDS of the header's eighteen MIM capacitors at the corner's passive set
 vs a 0 dc 0 ac 1
 xc1 a 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc2 a 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -12,6 +12,12 @@ xc9 a 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc10 a 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc11 a 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc12 a 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc13 a 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc14 a 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc15 a 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc16 a 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc17 a 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc18 a 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .control
 set num_threads=1
 ac lin 1 1meg 1meg

@@ -1556,14 +1556,28 @@ is the difference).
 
 DC sweeps of stage 1 alone over about 120 variants (pair Vt and L, NMOS L,
 head L and type, footer L and type; five corners at 0, 27 and 70 C) show
-the trade: a trip ratio within 0.05 of 1.29 at every corner and
-temperature comes only with a swing of 0.95 V or more at 1.8 V (tt, 27 C;
-least 0.969 V), and every variant with a swing of 0.82 V or less has a
-ratio that falls by 0.08 or more from 0 to 70 C at one corner or more (the
-present cell: 0.17 at tt, 0.25 at fs). The sweeps are not committed: each
-point is one DC sweep of the cell's stage 1 copied into a scratch deck. The locked f27_tt (extracted 1126 Hz, 12%
-over its limit) cannot pay for the larger swing with this stack and
-wiring. vsupply_temp stays in signoff/pending with the present design's
-figure (fs, 0 C, 9.64%); the cell and the layout are unchanged. What would
-reach it: less wiring on each Y (a third of C_Y when extracted) to pay
-for the larger swing, then attempt 2's stage 1.
+the trade at the footer of L = 19: a trip ratio within 0.05 of 1.29 at every
+corner and temperature comes only with a swing of 0.95 V or more at 1.8 V
+(tt, 27 C; least 0.969 V), and every variant with a swing of 0.82 V or less
+has a ratio that falls by 0.08 or more from 0 to 70 C at one corner or more
+(the present cell: 0.17 at tt, 0.25 at fs). A shorter footer breaks the
+trade: with more current at the trip the lvt pair runs in strong inversion
+at the same small swing. The sweeps are not committed: each point is one DC
+sweep of the cell's stage 1 copied into a scratch deck.
+
+- Attempt 5 (kept): footer L = 6, head L = 1, input NMOS L = 0.5, the lvt
+  pair as before (W 0.42, L 0.35), the NAND's branch a copy. DC: swing 0.73
+  V at 1.8 V, tt, 27 C; the trip's ratio moves 0.05 to 0.07 from 0 to 70 C
+  at every corner; about 1.9 uA through the footer at the trip (0.78 uA
+  before). On the extracted netlist with those devices edited in, supply
+  bench, 1.5 to 1.95 V: 0 C: tt 2.33%, ss 2.10%, ff 5.94%, sf 1.82%, fs
+  5.08%; 27 C: tt 2.48%, ss 2.82%, ff 4.83%, sf 3.15%, fs 3.87%; 70 C: tt
+  3.89%, ss 3.44%, ff 2.89%, sf 5.53%, fs 2.98%. Ring at tt, 27 C 1105.7 Hz;
+  idd 0.62 uA (0.31 before); start-up at fs, 0 C 0.89 and 0.86 periods. But
+  the header bench at ff, 1.95 V drooped VDDS by 63.7 mV (0 C) and 58.3 mV
+  (70 C) against the 50 mV of vdds_droop: the crowbar's sag over R_on
+  doubled with it. The header's switch W 0.84 to 1.26 and C_VDDS 12 to 18
+  MIM units (the same R_on x C, so the same filter): 44.3 and 40.6 mV, drop
+  8.4 and 12.0 mV, VDDS/VDD at 10 MHz -22.8 and -23.6 dB (edited netlist
+  again). Drawn and extracted: see the CI run's figures below and "Layout of
+  korro_core".
