@@ -211,9 +211,17 @@ Y_EN, Y_VDD, Y_NLEAK, Y_PLEAK = 30.2, 31.2, 28.2, 29.2
 
 # N-leak section: xmnl1 fingers W1, xmnl2 fingers W2 (cells/korro_cell.spice);
 # the block above the leak stack is lifted by DY over the 7 and 12 um first cut
-W1, W2 = 11.2, 19.2
+W1, W2 = 8.4, 19.2
 DY = W1 - 7 + W2 - 12 + 1.0
 LIFT, LIFT_B = 22.1, 22.9     # lift from here up: cells, dummies, row; NAND, header, squarer
+
+# Stage 1 of the cell (xmph, xmp1a, xmp1b, xmn1a, xmn1b, xmnf), which the NAND's
+# Y5 branch copies (xnh, xnp1, xnp2, xnn1, xnn2, xnnf): both drawn by stage1()
+HEAD_L = 4                    # head, standard-Vt PMOS
+P_L, P_VT = 0.35, (None, 'lvt')   # PMOS pair: the one next to X, the one next to the head
+P_GAP = 0.5                   # between the pair: lvtn 0.18 around one gate, 0.18 from the other
+N_L = 0.3                     # NMOS pair, standard-Vt
+FOOT_L = 10                   # footer, standard-Vt NMOS
 
 
 def well_top(c, x0, x1):
@@ -279,6 +287,48 @@ def leak_block(c, x, y):
     return s2, s1, ys
 
 
+def stage1(c, xa, xo, foot=FOOT_L, en=False):
+    """Stage 1 as two vertical strips at x = 1.95: the NMOS strip (footer, then
+    EN's series gate if en, then the input pair) from y = 1.0, the PMOS strip
+    (the pair, then the head) from 23.3, the output li between them out to the
+    line at xo; the input line at xa. Not lifted: the PMOS stand in a VDDS
+    n-well column down from the band, so the input line (a leak node) ends
+    low whatever the stack's height. Returns both strips; EN's pad is
+    sn.pad[1]['n']."""
+    c.lift, lift = None, c.lift
+    c.box('nwell', 0, NW0, 4.3, NW0 + DY)
+    tap(c, 0.25, 27.0, 0.85, 27.41, 'n')                          # LU.3
+    mcon(c, 0.55, 27.205)
+    vw(c, 'm1', 0.5, 27.05, 33.6 + DY, 0.32)
+    x1 = 1.95
+    seq = [('c',), ('g', foot, None, 'n', foot - 0.3), ('u', 0.3)]
+    if en:
+        seq += [('g', 0.15, None, 'n'), ('u', 0.3)]
+    sn = strip(c, x1, 1.0, 'n', 0.42, seq + [('g', N_L, None, 'S'), ('u', 0.3),
+                                             ('g', N_L, None, 'S'), ('c',)], vert=True)
+    sp = strip(c, x1, 23.3, 'p', 0.42, [('c',), ('g', P_L, P_VT[0], 'S'), ('u', P_GAP),
+                                         ('g', P_L, P_VT[1], 'S'), ('u', 0.5),
+                                         ('g', HEAD_L, None, 's', 0.4), ('c',)], vert=True)
+    vw(c, 'li', 2.155, 0.32, sn.sd[0].top, 0.17)               # footer source to tap
+    x, y = mid(sn.pad[0]['n'])                                  # footer gate: VDDS
+    mcon(c, x, y)
+    vw(c, 'm1', x, y, 33.6 + DY, 0.32)
+    vw(c, 'm1', xa, RISE - 0.16, mid(sp.bar['S'])[1], 0.14)    # input
+    for b in (sn.bar['S'], sp.bar['S']):                        # input gates
+        y = mid(b)[1]
+        hw(c, 'li', y, xa - 0.085, b.right, 0.17)
+        mcon(c, xa, y)
+    x, y = mid(sp.pad[-1]['s'])                                 # head gate: VSS
+    hw(c, 'li', y, 1.115, x, 0.17)
+    mcon(c, 1.2, y)
+    vw(c, 'li', 2.155, sn.sd[1].bottom, sp.sd[0].top, 0.17)    # output
+    hw(c, 'li', 22.3, 2.07, xo + 0.085, 0.17)
+    mcon(c, xo, 22.3)
+    vw(c, 'li', 2.155, sp.sd[1].bottom, 34.04 + DY, 0.17)      # head source: VDDS
+    c.lift = lift
+    return sn, sp
+
+
 def korro_cell(ly):
     c = Cell(ly, 'korro_cell', LIFT)
     risers(c, XR.values(), SHIELD)
@@ -301,37 +351,7 @@ def korro_cell(ly):
     vw(c, 'm1', XR['Y'], RISE - 0.16, 23.8, 0.14)
 
     # ---- stage 1: vertical strips, footer below, head above -----------------
-    # not lifted: its PMOS in a VDDS n-well column down from the band, so the
-    # input line A (a leak node) ends 9.5 um lower
-    c.lift, lift = None, c.lift
-    c.box('nwell', 0, NW0, 4.3, NW0 + DY)
-    tap(c, 0.25, 27.0, 0.85, 27.41, 'n')                          # LU.3
-    mcon(c, 0.55, 27.205)
-    vw(c, 'm1', 0.5, 27.05, 33.6 + DY, 0.32)
-    vw(c, 'm1', XR['A'], RISE - 0.16, 24.3, 0.14)
-    x1 = 1.95
-    sn = strip(c, x1, 1.0, 'n', 0.42, [('c',), ('g', 19, None, 'n', 18.7), ('u', 0.3),
-                                        ('g', 0.15, None, 'S'), ('u', 0.3), ('g', 0.15, None, 'S'),
-                                        ('c',)], vert=True)
-    sp = strip(c, x1, 23.3, 'p', 0.42, [('c',), ('g', 0.35, 'lvt', 'S'), ('u', 0.3),
-                                         ('g', 0.35, 'lvt', 'S'), ('u', 0.5),
-                                         ('g', 8, None, 's', 0.4), ('c',)], vert=True)
-    vw(c, 'li', 2.155, 0.32, sn.sd[0].top, 0.17)               # footer source to tap
-    x, y = mid(sn.pad[0]['n'])                                  # footer gate: VDDS
-    mcon(c, x, y)
-    vw(c, 'm1', x, y, 33.6 + DY, 0.32)
-    for b in (sn.bar['S'], sp.bar['S']):                        # A gates
-        y = mid(b)[1]
-        hw(c, 'li', y, XR['A'] - 0.085, b.right, 0.17)
-        mcon(c, XR['A'], y)
-    x, y = mid(sp.pad[2]['s'])                                  # head gate: VSS
-    hw(c, 'li', y, 1.115, x, 0.17)
-    mcon(c, 1.2, y)
-    vw(c, 'li', 2.155, sn.sd[1].bottom, sp.sd[0].top, 0.17)    # X
-    hw(c, 'li', 22.3, 2.07, XR['X'] + 0.085, 0.17)
-    mcon(c, XR['X'], 22.3)
-    vw(c, 'li', 2.155, sp.sd[1].bottom, 34.04 + DY, 0.17)      # head source: VDDS
-    c.lift = lift
+    stage1(c, XR['A'], XR['X'])
 
     # ---- stage 2, N side: xmnt, xmnb; xmn2; keeper ---------------------------
     x2 = 5.0
@@ -472,35 +492,14 @@ def nand_block(ly):
     vw(c, 'm1', WN - 0.15, SHEET[1], 22.8)
     tap(c, 1.5, 0.2, 2.8, 0.61, 'p')
     mcon(c, 2.155, 0.405)
-    vw(c, 'm1', XN['y5'], RISE - 0.16, 24.3, 0.14)
     vw(c, 'm1', XN['a1'], RISE - 0.16, 25.0)
-    # the Y5 branch copies stage 1 of the cell; EN in series (N) and parallel (P)
-    sn = strip(c, 1.95, 1.0, 'n', 0.42, [('c',), ('g', 19, None, 'n', 18.7), ('u', 0.3),
-                                          ('g', 0.15, None, 'n'), ('u', 0.3), ('g', 0.15, None, 'S'),
-                                          ('u', 0.3), ('g', 0.15, None, 'S'), ('c',)], vert=True)
-    sp = strip(c, 1.95, 23.3, 'p', 0.42, [('c',), ('g', 0.35, 'lvt', 'S'), ('u', 0.3),
-                                           ('g', 0.35, 'lvt', 'S'), ('u', 0.5),
-                                           ('g', 2, None, 's', 0.4), ('c',)], vert=True)
-    vw(c, 'li', 2.155, 0.32, sn.sd[0].top, 0.17)
-    x, y = mid(sn.pad[0]['n'])                                  # footer gate: VDDS
-    mcon(c, x, y)
-    vw(c, 'm1', x, y, 33.6, 0.32)
+    # the Y5 branch: stage 1 of the cell, with EN in series (N) and parallel (P)
+    sn, sp = stage1(c, XN['y5'], XN['a1'], en=True)
     x, y = mid(sn.pad[1]['n'])                                  # EN, series
     hw(c, 'li', y, x, 3.985, 0.17)
     mcon(c, 3.9, y)
     vw(c, 'm1', 3.9, y, Y_EN)
     via1(c, 3.9, Y_EN)
-    for b in (sn.bar['S'], sp.bar['S']):                        # Y5 gates
-        y = mid(b)[1]
-        hw(c, 'li', y, XN['y5'] - 0.085, b.right, 0.17)
-        mcon(c, XN['y5'], y)
-    x, y = mid(sp.pad[2]['s'])                                  # head gate: VSS
-    hw(c, 'li', y, 1.115, x, 0.17)
-    mcon(c, 1.2, y)
-    vw(c, 'li', 2.155, sn.sd[1].bottom, sp.sd[0].top, 0.17)    # a1
-    hw(c, 'li', 22.6, 2.07, XN['a1'] + 0.085, 0.17)
-    mcon(c, XN['a1'], 22.6)
-    vw(c, 'li', 2.155, sp.sd[1].bottom, 34.04, 0.17)
     pe = strip(c, 4.9, 24.6, 'p', 0.42, [('c',), ('g', 0.15, None, 'n'), ('c',)])
     y = mid(pe.sd[0])[1]                                        # EN, parallel
     hw(c, 'li', y, XN['a1'] - 0.085, pe.sd[0].right, 0.17)
