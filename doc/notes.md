@@ -846,6 +846,48 @@ Failures met while drawing, with cause and fix:
 - LVS: the dummies' leak node (drain strap of the top device) was not tied:
   a floating net of lvt devices. Fix: that strap to the dummy's VSS line.
 
+### Stage 1 resized; the NAND's Y5 branch drawn by the cell's code
+
+Commit eebf0ee, figures from `signoff run signoff/korro_core.toml` on its
+tree (SIGNOFF PASS; spec 102 s on one thread).
+
+- What moved: stage 1 of the cell with its head at L = 4 (was 8), the PMOS
+  next to X standard-Vt (the one next to the head stays lvt), the input NMOS
+  at L = 0.3 (was 0.15) and the footer at L = 10 (was 19): its NMOS strip is
+  11.9 um long in place of 20.6 um, the PMOS strip 6.4 um in place of
+  10.2 um. Between the two PMOS gates 0.5 um of diffusion (was 0.3): the
+  lvtn over the lvt gate reaches 0.18 um past it and must stay 0.18 um from
+  the standard gate (lvtn.4b, lvtn.3a). One function, stage1(), draws the
+  cell's stage 1 and the NAND's Y5 branch, with the head L, the pair's L and
+  Vt types, the gap and the footer L as constants at the top of
+  layout/korro_core.py; the NAND adds EN's series gate in its NMOS strip
+  (between footer and pair) and xnpe in the band. So the NAND's branch is
+  no longer lifted (its head was drawn apart, at L = 2, in the band): its
+  PMOS stand in an n-well column down from the band with their own n-tap,
+  as the cell's, and y5's metal-1 line ends at the PMOS pair's gates, 12 um
+  shorter. xmnl1's fingers 8.4 um (were 11.2): DY 12.4 to 9.6 um, everything
+  above the stack 2.8 um lower.
+- DRC: zero errors in KLayout's and Magic's decks, at the first build. LVS:
+  match, 140 devices and 6 ports. No DRC or LVS failure was met.
+- Size: 191 x 120 um, korro_core.area_um2 = 22920 (23455 before). Wiring
+  1923 fF in all (1939 before); on y1 to y5 15.5, 13.1, 18.6, 18.1, 13.5 fF
+  (y5 was 15.1 fF: the shorter line).
+- Row f_min (ring bench, Magic's netlist): tt 705.4 Hz, ss_cold 19.11 Hz,
+  ff_hot 38.6 kHz (1100 Hz, 29.8 Hz and 66.4 kHz before). f27_tt (1000 to
+  3000 Hz) is not met on this sizing. Supply bench on the merged netlist
+  (`signoff sim signoff/korro.toml supply`, 27 C): tt 1.76 % (700.05,
+  701.75, 705.38, 712.48 Hz at 1.5, 1.65, 1.8, 1.95 V), ff_hot 2.70 %.
+- Planted fault footer_short (footer 1.0 um in place of 10 um; only the
+  cell's call of stage1() takes it, the NAND's keeps 10 um): DRC clean and
+  LVS match on the patched copy, but the supply bench there gives 5.1 % at
+  tt, 7.9 % at fs, 2.6 % at sf, 5.0 % at ss_cold and 9.6 % at ff_hot
+  (about 70 to 85 s each). Only ff_hot exceeds vsupply's 8 %, by 1.6
+  points; with the footer at 0.15 um (a copy, not kept) tt gives 6.0 %. The
+  footer's length no longer moves the supply change at tt past the limit:
+  the fault is weak, and left open. nleak_svt: the ring at tt, 27 C, 18.5 Hz
+  (merged netlist; 705.4 Hz without it), DRC clean, LVS match. y_via:
+  caught by LVS.
+
 ## Extraction for simulation: fingers merged (design review S4)
 
 The first CI run on the drawn core (.ci/run on a clean clone of commit
