@@ -16,7 +16,7 @@ xhrn enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * fast wave set the droop (54 mV, extracted, ff 0 C 1.95 V, a run that
 * split VDDS by block; Korro design notes, "Droop: the crowbar's sag and the
 * fast wave").
-xhsw VDDS enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
+xhsw VDDS enb VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.6 ad=0.3654 as=0.3654 pd=1.84 ps=1.84
 
 * Clamp: holds VDDS at VSS while EN is low (enb high).
 xhcl VDDS enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
@@ -40,5 +40,11 @@ xhc9 VDDS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xhc10 VDDS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xhc11 VDDS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xhc12 VDDS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xhc13 VDDS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xhc14 VDDS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xhc15 VDDS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xhc16 VDDS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xhc17 VDDS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xhc18 VDDS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .ends korro_header

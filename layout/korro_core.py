@@ -211,17 +211,17 @@ Y_EN, Y_VDD, Y_NLEAK, Y_PLEAK = 30.2, 31.2, 28.2, 29.2
 
 # N-leak section: xmnl1 fingers W1, xmnl2 fingers W2 (cells/korro_cell.spice);
 # the block above the leak stack is lifted by DY over the 7 and 12 um first cut
-W1, W2 = 8.4, 19.2
+W1, W2 = 11.2, 19.2
 DY = W1 - 7 + W2 - 12 + 1.0
 LIFT, LIFT_B = 22.1, 22.9     # lift from here up: cells, dummies, row; NAND, header, squarer
 
 # Stage 1 of the cell (xmph, xmp1a, xmp1b, xmn1a, xmn1b, xmnf), which the NAND's
 # Y5 branch copies (xnh, xnp1, xnp2, xnn1, xnn2, xnnf): both drawn by stage1()
-HEAD_L = 4                    # head, standard-Vt PMOS
-P_L, P_VT = 0.35, (None, 'lvt')   # PMOS pair: the one next to X, the one next to the head
-P_GAP = 0.5                   # between the pair: lvtn 0.18 around one gate, 0.18 from the other
-N_L = 0.3                     # NMOS pair, standard-Vt
-FOOT_L = 10                   # footer, standard-Vt NMOS
+HEAD_L = 1                    # head, standard-Vt PMOS
+P_L, P_VT = 0.35, ('lvt', 'lvt')  # PMOS pair: the one next to X, the one next to the head
+P_GAP = 0.3                   # between the pair (one lvtn over both gates)
+N_L = 0.5                     # NMOS pair, standard-Vt
+FOOT_L = 6                    # footer, standard-Vt NMOS
 
 
 def well_top(c, x0, x1):
@@ -565,9 +565,9 @@ def header_block(ly):
     ptap_bus(c, 0.6, WH - 0.6, 12.8, WH - 0.15)
     c.box('nwell', 0.3, 15.5, WH - 0.5, 19.6)                   # VDD well
     t = tap(c, 0.9, 18.8, WH - 1.1, 19.21, 'n')
-    # restore EN -> enb (hvt PMOS, L = 1) and switch/clamp enb -> VDDS (PMOS 0.84 / 0.6)
+    # restore EN -> enb (hvt PMOS, L = 1) and switch/clamp enb -> VDDS (PMOS 1.26 / 0.6)
     na, pa, ia = cmos(c, 1.3, 13.6, 16.2, lp=1.0, vtp='hvt', py=14.45)
-    nb, pb, ib = cmos(c, 3.6, 13.6, 16.2, lp=0.6, wp=0.84, py=14.45)
+    nb, pb, ib = cmos(c, 3.6, 13.6, 16.2, lp=0.6, wp=1.26, py=14.45)
     for n in (na, nb):
         vw(c, 'li', mid(n.sd[0])[0], 12.9, n.sd[0].top, 0.17)
     for p in (pa, pb):                                          # VDD sources
@@ -734,11 +734,11 @@ def dummy_block(ly):
     return c.finish()
 
 
-# ---- C_VDDS: six 30 x 30 um MIM units beside the row ----------------------------
+# ---- C_VDDS: eighteen 30 x 30 um MIM units below the row ----------------------------
 MIM_Y = -43.4                  # capm bottom edge; the row's channel ends at -11.1
 
 
-def mim_bank(c, x0, n=6, rows=2, w=30.0, gap=2.0):
+def mim_bank(c, x0, n=6, rows=3, w=30.0, gap=2.0):
     """rows of n capm units on one metal-3 VSS plate (it reaches up to VSS
     track 0), each under its own metal-4 VDDS plate with via3s, the plates
     joined along each row and up each column."""
