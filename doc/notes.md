@@ -888,6 +888,49 @@ tree (SIGNOFF PASS; spec 102 s on one thread).
   (merged netlist; 705.4 Hz without it), DRC clean, LVS match. y_via:
   caught by LVS.
 
+### The final sizes drawn; C_VDDS of eighteen units
+
+Commit 4dae1bd, figures from `signoff run signoff/korro_core.toml` on its
+tree (SIGNOFF PASS; spec 95 s on one thread) unless said.
+
+- What moved: stage1()'s constants (the cell's stage 1 and the NAND's Y5
+  branch alike): head L = 1 (was 4), both PMOS of the pair lvt again with
+  0.3 um of diffusion between them (one lvtn now covers both gates, so the
+  0.5 um gap that lvtn.4b needed is gone), the input NMOS at L = 0.5 (was
+  0.3), the footer at L = 6 (was 10); the NMOS strip 8.3 um long, the PMOS
+  strip 3.2 um. The NAND keeps its EN devices as they were. xmnl1's
+  fingers 11.2 um again (8 x 11.2): DY 9.6 to 12.4 um, everything above the
+  stack 2.8 um higher, as before the previous change. Header switch xhsw
+  1.26 um wide (was 0.84), L = 0.6, in the same VDD well. C_VDDS: eighteen
+  30 x 30 um MIM units, three rows of six (was two): a row of six spans the
+  row's width, so the third row goes below the others, on the same metal-3
+  VSS plate facing the row; the VDDS plates still go up to the rail only
+  over the left dummy, with no ring signal under them.
+- DRC: zero errors in KLayout's and Magic's decks, at the first build. LVS:
+  match, 146 devices and 6 ports (140 before, and six more MIM units). No
+  DRC or LVS failure was met.
+- Size: 191 x 154.8 um, korro_core.area_um2 = 29567 (22920 before; the
+  third MIM row). Wiring 2436 fF in all (1923 before). On y1 to y5 15.7,
+  13.3, 18.9, 18.3, 13.8 fF (mean 16.0; 15.5, 13.1, 18.6, 18.1, 13.5
+  before): every capacitor on each net in the configuration's pex netlist,
+  added up.
+- Row f_min (ring bench, Magic's netlist): tt 1105.4 Hz, ss_cold 26.90 Hz,
+  ff_hot 70.66 kHz (705.4 Hz, 19.11 Hz and 38.6 kHz before). On the merged
+  netlist (`make extract`, then `signoff sim signoff/korro.toml ring
+  --corner tt`): f27_tt met, 1105.4 Hz at 27 C; f0_range 153.7 Hz at 0 C;
+  13.3 kHz at 70 C, 1.5 V. `signoff sim signoff/korro.toml header --corner
+  ff_hot --at temp=0` (1.95 V): droop 44.1 mV (vdds_droop, at most 50 mV),
+  drop 8.4 mV, -22.9 dB at 10 MHz: all three rows met.
+- Planted faults, each on a copy of 4dae1bd with the patch (make layout
+  extract, then `signoff run signoff/korro_core.toml`: DRC clean and LVS
+  match, 146 devices, on both): footer_short, now the cell's footer 0.6 um
+  in place of 6 um (only the cell's call of stage1() takes it; the NAND's
+  keeps 6 um): supply bench at tt 10.6 % (992.38, 946.17, 915.03, 895.15 Hz
+  at 1.5, 1.65, 1.8, 1.95 V), over vsupply's 8 %, where the previous
+  sizing's 1.0 um fault gave 5.1 % at tt. nleak_svt: ring at tt 36.6 Hz at
+  27 C and 3.30 Hz at 0 C (f27_tt and f0_range missed); korro_core's ring
+  row there 36.6 Hz, 2.28 Hz and 1915 Hz. y_via: caught by LVS.
+
 ## Extraction for simulation: fingers merged (design review S4)
 
 The first CI run on the drawn core (.ci/run on a clean clone of commit
