@@ -11,7 +11,7 @@ code fits a_T and b_T from the two trim counts and converts codes to degrees.
 
 ```
  VDD ──► korro_header ──VDDS──► korro_ring (5 × korro_cell + enable NAND) ──TAP = X3──► korro_squarer ──OUT──► korro_ctrl (SystemVerilog)
- EN ───►  (PMOS switch + 21.8 pF  NLEAK, PLEAK ──► decoder ─► NBYP, PBYPB            (starved Schmitt,        4 MHz reference, 20-bit count
+ EN ───►  (PMOS switch + 32.7 pF  NLEAK, PLEAK ──► decoder ─► NBYP, PBYPB            (starved Schmitt,        4 MHz reference, 20-bit count
            MIM low-pass, clamp)                                                       VDD isolation NOR)       of two ring periods, trim registers
                     └──────────────────────── korro_core (cells/korro_core.spice) ─────────────────────┘
 ```
@@ -23,8 +23,13 @@ device six times wider, whose foot is tied to VSS in N_leak. The stack is
 bypassed by a switch in the P_leak and Standard configurations. A keeper
 ends each timed edge once the next stage has tripped. The stack's current
 grows nearly in proportion to its drain voltage at every corner, so a
-starved first stage makes the timed swing grow nearly in proportion to the
-supply, and the leak time holds from 1.5 to 1.95 V (Korro design notes, "vsupply: the trip's slope against the stack's shape").
+first stage whose trip makes the timed swing grow nearly in proportion to
+the supply holds the leak time from 1.5 to 1.95 V. It must do so at every
+temperature: the first stage's lvt pair runs in strong inversion at its
+trip (a short footer and head), where the swing's growth with supply hardly
+moves from 0 to 70 C (Korro design notes, "vsupply: the trip's slope
+against the stack's shape" and "The ring's supply balance over
+temperature").
 
 ## Blocks, ports and modes
 
@@ -32,7 +37,7 @@ supply, and the leak time holds from 1.5 to 1.95 V (Korro design notes, "vsupply
 |---|---|---|
 | korro_cell (cells/korro_cell.spice) | A X Y K NBYP NTIE PBYPB VDDS VSS | Non-inverting two-stage cell. X: stage-1 output (the tap, and the previous cell's K). Y: leak node. K: the next stage's X, the keeper's gate. |
 | korro_ring (cells/korro_ring.spice) | EN NLEAK PLEAK TAP VDDS VSS Y1 Y2 Y3 Y4 Y5 | Five cells and a stacked NAND2 (EN, Y5): eleven inversions. TAP = X3, high for about three leak times and low for two. Y1 to Y5, the leak nodes, are ports only so that korro_core names them (y1 to y5) alike on the schematic and the extracted netlist, where the benches probe them; nothing outside the ring connects to them. |
-| korro_header (cells/korro_header.spice) | EN VDD VDDS VSS | EN restored on VDD; PMOS switch (W 0.84 / L 0.6) VDD to VDDS with 21.8 pF of MIM: a low-pass filter; clamp holds VDDS at VSS while EN is low. |
+| korro_header (cells/korro_header.spice) | EN VDD VDDS VSS | EN restored on VDD; PMOS switch (W 1.26 / L 0.6) VDD to VDDS with 32.7 pF of MIM (eighteen units): a low-pass filter; clamp holds VDDS at VSS while EN is low. |
 | korro_squarer (cells/korro_squarer.spice) | IN OUT EN VDD VDDS VSS | Starved Schmitt trigger on VDDS, inverter, NOR on VDD holding OUT low while EN is low. OUT = not TAP. |
 | korro_core (cells/korro_core.spice) | VDD VSS EN NLEAK PLEAK OUT | Header, ring and squarer: the drawn block. |
 | korro_ctrl (rtl/korro_ctrl.sv) | clk rst_n start cfg[1:0] ring trim_we trim_sel trim_d[19:0] -> en nleak pleak busy done err count[19:0] trim20[19:0] trim60[19:0] | The counting controller, 4 MHz reference domain. |
@@ -155,6 +160,7 @@ measured) ends the run with an error: never a number.
 | supply | one counted period at each of 1.5, 1.65, 1.8 and 1.95 V, each bound from the supply before | fchange_pct ((largest - smallest) / f at 1.8 V) |
 | tempco (tempco.py) | 0 to 70 C in 10 C steps, one counted period each; trim at 20 and 60 C through the product code; at tt, nominal: 20 and 60 C again at half the step bound (S5); nominal, every corner: every temperature again at 1.5 and 1.95 V in the same process, read through the 1.8 V trim | error_c at each temperature; guard_20c_pct, guard_60c_pct (fails over 0.3%); error_supply_c at each temperature and supply (nominal), error_150_0c and so on |
 | model (model.py) | in one ngspice process at the corner's own supply: 0, 5, 27, 35, 65 and 70 C, then 35 C at a second supply (0.15 V up, or down at 1.95 V), one counted period each; ln F = a_T/T + b_T + c_T/T^2 exactly through 5, 35 and 65 C (the Chebyshev nodes of 0 to 70 C), s_V from the two supplies; then the model (model/korro_osc.va, `make model`) with that fit at 0, 27 and 70 C, one counted period of its OUT each; the fit also in model_params.json | err_pct at 0, 27 and 70 C (model less core, % of core); a_t_k, b_t, c_t_k2, s_v_per_v; f_0c_core_hz, f_0c_model_hz and so on at each temperature |
+| edges (no row) | one counted period at 1.5 and at 1.95 V, split: each leak edge (X_k through VDD/2 to X_(k+1) through 0.2 V), its creep (X_(k+1) from 0.2 V to VDD/2, the keeper's snap), the fast wave; Y at each edge's start and at the next stage's trip; VDDS over the period | leak1_us_150 ... leak5_us_195, creep*, ystart*, ytrip*, fast_us_*, vdds_mean_v_*, vdds_min_v_* |
 | ripple | two counted periods without and with 50 mVpp, 10 MHz on VDD from the clean run's OUT fall | fshift_pct; out_edges (OUT rises a ring period); max_step_ns (largest step under ripple; fails over 10 ns, S6) |
 | startup | OUT rises 1 to 5 from EN; rise 4 to 5 is the steady period | periods (EN to the first full-swing period within 10% of steady) |
 | current | one whole steady period | idd_ua (mean VDD current) |
