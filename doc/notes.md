@@ -1515,7 +1515,10 @@ the run that shows it; how the sizes were reached is kept here.
 - Stage 1 head: L = 2 to 12 were run with the tie and the keeper in place
   (the table in "vsupply: the trip's slope against the stack's shape"); L = 8
   with the 1 um, L = 0.25 lvt keeper was chosen (attempt 6 there). The
-  footer's L = 19 is the longest that starts at ss.
+  footer's L = 19 is the longest that starts at ss. That stage held the
+  supply at 27 C only; it was replaced by head L = 1, input NMOS L = 0.5
+  and footer L = 6 ("The ring's supply balance over temperature", attempt
+  5).
 - Keeper: a minimum standard-Vt K device let the next X creep from 0.2 to
   0.5 V for up to a third of the leak time at fs, longer at higher supply
   (ring runs, fs: 13% slower from 1.5 to 1.95 V); lvt at 1 um cut that creep
