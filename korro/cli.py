@@ -14,7 +14,7 @@ import argparse
 import sys
 
 from .fit import FitError, code_to_degrees, trim_from_codes
-from .readout import TYPICAL_TRIM, LogError, find_run_log, read_system_log
+from .readout import TYPICAL_TRIM, TYPICAL_TRIM_RUN, LogError, find_run_log, read_system_log
 from .waveform import WaveformError, frequency, read_wrdata
 
 
@@ -56,7 +56,7 @@ def main(argv=None):
             print(f"code: {code}")
             print(f"reference count of the two periods: {ref:.2f} ({code - ref:+.2f} LSB)")
             print(f"temperature read back: {t_c:.2f} C (typical trim: a_T = {TYPICAL_TRIM[0]} K, "
-                  f"b_T = {TYPICAL_TRIM[1]}; tempco bench, tt, CI run of commit 1f0a4f3)")
+                  f"b_T = {TYPICAL_TRIM[1]}; {TYPICAL_TRIM_RUN})")
     except (WaveformError, FitError, LogError) as err:
         print(f"korro: error: {err}", file=sys.stderr)
         return 1

@@ -12,9 +12,10 @@ import re
 from pathlib import Path
 
 # The typical corner's trim, typed in here only: tempco bench, tt, 1.8 V,
-# CI run of commit 1f0a4f3, two-point trim at 20 and 60 C through
-# 686.997 Hz and 7873.21 Hz.
-TYPICAL_TRIM = (-5954.73, 26.8452)          # (a_T in K, b_T)
+# CI run of commit c85d7ae (its trim_a_t_k and trim_b_t), two-point trim at
+# 20 and 60 C through 686.478 Hz and 7963.25 Hz.
+TYPICAL_TRIM = (-5984.3403, 26.945493)      # (a_T in K, b_T)
+TYPICAL_TRIM_RUN = "tempco bench, tt, CI run of commit c85d7ae"
 
 # The controller's code range is stated once, in its source: CMIN (a count
 # below it is flagged as a short period) and CMAX (the saturation value,

@@ -26,8 +26,8 @@ def test_good_log(tmp_path, capsys):
 
 def test_typical_trim_reads_its_own_points():
     # the trim's own frequencies read back as 20 and 60 C
-    assert freq_to_degrees(686.997, *TYPICAL_TRIM) == pytest.approx(20.0, abs=0.01)
-    assert freq_to_degrees(7873.21, *TYPICAL_TRIM) == pytest.approx(60.0, abs=0.01)
+    assert freq_to_degrees(686.478, *TYPICAL_TRIM) == pytest.approx(20.0, abs=0.01)
+    assert freq_to_degrees(7963.25, *TYPICAL_TRIM) == pytest.approx(60.0, abs=0.01)
 
 
 @pytest.mark.parametrize("text, says", [

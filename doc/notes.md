@@ -1669,3 +1669,64 @@ sweep of the cell's stage 1 copied into a scratch deck.
   8.4 and 12.0 mV, VDDS/VDD at 10 MHz -22.8 and -23.6 dB (edited netlist
   again). Drawn and extracted: see the CI run's figures below and "Layout of
   korro_core".
+
+### The kept design in CI: the clean-clone CI run of c85d7ae
+
+.ci/run on a clean clone of commit c85d7ae with an empty HOME, 05:13 to
+05:51 UTC (38.0 minutes on 8 cores, exit 0): `signoff run
+signoff/korro.toml` SIGNOFF PASS (spec 24 of 24 items, 1878 s; faults 3 of
+3, 291 s), `signoff run signoff/korro_core.toml` SIGNOFF PASS (DRC clean,
+LVS 146 devices and 6 ports, 2436 fF of wiring, 29567 um2). Supply bench,
+extracted, change from 1.5 to 1.95 V ((largest - smallest) / f at 1.8 V),
+against the run of commit 30dbece's figures for the former stage (the
+check run of a6311ff, the same cells):
+
+| corner | 0 C before / after | 27 C before / after | 70 C before / after |
+|---|---|---|---|
+| tt | 4.80 / 2.25% | 2.55 / 2.54% | 6.06 / 3.97% |
+| ss_cold | 5.69 / 2.16% | 4.27 / 2.88% | 2.97 / 3.52% |
+| ff_hot | 6.56 / 5.80% | 4.09 / 4.70% | 4.37 / 2.77% |
+| sf | 1.61 / 1.87% | 3.56 / 3.22% | 8.00 / 5.65% |
+| fs | 9.64 / 4.96% | 6.69 / 3.74% | 4.71 / 2.77% |
+
+terr_supply (error through the 1.8 V trim at 1.5, 1.8 and 1.95 V): -0.64 to
++0.76 C (worst ff at 1.95 V, 0 C; -0.93 to +1.15 C before). The locked rows,
+after against before (CI run of 54928dd): f27_tt 1105.4 Hz (1099.7);
+f0_range at least 26.9 Hz (29.8); vsupply 2.54 to 4.70% (2.55 to 6.69%);
+terr -0.098 to +0.053 C (-0.154 to +0.079); terr_mismatch -0.027 to +0.010
+C; ripple at most 0.058% (0.073%); startup at most 0.97 periods (0.90);
+code_70c +0.08 to +0.45 LSB; idd 0.618 uA (0.311: the doubled crowbar);
+model_fit -0.117 to +0.123%. Own rows: vdds_droop 30.9 to 44.1 mV (34.0 to
+46.9), vdds_drop at most 12.1 mV, vdds_filter at worst -22.9 dB, out_high
+and out_low at least 4.8 and 9.1 us. Planted faults: nleak_svt f27_tt 36.6
+Hz; footer_short (0.6 um in place of 6 um) vsupply 6.5 to 17.0%, over 8% at
+four corners; live_cfg 6 logic failures; y_via by LVS.
+
+Seconds from each run's deck to its log, summed over a bench's runs at a
+corner (single-threaded runs, eight at a time, nothing else on the
+machine):
+
+| Bench (runs a corner) | tt | ss_cold | ff_hot | sf | fs |
+|---|---|---|---|---|---|
+| tempco (1; tt: nominal with the guard and 30 samples) | 4899 (31 runs) | 429 | 404 | 432 | 392 |
+| system (1) | 295 | 976 | 136 | 191 | 604 |
+| ripple (1) | 268 | 865 | 105 | 160 | 503 |
+| supply (3: 0, 27 and 70 C) | 206 | 237 | 234 | 259 | 212 |
+| startup (4) | 110 | 158 | 203 | 221 | 119 |
+| header (2) | 135 | 142 | 151 | 159 | 155 |
+| model (1) | 138 | 143 | 147 | 153 | 136 |
+| ring (tt 3, others 2) | 59 | 53 | 75 | 75 | 44 |
+| current (1) | 21 | | | | |
+| logic (no corner) | 281 | | | | |
+| flow (2 threads; no corner) | 120 | | | | |
+
+246.8 run-minutes in all (161 in the run of 54928dd, with the crossings
+beside it). What grew: tempco's nominal run at every corner now reads 1.5
+and 1.95 V too (about 270 s more a corner), the supply bench runs at 0 and
+70 C as well (ten runs), and every run took longer on this machine than in
+the run of 54928dd: the logic bench, which simulates no cell, took 281 s
+against 140 s there, and a tempco sample about 145 s against about 100 s.
+On one quiet core the ring bench at tt (three runs) took 54.2 CPU s with
+this design against 49.6 s with the former one (commit 26b5ad9's
+extraction): the design itself costs about 9% more a period. The whole
+run missed its 30-minute aim by 8 minutes.
