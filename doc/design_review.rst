@@ -192,7 +192,10 @@ whose run does not exist yet says so, and its part stands in signoff/pending.
        around the model, the flow and four planted faults: 22.2 minutes,
        134 run-minutes (clean-clone CI run of d49edc3, design notes,
        "Korro complete"); with the doubled header, 25.9 minutes (CI run of
-       54928dd, the crossings running beside it).
+       54928dd, the crossings running beside it); with the rows over
+       supply and temperature and the new stage 1, 38.0 minutes and 246.8
+       run-minutes (CI run of c85d7ae: over the 30-minute aim; design
+       notes, "The kept design in CI").
    * - S5
      - Figures depend on the solver settings with no guard.
      - medium
@@ -224,7 +227,10 @@ whose run does not exist yet says so, and its part stands in signoff/pending.
      - Supply bench at 0, 27 and 70 C at every corner, extracted (rows
        vsupply, vsupply_temp, vsupply_temp_stretch); tempco at 1.5, 1.8
        and 1.95 V through the 1.8 V trim (rows terr_supply,
-       terr_supply_stretch); benches/edges.sp (no row).
+       terr_supply_stretch); benches/edges.sp (no row). CI run of
+       c85d7ae: 1.87 to 5.80% at 0 and 70 C, 2.54 to 4.70% at 27 C;
+       -0.64 to +0.76 C over supply and temperature; the 3% stretch row
+       missed at ff, fs and sf.
    * - T2
      - The counted period's edge check was copied in five decks and
        generated again by tempco.py.
