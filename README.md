@@ -127,10 +127,11 @@ The schematic's figures before drawing (CI run of commit acf8696): f27_tt
 the schematic converted once to code 5731 against a reference count of
 5730.9 (+0.08 LSB; the 27 C demo, now `make demo27`, on commit acf8696, 48
 minutes on one core). On the extracted core at tt, 70 C and 1.8 V, `make
-demo` converted to code 606 against a reference count of 606.52 (-0.52 LSB),
-which the product code reads back as 69.92 C with the typical corner's trim
-(`make demo` on commit e9bfacc, 3.2 minutes on one core; the design notes,
-"Demo").
+demo` converted to code 596 against a reference count of 595.68 (+0.32 LSB),
+which the product code reads back as 69.97 C with the typical corner's trim
+(`make demo` on commit e04361d, read back with the trim typed in at commit
+36a1ca1, about 5 minutes beside other runs; the
+design notes, "Demo").
 
 The whole circuit converting once, with the core on transistors and the
 controller in d_cosim:

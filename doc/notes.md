@@ -1282,6 +1282,12 @@ found no log, since signoff names the run folder after the row's conditions
 (tt_temp_70.0_vdd_1.8); `korro system` now takes the --out folder and reads
 the one run.log under it (a second or none is an error).
 
+With the new stage 1 (commit e04361d, the same cells as the CI run of
+c85d7ae; the read-back with the typical trim from that run's tempco, typed in
+at commit 36a1ca1): code 596 against a reference count of 595.68 (+0.32
+LSB), read back as 69.97 C; about 5 minutes elapsed beside four crossing
+runs.
+
 ## Korro complete: the clean-clone CI run of d49edc3
 
 .ci/run on a clean clone of commit d49edc3 with an empty HOME, 23:40 to
