@@ -442,6 +442,23 @@ vdds_filter, vdds_drop and vdds_droop (header bench at 0 and 70 C, 1.95 V:
 20 us) has no row: the startup row, at every corner, holds the whole
 oscillation's start.
 
+### Repeated with the new stage 1 and the larger header
+
+`make crossings JOBS=4` on the schematic of commit 36a1ca1 (the cells of
+the CI run of c85d7ae: footer L 6, head L 1, input NMOS L 0.5, the NAND's
+copy; eighteen MIM units, switch W 1.26): 57 runs, none failed, 1109 CPU s
+(the runs' own). Against the rows and budgets: f at 0 C at least 36.52 Hz
+(ss 0 C 1.5 V; 8 Hz); OUT's shortest high and low 3.32 and 6.56 us (ff 70 C
+1.5 V; 500 ns); VDDS settled within 4.22 us (sf 0 C 1.5 V; 20 us), mean drop
+at most 10.99 mV (ff 70 C 1.5 V; 30 mV); droop 17.9 to 39.6 mV at every
+crossing (ff 0 C 1.95 V, cap low: 39.6 mV; 50 mV), the header's filter at
+that crossing -22.4 dB (-20 dB); start-up 0.91 periods (ff 70 C 1.5 V, cap
+high); C_VDDS 32.72 pF typical, 36.72 pF high, 28.94 pF low; squarer
+hysteresis 575 to 971 mV as before. The cell bench (one cell after a 20 us
+wait, so its middle node starts like cell 1's in the ring) falls with
+supply by 2 to 14% from 1.5 to 1.95 V; the ring's own supply figures are
+the supply bench's, above.
+
 ## gmin guard (R5)
 
 `make gmin-guard` (benches/guards/gmin.toml: ring bench, fs, 0 C, 1.8 V,
