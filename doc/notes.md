@@ -455,9 +455,9 @@ crossing (ff 0 C 1.95 V, cap low: 39.6 mV; 50 mV), the header's filter at
 that crossing -22.4 dB (-20 dB); start-up 0.91 periods (ff 70 C 1.5 V, cap
 high); C_VDDS 32.72 pF typical, 36.72 pF high, 28.94 pF low; squarer
 hysteresis 575 to 971 mV as before. The cell bench (one cell after a 20 us
-wait, so its middle node starts like cell 1's in the ring) falls with
-supply by 2 to 14% from 1.5 to 1.95 V; the ring's own supply figures are
-the supply bench's, above.
+wait, so its middle node starts like cell 1's in the ring) changes its leak
+time by -13.7% (fs 0 C) to +6.6% (ff 0 C) from 1.5 to 1.95 V; the ring's
+own supply figures are the supply bench's, above.
 
 ## gmin guard (R5)
 
