@@ -1267,7 +1267,7 @@ Failures met:
   0 V. Cause: in the operating point phi = F / g_ph (about 1e16 cycles),
   since g_ph holds the phase at 0 only while EN is low. Fix in the bench: EN
   is low at t = 0, as the controller holds it in every bench (the model
-  itself is another helper's file).
+  file is left as it is).
 - `option temp` in .control with `alterparam` and `reset` moves the model's
   $temperature and the deck's timeline together: checked by F from OUT
   against the law at each temperature (within 1e-5).
