@@ -77,6 +77,8 @@ run's values by doc/plots.py, the same as in doc/datasheet.md. The locked
 limits are in signoff/korro.limits.toml; the rows out_high to
 terr_supply_stretch are the project's own (signoff/korro.toml).
 signoff/pending holds no row (only one_point_trim, a part not built yet).
+A second clean-clone CI of commit 191100d (documents since) took 34.1
+minutes, with identical values.
 The same run caught the four planted faults: nleak_svt (f27_tt 36.6 Hz),
 footer_short (vsupply 6.5 to 17.0 %, over 8 % at four corners), live_cfg
 (6 logic failures) and, in korro_core's run, y_via (LVS).

@@ -1752,4 +1752,8 @@ against 140 s there, and a tempco sample about 145 s against about 100 s.
 On one quiet core the ring bench at tt (three runs) took 54.2 CPU s with
 this design against 49.6 s with the former one (commit 26b5ad9's
 extraction): the design itself costs about 9% more a period. The whole
-run missed its 30-minute aim by 8 minutes.
+run missed its 30-minute aim by 8 minutes. A second .ci/run on a clean
+clone of commit 191100d (the same cells and benches; documents, notes and
+the typed-in typical trim changed), 06:04 to 06:38 UTC: 34.1 minutes, exit
+0, SIGNOFF PASS on both configurations (spec 1666 s, faults 276 s), 219.0
+run-minutes, and a values.csv identical to the run of c85d7ae's.
