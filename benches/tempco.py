@@ -44,7 +44,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from korro.fit import errors_after_trim, errors_with_law, trim_from_points  # noqa: E402
+from korro.fit import errors_with_law, trim_from_points  # noqa: E402
 
 TEMPS_C = [0, 10, 20, 30, 40, 50, 60, 70]
 GUARD_C = [20, 60]
@@ -254,14 +254,14 @@ def main():
     temps = sorted(freqs)
     for t in temps:
         print("f_%dc_hz = %.6g" % (t, freqs[t]))
-    errors = errors_after_trim(temps, [freqs[t] for t in temps])
+    # the trim at the run's own supply (20 and 60 C); every supply is read
+    # through it, as a part is trimmed once
+    a_t, b_t = trim_from_points(temps, [freqs[t] for t in temps])
+    errors = errors_with_law(temps, [freqs[t] for t in temps], a_t, b_t)
     for t, e in zip(temps, errors):
         print("error_c = %.4f" % e)
         print("error_%dc = %.4f" % (t, e))
     if supplies:
-        # every supply read through the trim at the run's own supply (20 and 60
-        # C), as a part is trimmed once
-        a_t, b_t = trim_from_points(temps, [freqs[t] for t in temps])
         print("trim_a_t_k = %.8g" % a_t)
         print("trim_b_t = %.8g" % b_t)
         for t, e in zip(temps, errors):
