@@ -1756,4 +1756,8 @@ run missed its 30-minute aim by 8 minutes. A second .ci/run on a clean
 clone of commit 191100d (the same cells and benches; documents, notes and
 the typed-in typical trim changed), 06:04 to 06:38 UTC: 34.1 minutes, exit
 0, SIGNOFF PASS on both configurations (spec 1666 s, faults 276 s), 219.0
-run-minutes, and a values.csv identical to the run of c85d7ae's.
+run-minutes, and a values.csv identical to the run of c85d7ae's. A third,
+on commit f19cc20 (tempco fits its trim once; the same printed figures),
+06:43 to 07:17 UTC: 34.2 minutes, exit 0, SIGNOFF PASS on both (spec 1659
+s, faults 282 s; its clone had no shared lock beside it, so the lock check
+read N/A), values.csv identical again.
