@@ -2271,20 +2271,60 @@ stack. The same deck gives the thermal noise of the two devices at 10 Hz as
 0.78 times sqrt(2qI) at 27 C, the kit's floor that design review U3 names:
 the bench's sources do not use .noise.
 
-At ff_hot, 70 C (1.95 V) the run took 1619 CPU s and stopped on the bench's
-own replica check: -6.74 % against 5 % at most (signoff sim on commit
-9716f52). The replica's 0 V source reads the source side's displacement
-current (its capacitance times dV(nm)/dt) with the channel current, and nm
-moves faster with the fast corner's edges. A twin of the replica with both
-channel ends at V(nm) (no channel current, the same displacement), whose
-current is taken off, brought the check to +0.03 % at tt, 27 C in the
-helper's trial. It adds ten devices to a run that is already long, and its
-figures were not through CI when the issue closed: not merged. ff_hot stays
-out of CI (make noise-ff), in signoff/pending.
+How the bench came to be, and what was left unfinished. A helper wrote the
+bench's first cut (commit 9716f52, the bench on main but for the LEF's port
+stubs) and went on in its own branch, which did not land: the helper was
+stopped before its branch was taken over, so nothing of it after 9716f52 is
+on main. What it ran there, read from its run folders and its branch's notes
+(its figures were not rerun here, except where a run is named above):
 
-Cost: 10,100, 13,400 and 21,500 time points a period at 0, 27 and 70 C. Every hold of the sources is a
-breakpoint where the solver restarts, and trtol 7 in place of the project's
-1 reads the noise 5 % low (above, "The noise bench's run time").
+- ff_hot, 70 C, 1.95 V with the first cut: 1617 CPU s, then the bench's
+  replica check stopped it, -6.74 % against 5 % at most, so no figure. The
+  replica's 0 V source reads the source side's displacement current (its
+  capacitance times dV(nm)/dt, nm charging some 30 mV at each edge's start)
+  with the channel current, and that is a larger share of a fast corner's
+  edge. The same check reads -3.2 to -3.7 % at tt (sigma 1.6 to 1.9 % low).
+- A twin of each replica with both channel ends at V(nm) (no channel
+  current, the same displacement), its current taken off: the check read
+  +0.003 to +0.03 %, and ff_hot, 70 C gave sigma_T 0.0119 K (sigma_count
+  0.0638 of 113.25 counts, 563 ppm; quantization 0.076 K; 2005 CPU s on a
+  machine shared with a CI run). But tt, 70 C with the twin stopped twice on
+  a time step of 1e-19 s (at 4.38 ms, then at 1.77 ms with the sources'
+  square root smoothed through zero; 1629 and 642 CPU s lost). The likely
+  cause is a loop: each source now reads C dV(nm)/dt, which the integrator
+  turns into a gain of C over the step, and the source moves nm. The helper
+  took the twin out again and widened the replica check to 10 %; neither
+  change is on main, where the check stays at 5 % and ff_hot fails it.
+  Open (signoff/pending, resolution_ff_hot): take the displacement off
+  outside the loop, for example the twin's current through a low-pass, or a
+  replica whose nm is a held copy.
+- Same seed, per window: the 30 counts of the run at four times the density
+  against those of the nominal run (helper's runs at tt, 27 C, commit
+  9716f52) correlate 0.993 with a slope of 1.95 (2 expected), and the twin's
+  run against the nominal one 0.985, slope 0.95. A run with the same seed is
+  a paired sample: a change of the solver or the sources shows window by
+  window, not only in sigma.
+- Failures met in the helper's runs: counted.ctl's `delete all` also deletes
+  a deck's `save` list (a device current saved around it read one constant
+  value), so pass 2 is a plain transient of the bench's own; the replica
+  check over the whole first window read -6.1 %, because while the keeper
+  holds Y1 at VSS the top device carries a small reverse current out of nm
+  that moves no edge, so the check covers Y1 over VDD/2 only; ngspice names
+  a saved device current i(@m...[id]) in the raw file, not @m...[id].
+
+Flicker, the model card's own estimate beside the .noise one above (the
+helper's, from nlowvt_model.8, the bin of both leak devices: NOIA 9e41, EF
+1.2, LINTNOI -0.3 um, KF 0): 4.8e-10 /Hz at 1 Hz for the stack's current at
+27 C, against .noise's 3.1e-10; from a lowest frequency of 1 Hz it is 40 ppm
+over one window for one stack's current (0.6 mK at 27 C if taken for the
+whole ring; the five stacks' independent flicker averages to 18 ppm), from
+1 mHz 93 ppm (1.4 mK). Either way under 2 % of the shot noise in
+quadrature.
+
+Cost: 10,100, 13,400 and 21,500 time points a period at 0, 27 and 70 C.
+Every hold of the sources is a breakpoint where the solver restarts, and
+trtol 7 in place of the project's 1 reads the noise 5 % low (above, "The
+noise bench's run time").
 
 ## Figures as a temperature sensor in CI: the clean-clone CI run of 1833d34
 
