@@ -9,6 +9,7 @@ and NLEAK high) on the core the run is given, two ngspice processes:
    start-up, then one steady period, no noise. It gives the period T that
    sets the noise's hold time T_S = T / 1050, and the start of the counted
    periods, from which pass 2 runs 30 windows and 0.7 of a period more.
+   Beside it, a DC sweep of the stacks' top device (the table below).
 2. One free-running run from power-up with a seeded noise source across each
    N-leak stack (Y -> top lvt NMOS -> nm -> bottom lvt NMOS -> nb, gates at
    VSS): i = n(t) sqrt(s q |I_stack| / T_S), n a unit-variance Gaussian
@@ -17,24 +18,29 @@ and NLEAK high) on the core the run is given, two ngspice processes:
    Step bound T_S. It runs on to the start of the counted periods plus 30
    two-period windows, back to back.
 
-I_stack is the channel current of the stack's top device, read from a
-replica: the kit's device with the netlist's own sizes, its drain an E-source
-copy of V(Y), its source an E-source copy of V(nm) through a 0 V source that
-measures it, gate and body at VSS. With every terminal forced it carries the
-real device's channel current; only the source side's displacement current
-(its capacitance times dV(nm)/dt, nm moving by mV) is read with it. A replica
-measured at its drain would read the drain's junction and overlap
-displacement too (C dV(Y)/dt, about two thirds of the drain current during
-an edge at tt, 27 C), and one of the whole stack measured at its foot reads
-the bottom device, whose current runs 12% over the top's while nm
-discharges. The noise of the whole stack is that of one device carrying
-the same current: 2qI at low frequency for a weak-inversion stack whose
-V_DS is well above kT/q (the design notes, "Resolution from the ring's
-noise"). Pass 2 checks the replica of cell 1 against its top device's own
-channel current (the device's BSIM4 id, saved by the deck) over the first
-window: rep_charge_pct is the difference of the two currents' integrals of
-|I| while Y1 is over VDD/2 (its leak edges: the noise's variance), and
-rep_mid_pct the difference halfway down cell 1's first leak edge there.
+I_stack is the channel current of the stack's top device, quasi-static,
+from a table: a DC sweep of the kit's device with the netlist's own sizes,
+at the run's corner and temperature, gate and body at VSS, its drain over
+V(Y) = -0.05 V to VDD + 0.1 V in 10 mV and its source over V(nm) = -0.2 to
+0.6 V in 5 mV, written as ln(|I| + 1e-21 A) for XSPICE's table2d (linear
+between points: ln I is near linear in V(nm) in weak inversion). In pass 2
+each stack's table reads V(Y) and V(nm) and the source takes
+sqrt(|I|) = exp(ln/2). A table carries no charge: a copy of the device with
+forced terminals (the bench's first cut) read its source side's displacement
+current (its capacitance times dV(nm)/dt) with the channel current, 3 to 7 %
+of the charge an edge, and a twin taking it off put that displacement inside
+the sources' loop and stopped on 1e-19 s steps (design notes, "Resolution
+from the ring's noise"). A whole-stack copy would read the drain's junction
+and overlap displacement (about two thirds of the drain current during an
+edge at tt, 27 C), or, at its foot, the bottom device. The noise of the
+whole stack is that of one device carrying the same current: 2qI at low
+frequency for a weak-inversion stack whose V_DS is well above kT/q. Pass 2
+checks the table of cell 1 against its top device's own channel current
+(the device's BSIM4 id, saved by the deck) over the first window:
+tab_charge_pct is the difference of the two currents' integrals of |I|
+while Y1 is over VDD/2 (its leak edges: the noise's variance), and
+tab_mid_pct the difference halfway down cell 1's first leak edge; and every
+stack's V(Y) and V(nm) stay inside the table over the whole run.
 
 Counts: OUT's rises through VDD/2, interpolated, from the first rise of
 the counted period (VDDS within 10% of VDD, OUT high, OUT low, then a rise,
@@ -48,15 +54,16 @@ start phase that the jitter before the count randomises, never added into
 sigma_t_k.
 
 Prints sigma_t_k, sigma_count, count_mean, windows, ts_ns, period_us,
-q_sigma_t_k; sigma_ppm (sigma / mean), nscale, max_step_ns, rep_charge_pct,
-rep_mid_pct, cpu_s (both ngspice processes). The counts are written to
+q_sigma_t_k; sigma_ppm (sigma / mean), nscale, max_step_ns, tab_charge_pct,
+tab_mid_pct, tab_mid_pa, cpu_s (both ngspice processes). The counts are written to
 $SIGNOFF_DIR/noise_counts.txt.
 
 Checks, each a non-zero exit with its reason: ngspice failing; a stopped
 ring (pass 1's time-out, or fewer than 30 windows in pass 2); a window
 without two falls of each leak node; T_S over 1/1000 of the period or a step
-over T_S; the replica off the device by more than 5% in its charge; a
-mismatch header (the replica would draw its own mismatch); a corner without
+over T_S; the table off the device by more than 5% in its charge, or a
+node outside it; a mismatch header (the table's device would draw its own
+mismatch, not its stack's); a corner without
 a typed a_T; a netlist without the five stacks; an unparsed figure line.
 
 Inputs from signoff: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
@@ -88,11 +95,14 @@ TS_DIV = 1050.0
 # clean-clone CI run of commit 9d95ce6
 A_T_K = {"tt": -5984.3403, "ss_cold": -6364.5528, "ff_hot": -5590.5395,
          "sf": -5510.9226, "fs": -6477.3928}
-# the replica's current against the device's: largest difference of charge
-REP_MAX_PCT = 5.0
-# floor under |I| in the source's square root (A): keeps its derivative
-# finite where a stack carries nothing; 1 aA against the edges' pA
-I_FLOOR = 1e-18
+# the table's current against the device's: largest difference of charge
+TAB_MAX_PCT = 5.0
+# floor under |I| in the table's logarithm (A): finite where V(Y) = V(nm);
+# against the edges' tens of pA and more
+I_FLOOR = 1e-21
+# the table's grid (V): V(Y) from TAB_Y0 to VDD + TAB_Y_OVER, V(nm) over TAB_NM
+TAB_Y0, TAB_Y_OVER, TAB_Y_STEP = -0.05, 0.1, 0.01
+TAB_NM0, TAB_NM1, TAB_NM_STEP = -0.2, 0.6, 0.005
 DEV = "sky130_fd_pr__nfet_01v8_lvt"
 LEAK = range(1, 6)
 
@@ -143,22 +153,55 @@ def stacks(netlist):
     return out
 
 
-def replica_lines(k, st):
-    """The replica of stack k's top device, every terminal forced, and the
-    0 V source vnzs<k> that reads its channel current at the nm side."""
-    node = {"y": "nzy%d" % k, "nm": "nzm%d" % k, "vss": "0"}
-    return ["* stack %d: replica of the top device (drain V(Y), source V(nm), gate and body VSS)" % k,
-            "enzy%d nzy%d 0 %s 0 1" % (k, k, st["y"]),
-            "enzm%d nzme%d 0 %s 0 1" % (k, k, st["nm"]),
-            "vnzs%d nzm%d nzme%d 0" % (k, k, k),
-            "xnzr%d %s %s %s" % (k, " ".join(node[t] for t in st["terms"]), DEV, st["params"])]
+def grid(lo, hi, step):
+    """lo to hi (both in) in steps, rounded to the tenth of a millivolt."""
+    n = int(round((hi - lo) / step))
+    return np.round(lo + step * np.arange(n + 1), 4)
 
 
-def source_lines(k, st, ts, amp):
-    """Stack k's noise: unit Gaussian held for ts, times amp sqrt(|I|), from Y to nb."""
-    return ["vnzn%d nzn%d 0 dc 0 trrandom(2 %.6g 0 1 0)" % (k, k, ts),
-            "bnz%d %s %s i = %.8g * v(nzn%d) * sqrt(abs(i(vnzs%d)) + %g)"
-            % (k, st["y"], st["nb"], amp, k, k, I_FLOOR)]
+def write_table_deck(path, header, st, vdd):
+    """A DC sweep of one stack's top device (its own sizes), drain V(Y) inner,
+    source V(nm) outer, gate and body at VSS: the current into the drain."""
+    ys, nms = grid(TAB_Y0, vdd + TAB_Y_OVER, TAB_Y_STEP), grid(TAB_NM0, TAB_NM1, TAB_NM_STEP)
+    node = {"y": "d", "nm": "s", "vss": "0"}
+    with open(path, "w") as f:
+        f.write("Korro noise bench: the top leak device's channel current against V(Y) and V(nm)\n")
+        f.write(".include %s\n" % header)
+        f.write("vtd d 0 0\nvts s 0 0\n")
+        f.write("xtop %s %s %s\n" % (" ".join(node[t] for t in st["terms"]), DEV, st["params"]))
+        f.write(".control\nset num_threads=1\nsave i(vtd)\n")
+        f.write("dc vtd %g %g %g vts %g %g %g\n" % (ys[0], ys[-1], TAB_Y_STEP, nms[0], nms[-1], TAB_NM_STEP))
+        f.write("set filetype=binary\nwrite table.raw i(vtd)\n")
+        f.write('echo "noise_table_done = 1"\n.endc\n.end\n')
+    return ys, nms
+
+
+def write_table(path, raw, ys, nms):
+    """table2d's file from the sweep: columns V(Y), rows V(nm), ln(|I| + I_FLOOR)."""
+    d = read_raw(raw)
+    i = -d.get("i(vtd)", np.array([]))
+    if len(i) != len(ys) * len(nms):
+        raise SystemExit("%s: error: the table's sweep gave %d points (%d expected)"
+                         % (BENCH, len(i), len(ys) * len(nms)))
+    ln_i = np.log(np.abs(i.reshape(len(nms), len(ys))) + I_FLOOR)
+    with open(path, "w") as f:
+        f.write("* Korro noise bench, written by benches/noise.py: ln(|I| + %g A) of a leak\n"
+                "* stack's top device, columns V(Y), rows V(nm)\n" % I_FLOOR)
+        f.write("%d\n%d\n* x row\n%s\n* y column\n%s\n* table\n"
+                % (len(ys), len(nms), " ".join("%g" % v for v in ys), " ".join("%g" % v for v in nms)))
+        for row in ln_i:
+            f.write(" ".join("%.9g" % v for v in row) + "\n")
+
+
+def source_lines(k, st, ts, amp, table):
+    """Stack k's noise: unit Gaussian held for ts, times amp sqrt(|I|), from Y
+    to nb, |I| from its table (model nztab<table>) at V(Y) and V(nm)."""
+    return ["* stack %d: the top device's channel current from its table, the noise across the stack" % k,
+            "anzt%d %%v(%s) %%v(%s) %%v(nzl%d) nztab%d" % (k, st["y"], st["nm"], k, table),
+            "rnzl%d nzl%d 0 1g" % (k, k),
+            "vnzn%d nzn%d 0 dc 0 trrandom(2 %.6g 0 1 0)" % (k, k, ts),
+            "bnz%d %s %s i = %.8g * v(nzn%d) * exp(0.5 * v(nzl%d))"
+            % (k, st["y"], st["nb"], amp, k, k)]
 
 
 def predicted_period(temp_c):
@@ -189,9 +232,11 @@ def write_pass1(path, header, netlist, temp_c, vdd):
         f.write(".control\n%s\n.endc\n.end\n" % "\n".join(out))
 
 
-def write_pass2(path, header, netlist, st, ts, amp, tstop):
+def write_pass2(path, header, netlist, st, ts, amp, tstop, which, tables):
+    """which[k - 1]: stack k's table, an index into tables (table2d files)."""
     # saved here, not through counted.ctl, whose `delete all` also drops a deck's save list
-    vecs = "v(out) v(xdut.vdds) %s i(vnzs1) @%s[id]" % (" ".join(LEAK_NODES), st[0]["dev"])
+    vecs = "v(out) v(xdut.vdds) %s %s v(nzl1) @%s[id]" % (
+        " ".join(LEAK_NODES), " ".join("v(%s)" % s["nm"] for s in st), st[0]["dev"])
     out = ["set num_threads=1",
            "save " + vecs,
            "tran 100n %.9g 0 %.6g uic" % (tstop, ts),
@@ -203,7 +248,9 @@ def write_pass2(path, header, netlist, st, ts, amp, tstop):
         f.write(".include %s\n.include %s\n" % (header, netlist))
         f.write(ring_circuit(BENCH))
         for k, s in zip(LEAK, st):
-            f.write("\n".join(replica_lines(k, s) + source_lines(k, s, ts, amp)) + "\n")
+            f.write("\n".join(source_lines(k, s, ts, amp, which[k - 1])) + "\n")
+        for j, table in enumerate(tables):
+            f.write('.model nztab%d table2d (offset=0 gain=1 order=2 file="%s")\n' % (j, table))
         f.write(".control\n%s\n.endc\n.end\n" % "\n".join(out))
 
 
@@ -256,9 +303,9 @@ def crossings(t, v, level, rising):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def replica_check(t, y, irep, idev, t0, t1, vdd):
-    """rep_charge_pct, rep_mid_pct, the device's current (A) halfway down
-    cell 1's first leak edge: the replica's current against its device's,
+def table_check(t, y, irep, idev, t0, t1, vdd):
+    """tab_charge_pct, tab_mid_pct, the device's current (A) halfway down
+    cell 1's first leak edge: the table's current against its device's,
     from t0 to t1 (the first window)."""
     w = (t >= t0) & (t <= t1)
     if w.sum() < 100:
@@ -296,13 +343,30 @@ def main():
         sys.stderr.write("%s: error: nscale %g: the density's multiple must be 0 or more\n" % (BENCH, nscale))
         return 1
     if not re.search(r"MC_MM_SWITCH\s*=\s*0\b", open(header).read()):
-        sys.stderr.write("%s: error: the header draws mismatch: each replica would draw its own, "
+        sys.stderr.write("%s: error: the header draws mismatch: the table's device would draw its own, "
                          "not its stack's\n" % BENCH)
         return 1
     st = stacks(netlist)
     seed = os.environ.get("SIGNOFF_SEED", "?")
 
-    # pass 1: the counted period, no noise; the replica check
+    # the tables: one DC sweep for each set of the top devices' sizes
+    sizes = sorted({s["params"] for s in st})
+    which = [sizes.index(s["params"]) for s in st]
+    tables, cpu_tab = [], 0.0
+    for j, size in enumerate(sizes):
+        first = st[which.index(j)]
+        deck = os.path.join(work, "noise_table%d.sp" % j)
+        ys, nms = write_table_deck(deck, header, first, vdd)
+        _, cpu, err = run_ngspice(deck, os.path.join(work, "noise_table%d.log" % j), work)
+        cpu_tab += cpu
+        if err:
+            sys.stderr.write("%s: error: the table's sweep: %s\n" % (BENCH, err))
+            return 1
+        tables.append(os.path.join(work, "noise_table%d.table" % j))
+        write_table(tables[-1], os.path.join(work, "table.raw"), ys, nms)
+        os.remove(os.path.join(work, "table.raw"))
+
+    # pass 1: the counted period, no noise
     deck = os.path.join(work, "noise_pass1.sp")
     write_pass1(deck, header, netlist, temp_c, vdd)
     p1, cpu1, err = run_ngspice(deck, os.path.join(work, "noise_pass1.log"), work)
@@ -324,7 +388,7 @@ def main():
     raw = os.path.join(work, "noise.raw")
     if os.path.exists(raw):
         os.remove(raw)
-    write_pass2(deck, header, netlist, st, ts, amp, tstop)
+    write_pass2(deck, header, netlist, st, ts, amp, tstop, which, tables)
     p2, cpu2, err = run_ngspice(deck, os.path.join(work, "noise_pass2.log"), work)
     if err:
         sys.stderr.write("%s: error: pass 2: %s\n" % (BENCH, err))
@@ -383,15 +447,26 @@ def main():
     # ngspice names them i(vnzs1) and i(@m...[id]) in the raw file
     dev = "@%s[id]" % st[0]["dev"]
     dev = dev if dev in d else "i(%s)" % dev
-    rep = "i(vnzs1)"
-    if dev not in d or rep not in d:
+    tab = "v(nzl1)"
+    if dev not in d or tab not in d:
         sys.stderr.write("%s: error: pass 2's raw file lacks %s or %s (it holds %s)\n"
-                         % (BENCH, dev, rep, sorted(d)))
+                         % (BENCH, dev, tab, sorted(d)))
         return 1
-    rep_q, rep_mid, i_mid = replica_check(t, d["v(xdut.y1)"], d[rep], d[dev], edges[0], edges[1], vdd)
-    if abs(rep_q) > REP_MAX_PCT:
-        sys.stderr.write("%s: error: the replica's charge over the first window is %.2f%% off its "
-                         "device's (%.0f%% at most)\n" % (BENCH, rep_q, REP_MAX_PCT))
+    # every stack inside its table (outside it table2d would extrapolate)
+    for s in st:
+        for node, lo, hi in ((s["y"], ys[0], ys[-1]), (s["nm"], nms[0], nms[-1])):
+            v = d.get("v(%s)" % node.lower())
+            if v is None:
+                sys.stderr.write("%s: error: pass 2's raw file lacks v(%s)\n" % (BENCH, node))
+                return 1
+            if v.min() < lo or v.max() > hi:
+                sys.stderr.write("%s: error: V(%s) ran from %.4g to %.4g V, outside the table's %g to %g V\n"
+                                 % (BENCH, node, v.min(), v.max(), lo, hi))
+                return 1
+    tab_q, tab_mid, i_mid = table_check(t, d["v(xdut.y1)"], np.exp(d[tab]), d[dev], edges[0], edges[1], vdd)
+    if abs(tab_q) > TAB_MAX_PCT:
+        sys.stderr.write("%s: error: the table's charge over the first window is %.2f%% off its "
+                         "device's (%.0f%% at most)\n" % (BENCH, tab_q, TAB_MAX_PCT))
         return 1
     period = float(np.mean(win)) / 2
     if ts > period / 1000:
@@ -423,10 +498,11 @@ def main():
     print("sigma_ppm = %.6g" % (sigma / mean * 1e6))
     print("nscale = %g" % nscale)
     print("max_step_ns = %.6g" % (max_step * 1e9))
-    print("rep_charge_pct = %.4f" % rep_q)
-    print("rep_mid_pct = %.4f" % rep_mid)
-    print("rep_mid_pa = %.6g" % (i_mid * 1e12))
-    print("cpu_s = %.1f" % (cpu1 + cpu2))
+    print("tab_charge_pct = %.4f" % tab_q)
+    print("tab_mid_pct = %.4f" % tab_mid)
+    print("tab_mid_pa = %.6g" % (i_mid * 1e12))
+    print("cpu_s = %.1f" % (cpu_tab + cpu1 + cpu2))
+    print("cpu_table_s = %.1f" % cpu_tab)
     print("cpu_pass1_s = %.1f" % cpu1)
     print("cpu_pass2_s = %.1f" % cpu2)
     return 0

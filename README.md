@@ -220,7 +220,7 @@ measured) ends the run with an error: never a number.
 | refpath | the system bench's reference path with an ideal 50 us ring in place of the core (R7) | ref_count (400 expected), ref_err |
 | cell | one korro_cell in N_leak between a Standard-mode driver and its real next stage, and a static copy with Y held 0.25 V under VDDS; at 1.5 and 1.95 V | tleak_us, swing_v, ileak_pa, cy_ff, iload_na |
 | leakage | one cell's leak node held 0.25 V under VDDS, settled for 1000 s; every current on Y from the devices' own probes, with copies of the drains at their whole drawn perimeter (the cell's pd leaves out the gate edges); 0, 20, 60 and 70 C (R6; `make leakage`) | stack, pullup, keeper, bypass, gate, jn, jp, jn_full, jp_full, ratio, ratio_all (pA) |
-| noise (noise.py) | the resolution of one conversion (design review U3): a counted period without noise sets the hold time T_S = period / 1050; then one free-running run from power-up with a seeded source across each N-leak stack, i = n(t) sqrt(q abs(I) / T_S), n a unit Gaussian trrandom held for T_S, I the stack's top-device channel current read from a replica with every terminal forced (drain V(Y), source V(nm)); step bound T_S; OUT's rises through VDD/2, interpolated, give 30 back-to-back two-period windows; count = 4 MHz x the window (2 f_ref / F); `--at nscale=N` sets N times the density (0: the sources at zero) | sigma_t_k (sigma of the count over its mean, through the corner's a_T/T^2), sigma_count, count_mean, windows, ts_ns, period_us, q_sigma_t_k (quantization, apart); sigma_ppm, max_step_ns, rep_charge_pct and rep_mid_pct (the replica against its device), cpu_s |
+| noise (noise.py) | the resolution of one conversion (design review U3): a counted period without noise sets the hold time T_S = period / 1050; then one free-running run from power-up with a seeded source across each N-leak stack, i = n(t) sqrt(q abs(I) / T_S), n a unit Gaussian trrandom held for T_S, I the stack's top-device channel current from a table of the kit's device (a DC sweep at the run's corner and temperature over V(Y) and V(nm), ln I, XSPICE table2d), so that no displacement current enters it; step bound T_S; OUT's rises through VDD/2, interpolated, give 30 back-to-back two-period windows; count = 4 MHz x the window (2 f_ref / F); `--at nscale=N` sets N times the density (0: the sources at zero) | sigma_t_k (sigma of the count over its mean, through the corner's a_T/T^2), sigma_count, count_mean, windows, ts_ns, period_us, q_sigma_t_k (quantization, apart); sigma_ppm, max_step_ns, tab_charge_pct and tab_mid_pct (the table against its device), cpu_s |
 | stack_noise (no row) | one N-leak stack of korro_cell's devices, drain at two thirds of the supply: .noise against 2qI, and the flicker density | i_stack_pa, v_nm_mv, th_ratio_10hz, tot_ratio_1khz, k_flicker_1hz, k_top_1hz, k_bot_1hz, ef |
 | crossings/ | the shortest benches at the crossing corners (`make crossings`): vdds (VDDS settling and drop), squarer (trip levels, hysteresis, current), mim (C_VDDS at each capacitor corner) | see the design notes, "Crossings" |
 | flow (flow/run.sh; command bench, no corners) | korro_digital (korro_ctrl and korro_conv) through the stock ORFS flow on sky130hd (Yosys's read_slang; CORNERS = slow fast: ss at -40 C, 1.6 V and ff at -40 C, 1.95 V, the logic supply's ends; flow/korro_digital.sdc: 250 ns clock, 5% derate, ring, start and rst_n asynchronous) to a routed layout in build/flow/results/sky130hd/korro_digital/base (6_final.odb, 6_final.gds); figures from the flow's final metrics (6_report.json), its router's count (5_2_route.json) and flow/timing.tcl on the routed layout; a missing or unread report fails (`make flow`) | setup_slack_ns, hold_slack_ns (worst of slow and fast), route_violations, derate_pct; area_um2 (standard cells), core_area_um2, die_area_um2, instances |
