@@ -2326,6 +2326,75 @@ Every hold of the sources is a breakpoint where the solver restarts, and
 trtol 7 in place of the project's 1 reads the noise 5 % low (above, "The
 noise bench's run time").
 
+### The top device's current from a table (after the CI run of 1833d34)
+
+The replica's fault was that it carried charge: any copy of the device with
+its terminals forced reads its own displacement current with the channel
+current, and taking that off through a twin put C dV(nm)/dt inside the
+sources' loop. The bench now reads the channel current from a table instead
+(benches/noise.py, commit de6052e): a DC sweep of the kit's device
+with the netlist's own sizes, at the run's corner and temperature (the
+run's own header), drain over V(Y) = -0.05 V to VDD + 0.1 V in 10 mV,
+source over V(nm) = -0.2 to 0.6 V in 5 mV, gate and body at VSS, 0.6 CPU s;
+written as ln(|I| + 1e-21 A) for XSPICE's table2d, linear between points
+(ln I is near linear in V(nm) in weak inversion, so the exponential's
+interpolation error is small), and the source takes exp(ln / 2). A table
+has no charge and no loop. The bench checks that every stack's V(Y) and
+V(nm) stay inside the table over the whole run (V(nm) of cell 1 ran from
+-0.1 to 31 mV in a hand run of the deck at tt, 27 C) and compares cell 1's table current with its device's
+BSIM4 id over the first window as before; the check stays at 5 %.
+
+Runs, each `signoff sim -j 1 signoff/korro.toml noise --corner C --at
+temp=T --at vdd=V` on commit de6052e (the tt, 70 C and ff_hot runs on
+its working tree just before it, which differed only in deleting the
+sweep's raw file), on this machine with up to six runs at once:
+
+| Corner, T, VDD | sigma_t_k (K) | sigma_count | count_mean | sigma_ppm | q_sigma_t_k (K) | tab_charge_pct | CPU s (replica, CI run of 1833d34) |
+|---|---|---|---|---|---|---|---|
+| tt, 27 C, 1.8 V | 0.00795 | 3.823 | 7240.1 | 528 | 0.00085 | +0.013 | 782 (1009) |
+| tt, 70 C, 1.8 V | 0.00974 | 0.2949 | 595.77 | 495 | 0.0135 | +0.095 | 1044 (1438) |
+| ff_hot, 70 C, 1.95 V | 0.0104 | 0.05617 | 113.25 | 496 | 0.0759 | +0.036 | 1097 (stopped at 1619) |
+| tt, 27 C, nscale 0 | 2.3e-5 | 0.0109 | 7238.9 | 1.5 | | +0.013 | 570 |
+| tt, 27 C, nscale 4 | 0.0162 | 7.814 | 7241.2 | 1079 | | +0.013 | 852 |
+
+- The table agrees with the device within 0.1 % of the charge at every run
+  (the replica read -3.2 to -6.7 %). ff_hot, 70 C now has its figure:
+  0.0104 K of noise against 0.076 K of quantization (113 counts: design
+  review U7).
+- 22 to 27 % less CPU a run than the replica's: five BSIM4 copies and ten
+  E-sources fewer.
+- The same seed, window by window, at tt, 27 C: the run at four times the
+  density against the nominal one, correlation 0.988, slope 2.02 (2
+  expected; sigma 2.04 times); without sources 0.011 counts (1.5 ppm), no
+  drift (+0.0001 counts a window), the solver's own spread. Against the
+  replica's run (the helper's, commit 9716f52, a netlist without the LEF's
+  port stubs): correlation 0.971, slope 0.96, sigma 0.9 % over it; the
+  replica's 3.4 % of missing variance is spread unevenly over the edge, so
+  the windows move apart a little. The nominal counts' lag-1 correlation is
+  0.14 (its standard error for 30 windows, 0.18): the windows are
+  independent.
+
+### The solver's share of sigma (tt, 27 C)
+
+The same pass-2 deck as the helper's nominal run (the replica's, commit
+9716f52, its run folder) by hand with one option changed in its header,
+window by window against that run (reltol 1e-4, trtol 1, the project's):
+
+| Options changed | slope against the project's | correlation | sigma ratio | CPU s (964) |
+|---|---|---|---|---|
+| reltol 3e-5 | 1.005 | 0.9989 | 1.006 | 1182 |
+| reltol 3e-4 | 0.985 | 0.9969 | 0.988 | 590 |
+| trtol 3 | 0.966 | 0.9962 | 0.970 | 601 |
+| trtol 7 (the run above, "The noise bench's run time") | about 0.95 | 0.988 | 0.95 | 531 |
+
+A looser truncation control damps the ring's response to the held current
+steps. The error is near proportional to reltol (-0.5 % from 3e-5 to 1e-4,
+-1.5 % from 1e-4 to 3e-4): the project's reltol 1e-4 reads sigma about
+0.7 % low, against the 13 % to which 30 windows know it. The bench keeps
+the project's options: reltol 3e-4 would save 39 % of its CPU for a bias
+three times larger, and shorten CI by only the few minutes by which the
+noise runs outlast the rest (next section).
+
 ## Figures as a temperature sensor in CI: the clean-clone CI run of 1833d34
 
 .ci/run on a clean clone of commit 1833d34 with an empty HOME, 15:30 to
