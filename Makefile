@@ -175,6 +175,6 @@ clean:
 	rm -rf build spec
 
 # The noise bench at ff_hot, 70 C (design review U3, U7): sigma_T where the
-# ring is fastest. Outside CI: about 27 CPU-minutes (design notes).
+# ring is fastest. Outside CI: about 18 CPU-minutes (design notes).
 noise-ff: rtl model extract
 	$(SIGNOFF) sim -j 1 signoff/korro.toml noise --corner ff_hot --at temp=70 --at vdd=1.95 --out build/noise_ff

@@ -289,7 +289,7 @@ whose run does not exist yet says so, and its part stands in signoff/pending.
        resolution, resolution_stretch, resolution_27; ff_hot by make
        noise-ff);
        the runs without sources and at four times the density in the
-       design notes. CI run of commit 1833d34: 0.0061, 0.0079 and 0.0095 K at 0, 27 and 70 C (the 0.005 K stretch row missed at all three). tt, 27 C, signoff sim on commit 9716f52: 0.012 counts without sources, 1.96 times the sigma at four times the density. ff_hot, 70 C: make noise-ff, outside CI, no figure yet (signoff/pending).
+       design notes. CI run of commit 1833d34: 0.0061, 0.0079 and 0.0095 K at 0, 27 and 70 C (the 0.005 K stretch row missed at all three). tt, 27 C, signoff sim on commit 9716f52: 0.012 counts without sources, 1.96 times the sigma at four times the density. ff_hot, 70 C, 1.95 V: make noise-ff, outside CI (signoff sim on commit de6052e, the top device's current from a table): 0.0104 K, quantization 0.076 K.
    * - U4
      - Two-thirds of each conversion's energy goes to settling.
      - opportunity
@@ -321,7 +321,8 @@ whose run does not exist yet says so, and its part stands in signoff/pending.
      - Not fixed here: the logic issue's programmable number of counted
        periods closes it. The noise bench states the quantization apart
        (q_sigma_t_k) and sigma_T at ff_hot, 70 C.
-     - make noise-ff (outside CI; no figure yet, signoff/pending); the
+     - make noise-ff (outside CI; signoff sim on commit de6052e): 0.0104 K
+       of noise against 0.076 K of quantization at ff_hot, 70 C; the
        logic issue's rows.
    * - U8
      - P_leak is timed by the stage-1 trip, not by the P-leak stack.

@@ -154,7 +154,7 @@ logic issue gates it).
 | Standby (EN low) | 0.33 nA at tt, 27 C; 3.1 nA at tt, 70 C; at most 19.7 nA at ff_hot, 70 C (fs, 70 C: 12.9 nA) | 1.95 V, every corner, 0 to 70 C (standby, pending) |
 | Energy per conversion | 39.1 / 6.09 / 0.70 nJ, of which 26.0 / 4.07 / 0.50 nJ before the count starts | tt, 1.8 V, 0 / 27 / 70 C (energy_core at 27 C) |
 | Conversion time | 38.4 / 5.34 / 0.44 ms | tt, 1.8 V, 0 / 27 / 70 C |
-| sigma_T, one conversion | 0.0061 / 0.0079 / 0.0095 K rms; not measured (make noise-ff, outside CI: its first run stopped on the bench's own replica check; signoff/pending) at ff_hot, 70 C | tt, 1.8 V, 0 / 27 / 70 C (resolution) |
+| sigma_T, one conversion | 0.0061 / 0.0079 / 0.0095 K rms; 0.0104 K at ff_hot, 70 C, 1.95 V (make noise-ff, outside CI: signoff sim on commit de6052e) | tt, 1.8 V, 0 / 27 / 70 C (resolution) |
 | FoM_core = E sigma_T^2 | 0.38 pJ K^2 | tt, 27 C (goal fom_core) |
 
 korro_core alone (`signoff run signoff/korro_core.toml`, same CI run): DRC

@@ -299,7 +299,7 @@ follows gates that clock. Figures from the clean-clone CI run of commit 1833d34 
 | Energy per conversion E_core | 39.1 / 6.09 / 0.70 nJ, of which 26.0 / 4.07 / 0.50 nJ before the count starts | tt, 1.8 V, 0 / 27 / 70 C (row energy_core at 27 C: 8 nJ) |
 | Conversion time | 38.4 / 5.34 / 0.44 ms | tt, 1.8 V, 0 / 27 / 70 C: 128 reference cycles of power-up, four ring rises to settle, two ring periods counted |
 | Resolution sigma_T, one conversion | 0.0061 / 0.0079 / 0.0095 K rms | tt, 1.8 V, 0 / 27 / 70 C (rows resolution: 0.02 K; resolution_stretch: 0.005 K) |
-| Resolution at the fast corner | not measured (make noise-ff, outside CI: its first run stopped on the bench's own replica check; signoff/pending) | ff_hot, 70 C, 1.95 V (make noise-ff; signoff/pending, resolution_ff_hot) |
+| Resolution at the fast corner | 0.0104 K rms of noise, 0.076 K of quantization (113 counts) | ff_hot, 70 C, 1.95 V: make noise-ff, outside CI (signoff sim noise on commit de6052e; signoff/pending, resolution_ff_hot) |
 | Quantization, apart | 0.0001 / 0.0008 / 0.0135 K at 0 / 27 / 70 C | one count's 1/6 count^2 where the start phase is random; at ff, 70 C it is not (design review U7): a deterministic +-1 count, 0.19 K |
 | FoM_core = E_core sigma_T^2 | 0.38 pJ K^2 | tt, 27 C (goal fom_core_pj_k2: at most 1 pJ K^2; 0.2 the stretch, in signoff/pending) |
 
