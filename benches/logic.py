@@ -43,6 +43,10 @@ Q88_MIN, Q88_MAX = -32768, 32767   # temp's range, degrees x 256
 T1_RESET = 0x2800                  # korro_conv's T1_DEFAULT, 40.0 C
 LAT_CYCLES = (76, 78)              # korro_ctrl's done to tdone, reference cycles (go is one flop later)
 SIM_TIMEOUT_S = 1200
+# The 4 MHz reference of benches/logic.sp, as XSPICE d_source events: the
+# file the deck reads (from the project's root), 20 ms of edges
+CLK_FILE = ROOT / "build" / "logic" / "clk_4mhz.src"
+CLK_CYCLES = 80000
 
 checks = 0
 failures = 0
@@ -347,8 +351,22 @@ def ngspice(tc, full, proc, log):
                               f"(expected tdone+terr)")
 
 
+def write_clock():
+    """The reference's edges: rises at k x 250 ns + 0.501 ns (where the deck's
+    former analog pulse crossed vddd/2, through the bridge's 1 ps), falls
+    125 ns after each."""
+    CLK_FILE.parent.mkdir(parents=True, exist_ok=True)
+    lines = ["* Korro logic bench: 4 MHz reference, written by benches/logic.py", "0 0s"]
+    for k in range(CLK_CYCLES):
+        t = k * 250e-9 + 0.501e-9
+        lines.append(f"{t:.12e} 1s")
+        lines.append(f"{t + 125e-9:.12e} 0s")
+    CLK_FILE.write_text("\n".join(lines) + "\n")
+
+
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
+    write_clock()
     t0 = time.time()
     for cmd, what in ((["make", "-s", "-C", "rtl"], "make -C rtl"), (["make", "-s", "model"], "make model")):
         status, _ = run(cmd, OUT / "build.log")

@@ -99,11 +99,15 @@ Korro logic bench: korro_digital (korro_ctrl and korro_conv; Icarus, d_cosim) ar
 vlog vlog 0 {vddd}
 vdd vdd 0 {vdd}
 
-* ---- reference and host, on vddd, through 1 kohm, 1 ns edges -------------
-* no 10 fF on clka as in the system bench: the bridge draws nothing, and the
-* 10 ps time constant cost a third more CPU a reference edge
-vclk clk0 0 pulse(0 {vddd} 0 1n 1n 124n 250n)
-rclk clk0 clka 1k
+* ---- reference: 4 MHz, digital ------------------------------------------
+* XSPICE d_source from build/logic/clk_4mhz.src (20 ms of edges, written by
+* benches/logic.py before the runs): rises at k x 250 ns + 0.501 ns, falls
+* 125 ns later, where the analog pulse (0 to vddd, 1 ns edges) crossed vddd/2
+* through the bridge's 1 ps. The analog pulse's edges cost some 30 time
+* points a cycle: 245 CPU s at 70 C against 29 with the digital reference.
+aclk [clk] clkref
+.model clkref d_source(input_file="build/logic/clk_4mhz.src")
+* ---- host, on vddd, through 1 kohm, 1 ns edges ---------------------------
 vrst rst0 0 pwl(0 0 1.1u 0 1.101u {vddd} {t_rs} {vddd} {t_rs+1n} 0 {t_rr} 0 {t_rr+1n} {vddd})
 rrst rst0 rsta 1k
 * start: 500 ns pulses (two reference cycles)
@@ -195,9 +199,9 @@ xd2 d2a tdbit k=2
 xd1 d1a tdbit k=1
 xd0 d0a tdbit k=0
 * ---- analog to digital: one threshold each (R7) ---------------------------
-abh [clka rsta sta cfg1a cfg0a wea sela c1wea t1wea modea d19a d18a d17a d16a
+abh [rsta sta cfg1a cfg0a wea sela c1wea t1wea modea d19a d18a d17a d16a
 +      d15a d14a d13a d12a d11a d10a d9a d8a d7a d6a d5a d4a d3a d2a d1a d0a]
-+    [clk rst_n start cfg1 cfg0 trim_we trim_sel c1_we t1_we mode d19 d18 d17
++    [rst_n start cfg1 cfg0 trim_we trim_sel c1_we t1_we mode d19 d18 d17
 +      d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] adcl
 .model adcl adc_bridge in_low={vth} in_high={vth} rise_delay=1p fall_delay=1p
 
@@ -336,6 +340,10 @@ option temp=$tcv
 save v(count) v(trim20) v(trim60) v(flags) v(unk) v(outn) v(outp) v(ven)
 save v(temp) v(tflags) v(c1reg) v(t1reg) v(vdone) v(vtdone)
 let tstop = t_end
+if tstop > 19.9e-3
+  echo "logic bench: error: the run ($&tstop s) outlasts build/logic/clk_4mhz.src (20 ms of reference edges)"
+  quit 1
+end
 tran 20n $&tstop 0 100n
 echo "tc = $&tc"
 echo "fn_law = $&fn"
