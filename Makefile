@@ -8,7 +8,8 @@
 #                   prints the code, the reference count, the chip's degrees
 #                   (korro_conv) and the product code's degrees from the same trim codes
 #   make demo27     the same at 27 C (about 4 ms of reference: the longer run)
-#   make signoff    signoff run on every configuration in signoff/
+#   make signoff    signoff run on every configuration in signoff/ (korro_core's
+#                   beside the others, on 2 cores)
 #   make check      test, lef-route, then signoff (what .ci/run calls)
 #   make cell       the one-cell leak-edge bench at the typical corner
 #   make corners    every bench at every corner (signoff run, whole)
@@ -166,8 +167,15 @@ NAME ?= signoff run in $(CURDIR)
 plots:
 	$(PYTHON) doc/plots.py $(RUN) "$(NAME)"
 
+# korro_core.toml (DRC, LVS, pex, LEF and its ring rows: about 4 CPU-minutes)
+# runs beside the others on 2 cores, its report printed after theirs; the
+# target fails when any run fails.
+BESIDE := signoff/korro_core.toml
 signoff: rtl model extract lef
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
+	@mkdir -p build; st=0; \
+	{ echo "== signoff run $(BESIDE) (beside the others, 2 cores)"; $(SIGNOFF) run -j 2 $(BESIDE); } > build/signoff_beside.log 2>&1 & beside=$$!; \
+	for c in $(filter-out $(BESIDE),$(CONFIGS)); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || st=1; done; \
+	wait $$beside || st=1; cat build/signoff_beside.log; exit $$st
 
 check: test lef-route signoff
 
