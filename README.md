@@ -243,7 +243,8 @@ write).
     make lef-route    # OpenROAD routes to that LEF's pins and round the block
 
 `make check` (what .ci/run calls) runs the tests, `make lef-route`, and then
-`signoff run` on every configuration in signoff/. The project needs the machine's `signoff`
+`signoff run` on every configuration in signoff/ (korro_core.toml beside the
+others on 2 cores, its report printed after theirs). The project needs the machine's `signoff`
 command, its sign-off tool: only a run whose last line is SIGNOFF PASS is
 signed off. Until every row is met and every part built, its last line is
 SIGNOFF OPEN, with the open items listed in signoff/pending. The
