@@ -216,7 +216,7 @@ measured) ends the run with an error: never a number.
 | system | the core with korro_digital (korro_ctrl and korro_conv) in d_cosim (Icarus): 4 MHz reference with 1 ns edges, host signals through 1 kohm, the typical trims written before start, en, nleak and pleak through dac_bridges on vddd, OUT through an adc_bridge with in_low = in_high (R7); stops when the converter's tdone rises | code_err_lsb (code less 2 x 4 MHz x the two counted periods, from OUT's analog edges); count; trim20, trim60, temp_q88, temp_c, terr (the chip's degrees, read against the product code's by `korro system`) |
 | header | one steady period without ripple, then 50 mVpp at 10 MHz on VDD, projected on sine and cosine over 50 cycles after the filter's start | droop_mv (VDDS peak to peak a period), drop_mv (VDD less VDDS's mean), vdds_10m_db (R4), maxstep_ns |
 | modes | P_leak, Standard and reserved settings | f_pleak, f_standard, f_reserved |
-| logic (logic.py, logic.sp) | rtl/tb_smoke.sv in Icarus (the reset test with unknown inputs, trims, all four cfg codes, fin, time-out at 2^20 cycles, overflow, short count) and rtl/tb_conv.sv (korro_conv against tests/cases/conv_table.txt: every corner's trims, codes of 0 to 70 C and seeded random codes, both modes; unset, equal and swapped trims, smallest and largest codes, reset mid-conversion with unknown outputs counted), then korro_digital in d_cosim around the phase-domain model (OSDI) at 70, 65 and 60 C, the three side by side: the typical corner's N_leak parameters on en and nleak, a P_leak set on en and pleak; reference and host through 1 kohm with 1 ns edges, en through dac_bridges to the models' EN, OUT through adc_bridges with in_low = in_high (R7); each code against 2 f_ref / F from OUT, cfg 00 and 11, cfg 01 changed to 10 while counting (R9), a stopped ring, reset mid-run, trims, c1 and T1 written, read back and reloaded; each conversion's degrees against the product code's from the same code and trim (two-point, and one-point after the reset) and against the model's own temperature; cfg 11 after a good conversion | checks, failures, unknown_outputs (one figure each for the whole bench); conv_err_c, conv_latency_cycles (tb_conv), degrees_err_c (d_cosim) |
+| logic (logic.py, logic.sp) | rtl/tb_smoke.sv in Icarus (the reset test with unknown inputs, trims, all four cfg codes, fin, time-out at 2^20 cycles, overflow, short count) and rtl/tb_conv.sv (korro_conv against tests/cases/conv_table.txt: every corner's trims, codes of 0 to 70 C and seeded random codes, both modes; unset, equal and swapped trims, smallest and largest codes, reset mid-conversion with unknown outputs counted), then korro_digital in d_cosim around the phase-domain model (OSDI) at 70, 65 and 60 C, the three side by side: the typical corner's N_leak parameters on en and nleak, a P_leak set on en and pleak; the 4 MHz reference as digital events (XSPICE d_source, 0.501 ns past each 250 ns), host signals through 1 kohm with 1 ns edges, en through dac_bridges to the models' EN, OUT through adc_bridges with in_low = in_high (R7); each code against 2 f_ref / F from OUT, cfg 00 and 11, cfg 01 changed to 10 while counting (R9), a stopped ring, reset mid-run, trims, c1 and T1 written, read back and reloaded; each conversion's degrees against the product code's from the same code and trim (two-point, and one-point after the reset) and against the model's own temperature; cfg 11 after a good conversion | checks, failures, unknown_outputs (one figure each for the whole bench); conv_err_c, conv_latency_cycles (tb_conv), degrees_err_c (d_cosim) |
 | refpath | the system bench's reference path with an ideal 50 us ring in place of the core (R7) | ref_count (400 expected), ref_err |
 | cell | one korro_cell in N_leak between a Standard-mode driver and its real next stage, and a static copy with Y held 0.25 V under VDDS; at 1.5 and 1.95 V | tleak_us, swing_v, ileak_pa, cy_ff, iload_na |
 | leakage | one cell's leak node held 0.25 V under VDDS, settled for 1000 s; every current on Y from the devices' own probes, with copies of the drains at their whole drawn perimeter (the cell's pd leaves out the gate edges); 0, 20, 60 and 70 C (R6; `make leakage`) | stack, pullup, keeper, bypass, gate, jn, jp, jn_full, jp_full, ratio, ratio_all (pA) |
