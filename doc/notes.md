@@ -2447,3 +2447,67 @@ issue's 30 minutes and this issue's 40: listed in signoff/pending
 breakpoint: a source that holds without a breakpoint, or fewer holds a
 period where the issue allows), its place in the run order, and the tempco
 bench at tt.
+
+## CI's run time: the clean-clone CI runs of 74d66a8 and e7bfe64
+
+### The run of 74d66a8 (the noise bench's table)
+
+.ci/run on a clean clone of commit 74d66a8 with an empty HOME, 19:41 to
+20:26 UTC (44.7 minutes on 8 cores, exit 0; nothing else ran on the
+machine): `signoff run signoff/korro.toml` SIGNOFF OPEN (spec 32 of 34
+items, 2308 s; idd_all and standby open as in the run of 1833d34, 1.54 uA
+and 19.65 nA at ff_hot, 70 C, 1.95 V; goals 1 of 1, fom_core_pj_k2 0.385
+pJ K^2; faults 4 of 4, 273 s), `signoff run signoff/korro_core.toml`
+SIGNOFF PASS. Resolution, the table bench: 0.00637, 0.00795 and 0.00974 K
+at tt, 0, 27 and 70 C (sigma_count 26.60, 3.823 and 0.2949; 511, 528 and
+495 ppm; the table within 0.005, 0.013 and 0.095 % of the device's
+charge; 598, 789 and 1062 CPU s). Energy and every other figure as in the
+run of 1833d34 (6.086 nJ at 27 C).
+
+Seconds from each run's deck to its log, summed over a bench's runs at a
+corner (nothing beside CI):
+
+| Bench (runs a corner) | tt | ss_cold | ff_hot | sf | fs |
+|---|---|---|---|---|---|
+| tempco (1; tt: nominal with the guard and 30 samples) | 4305 (31) | 356 | 341 | 378 | 337 |
+| noise (tt: 70, 27, 0 C) | 2666 (3) | | | | |
+| ripple (1) | 197 | 734 | 82 | 124 | 424 |
+| current (9) | 147 | 207 | 261 | 287 | 172 |
+| supply (3) | 187 | 209 | 207 | 220 | 176 |
+| header (2) | 158 | 164 | 169 | 164 | 147 |
+| model (1) | 134 | 152 | 155 | 175 | 149 |
+| startup (4) | 93 | 133 | 182 | 188 | 108 |
+| system (1) | 96 | 248 | 72 | 86 | 161 |
+| ring (tt 3, others 2) | 57 | 50 | 64 | 69 | 40 |
+| standby (3) | 3 | 3 | 3 | 2 | 3 |
+| energy (1) | 169 | | | | |
+| logic (no corner; three ngspice runs side by side) | 311 | | | | |
+| flow (2 threads; no corner) | 593 | | | | |
+
+272.5 run-minutes against 375.5 in the run of 1833d34: the noise bench
+2666 s against 3835 (the table, 22 to 27 % less a run), and the rest a
+quarter less with no ninth process beside CI. The spec phase took 37.0
+minutes (34.1 for its run-minutes over eight cores): the noise bench's
+70 C run started 18.2 minutes in (its place first among its points) and
+ended a minute before the last run. Then the faults, 4.6 minutes: the two
+logic faults rerun the logic bench, whose 70 C d_cosim run took 289 s
+(245 CPU s by hand: 610,301 time points for 5.2 ms, about 30 a reference
+cycle at the analog clock's 1 ns edges); then korro_core's run alone, 1.3
+minutes. Over this issue's 40 minutes by 4.7.
+
+What changed after it (attempts on the run time):
+
+- The logic bench's reference as digital events (XSPICE d_source, written
+  by benches/logic.py, edges where the pulse crossed vddd/2 through the
+  bridge): 80,707 time points and 29 CPU s for the 70 C run by hand against
+  610,301 and 245; `signoff sim signoff/korro.toml logic` 36 s of wall
+  time, 14332 checks, 0 failures, 0 unknown outputs, conv_err 0.00258 C,
+  degrees_err 0.00239 C, conv_latency 76 cycles (the figures of the CI
+  runs before). The planted live_cfg patch on a clean clone of the change,
+  logic bench by hand: 8 failures of 14332, as in CI. With the analog clock
+  a ring edge was seen at the first time point after it, some tens of ns at
+  most; with the digital one the points lie further apart between reference
+  edges (a P_leak code at 70 C read 2437 against 2438 in the first trial
+  deck), within the checks' 1 LSB.
+- korro_core.toml runs beside korro.toml on 2 cores (`make signoff`), not
+  after it.
