@@ -2507,7 +2507,8 @@ What changed after it (attempts on the run time):
   logic bench by hand: 8 failures of 14332, as in CI. With the analog clock
   a ring edge was seen at the first time point after it, some tens of ns at
   most; with the digital one the points lie further apart between reference
-  edges (a P_leak code at 70 C read 2437 against 2438 in the first trial
-  deck), within the checks' 1 LSB.
+  edges: at 70 C the P_leak code reads 2437 against 2438, and the measured
+  times of done and tdone move by up to 7.5 ns (latency 77.0008 cycles
+  against 77), within the checks' 1 LSB and 0.05 of a cycle.
 - korro_core.toml runs beside korro.toml on 2 cores (`make signoff`), not
   after it.
