@@ -2486,10 +2486,10 @@ corner (nothing beside CI):
 
 272.5 run-minutes against 375.5 in the run of 1833d34: the noise bench
 2666 s against 3835 (the table, 22 to 27 % less a run), and the rest a
-quarter less with no ninth process beside CI. The spec phase took 37.0
-minutes (34.1 for its run-minutes over eight cores): the noise bench's
-70 C run started 18.2 minutes in (its place first among its points) and
-ended a minute before the last run. Then the faults, 4.6 minutes: the two
+quarter less with no ninth process beside CI. The spec phase took 38.5
+minutes as signoff counts it (2308 s; 34.1 for its run-minutes over eight
+cores): the noise bench's 70 C run started 20.0 minutes into the run (its
+place first among its points) and ended a minute before the last run. Then the faults, 4.6 minutes: the two
 logic faults rerun the logic bench, whose 70 C d_cosim run took 289 s
 (245 CPU s by hand: 610,301 time points for 5.2 ms, about 30 a reference
 cycle at the analog clock's 1 ns edges); then korro_core's run alone, 1.3
@@ -2512,3 +2512,53 @@ What changed after it (attempts on the run time):
   against 77), within the checks' 1 LSB and 0.05 of a cycle.
 - korro_core.toml runs beside korro.toml on 2 cores (`make signoff`), not
   after it.
+
+### The run of e7bfe64
+
+.ci/run on a clean clone of commit e7bfe64 with an empty HOME, 20:47 to
+21:31 UTC (44.1 minutes on 8 cores, exit 0; nothing else ran on the
+machine): `signoff run signoff/korro.toml` SIGNOFF OPEN (spec 32 of 34
+items, 2386 s; idd_all and standby open, 1.54 uA and 19.65 nA at ff_hot,
+70 C, 1.95 V; goals 1 of 1, fom_core_pj_k2 0.385 pJ K^2; faults 4 of 4,
+236 s), and beside it `signoff run -j 2 signoff/korro_core.toml` SIGNOFF
+PASS (lef, pex, LVS, DRC, its ring rows in 150 s, y_via). Every figure as in
+the run of 74d66a8, the logic bench's included (14332 checks, 0 failures,
+conv_err 0.00258 C, degrees_err 0.00239 C, conv_latency 76); resolution
+0.00637, 0.00795 and 0.00974 K (CPU 673, 856 and 1162 s).
+
+| Bench (runs a corner) | tt | ss_cold | ff_hot | sf | fs |
+|---|---|---|---|---|---|
+| tempco (1; tt: nominal with the guard and 30 samples) | 4258 (31) | 361 | 337 | 372 | 335 |
+| noise (tt: 70, 27, 0 C) | 2840 (3) | | | | |
+| ripple (1) | 221 | 752 | 96 | 134 | 422 |
+| current (9) | 162 | 248 | 362 | 317 | 181 |
+| supply (3) | 193 | 213 | 216 | 229 | 187 |
+| header (2) | 152 | 174 | 191 | 172 | 157 |
+| system (1) | 117 | 274 | 90 | 111 | 186 |
+| startup (4) | 96 | 133 | 167 | 186 | 102 |
+| model (1) | 121 | 127 | 136 | 146 | 126 |
+| ring (tt 3, others 2) | 53 | 48 | 62 | 68 | 40 |
+| standby (3) | 3 | 3 | 3 | 3 | 3 |
+| energy (1) | 162 | | | | |
+| logic (no corner; three ngspice runs side by side) | 36 | | | | |
+| flow (2 threads; no corner) | 570 | | | | |
+
+274.7 run-minutes. The logic bench went from 311 to 36 s, but the spec
+phase took 2386 s against 2308: the noise bench's 70 C run took 1162 CPU s
+against 1062 (the same deck and seed: the machine ran 9 to 10 processes
+while korro_core's run was beside it, and a run's speed on a loaded
+machine varies by some 10 %), and it started 20.2 minutes in, ending the
+phase. The faults took 236 s against 273: the logic faults now finish in
+45 s, and footer_short sets the time, its supply runs at five corners
+taken two at a time (3.9 minutes). korro_core's run, beside, no longer
+adds its 1.3 minutes after.
+
+Still over the 40 minutes, by 4.1 (signoff/pending, ci_minutes). What sets
+it: the noise bench's 70 C run, some 19 minutes, which cannot start before
+the locked rows' runs have started (about 20 minutes at eight cores), and
+the fault's supply runs after the spec phase. Levers left: reltol 3e-4 in
+the noise bench alone (39 % less CPU; sigma read some 2 % low against
+0.7 % at the project's 1e-4, above), not taken; the tempco bench at tt,
+whose 30 locked mismatch samples of eight temperatures each are 71
+run-minutes, each temperature a start-up from power-up.
+
