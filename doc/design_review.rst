@@ -264,7 +264,7 @@ whose run does not exist yet says so, and its part stands in signoff/pending.
        over it at ff and fs, 1.54 uA at ff, 70 C, 1.95 V (the stage-1
        crowbar through every leak edge).
      - high
-     - Not fixed here: the core-power issue (a stage 1 at a fraction of
+     - Not fixed here: the core-power redesign (a stage 1 at a fraction of
        the current, the supply ratio kept) closes it. Until then idd_all
        is a stretch row listed in signoff/pending.
      - The current bench at every corner, 0, 27 and 70 C, 1.5, 1.8 and
@@ -272,7 +272,7 @@ whose run does not exist yet says so, and its part stands in signoff/pending.
    * - U2
      - Standby current is not stated.
      - medium
-     - Stated now; the low-leakage switch is the core-power issue's.
+     - Stated now; the low-leakage switch is the core-power redesign's.
      - benches/standby.sp: mean I(VDD) with EN low over 100 to 300 us of
        a transient, every corner, 0, 27 and 70 C, 1.95 V (rows standby,
        standby_stretch). CI runs of commits 1833d34 and e7bfe64: 0.0071 to 19.7 nA, over 5 nA at ff_hot and fs at 70 C; in signoff/pending.
@@ -293,8 +293,8 @@ whose run does not exist yet says so, and its part stands in signoff/pending.
    * - U4
      - Two-thirds of each conversion's energy goes to settling.
      - opportunity
-     - Measured here (energy_core); fewer settle periods are the logic
-       issue's, where a run shows the first counted period equal to a
+     - Measured here (energy_core); fewer settle periods are the logic-power
+       work's, where a run shows the first counted period equal to a
        steady one at every corner.
      - benches/energy.py: the integral of VDD I(VDD) from start to done as
        korro_ctrl runs a conversion, C_VDDS's charge included, tt, 0, 27
@@ -311,21 +311,21 @@ whose run does not exist yet says so, and its part stands in signoff/pending.
    * - U6
      - The controller's clock costs thirty times the core, idle too.
      - high
-     - Not fixed here: the logic issue (clock gating, a clock request,
+     - Not fixed here: the logic-power work (clock gating, a clock request,
        the logic's power from the routed netlist as rows) closes it. The
        datasheet says plainly that the clock is not in Korro's energy.
-     - None yet: the logic issue's power rows.
+     - None yet: the logic-power work's power rows.
    * - U7
      - At hot corners the count steps 0.19 K at a time.
      - medium
-     - Not fixed here: the logic issue's programmable number of counted
+     - Not fixed here: the logic-power work's programmable number of counted
        periods closes it. The noise bench states the quantization apart
        (q_sigma_t_k) and sigma_T at ff_hot, 70 C.
      - make noise-ff (outside CI; signoff sim on commit de6052e): 0.0104 K
        of noise against 0.076 K of quantization at ff_hot, 70 C; the
-       logic issue's rows.
+       logic-power work's rows.
    * - U8
      - P_leak is timed by the stage-1 trip, not by the P-leak stack.
      - medium
-     - Not fixed here: the P_leak issue closes it.
-     - None yet: the P_leak issue's ring and tempco runs.
+     - Not fixed here: the P_leak rework closes it.
+     - None yet: the P_leak rework's ring and tempco runs.

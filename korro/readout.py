@@ -30,7 +30,7 @@ TYPICAL_TRIM_RUN = "tempco bench, tt, CI run of commit c85d7ae"
 TYPICAL_TRIM_CODES = (11654, 1005)          # (trim20, trim60)
 
 # The converter's budget: the specification's conversion error, 0.02 C
-# (issue 12; korro_conv's degrees against the product code's, the conv_err
+# (design review T3; korro_conv's degrees against the product code's, the conv_err
 # row of signoff/korro.toml).
 CONV_BUDGET_C = 0.02
 

@@ -82,7 +82,7 @@ fingers merged by layout/fingers.py into one finger with m). Every row comes
 from `signoff run signoff/korro.toml` in .ci/run on a clean clone of commit
 e7bfe64, 2026-12-25 (20:47 to 21:31 UTC, 44.1 minutes on 8 cores, exit 0):
 SIGNOFF OPEN on korro.toml, its two open items the rows idd_all and
-standby (the core-power issue's, in signoff/pending), and SIGNOFF PASS on
+standby (the core-power redesign's, in signoff/pending), and SIGNOFF PASS on
 korro_core.toml, lef included. The table is generated from that run's
 values by doc/plots.py, the same as in doc/datasheet.md. The locked limits
 are in signoff/korro.limits.toml; the rows from resolution on are the
@@ -146,7 +146,7 @@ Power, energy and resolution of the core (extracted; the project's own
 rows, same CI run; doc/datasheet.md, "Power, energy and resolution", sets
 them beside published sensors). The controller's 4 MHz clock is not yet in
 these energies (about 200 nJ a conversion at 27 C, design review U6; the
-logic issue gates it).
+logic-power work gates it).
 
 | Quantity | Value | Where |
 |---|---|---|

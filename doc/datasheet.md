@@ -288,7 +288,7 @@ resolution of one conversion from the ring's noise, and the figure of merit
 FoM = E sigma_T^2. **The controller's clock is not yet in Korro's energy**:
 korro_ctrl and korro_conv clock their registers at 4 MHz whether counting or
 idle, about 200 nJ a conversion at 27 C by the flow's own power report
-(design review U6), some thirty times the core's; the logic issue that
+(design review U6), some thirty times the core's; the logic-power work that
 follows gates that clock. Figures from the clean-clone CI run of commit e7bfe64 unless said (every
 figure here but the resolution's as in that of 1833d34).
 
@@ -322,7 +322,7 @@ Korro's core resolves finer than these (0.0080 K rms at 27 C against 0.2 to
 is some 500 ppm of the count (design review U3). Its energy is larger than
 theirs: its supply is 1.8 V, and its stage-1 crowbar (design review U1)
 draws nearly all of its current. With the logic's clock counted, today's E
-is some 200 nJ; the logic issue's rows will state it.
+is some 200 nJ; the logic-power work's rows will state it.
 
 ## Curves
 

@@ -1923,7 +1923,7 @@ instances against 662), the logic bench from 281 to 369 s (three d_cosim
 runs and tb_conv in place of one run). The spec phase took 32.3 minutes of
 wall time against 29.5 for its run-minutes spread over eight cores.
 
-The on-chip degrees issue asked for the whole run within 30 minutes; this
+The on-chip converter's work asked for the whole run within 30 minutes; this
 run took 39.4 (34.1 to 38.0 for the same benches without the converter, in
 three runs of the day). Missed, and listed in signoff/pending (ci_minutes).
 What was done for it: the system bench's clock capacitor dropped (1378
@@ -1935,7 +1935,7 @@ nominal runs at the other corners (about 415 s each since they read 1.5 and
 1.95 V too), the ripple bench at ss_cold (874 s, a 10 MHz ripple through a
 ring period of ms) and the flow (647 s on two threads: a smaller converter,
 for example the divider sharing the multiplier's adder, is the lever
-there). None of them was changed in this issue.
+there). None of them was changed in that work.
 
 Attempt on the run time (after the CI run of 9d95ce6): a mismatch sample's
 tempco deck (sample 1 of that run, tt) by hand with the step bound at 1/500
@@ -2245,7 +2245,7 @@ the bench, the port stubs of the LEF drawn):
 The relative sigma is 480 to 520 ppm at every temperature, as 2qI through
 ten edges predicts (the design review's estimate of 560 ppm). At 70 C one
 count is 0.0135 K of quantization against 0.0095 K of noise: the count, not
-the noise, sets the resolution there (design review U7, the logic issue).
+the noise, sets the resolution there (design review U7, the logic-power work).
 
 The two runs the design review asks for, at tt, 27 C (signoff sim on the
 bench's first cut, commit 9716f52, before the LEF's port stubs):
@@ -2403,7 +2403,7 @@ ngspice run of the noise bench beside it all the way): `signoff run
 signoff/korro.toml` SIGNOFF OPEN (spec 32 of 34 items, 3413 s; the two open
 items idd_all and standby, listed in signoff/pending; goals 1 of 1,
 fom_core_pj_k2 0.38 pJ K^2; faults 4 of 4, 339 s: nleak_svt f27_tt 36.6 Hz, footer_short vsupply 6.5 to 17.0 %, live_cfg 8 and conv_lut_entry 40 logic failures), `signoff run
-signoff/korro_core.toml` SIGNOFF PASS (lef 3 of 3 items, DRC, LVS, pex, the f_min rows, the y_via fault). The rows of the figures issue: idd_all
+signoff/korro_core.toml` SIGNOFF PASS (lef 3 of 3 items, DRC, LVS, pex, the f_min rows, the y_via fault). The rows of the sensor figures: idd_all
 0.108 to 1.54 uA, 9 of 45 points over 1.0 uA (ff_hot 0 C 1.95 V 1.18; 27 C
 1.8 V 1.06 and 1.95 V 1.26; 70 C 1.8 V 1.34 and 1.95 V 1.54; fs 0 C 1.95 V
 1.02; 27 C 1.95 V 1.12; 70 C 1.8 V 1.20 and 1.95 V 1.39); standby at 1.95
@@ -2441,11 +2441,11 @@ a quarter more on many runs with the ninth process beside them (tempco at tt 577
 minutes of wall time against 47 for its run-minutes spread over eight
 cores: the noise bench's runs started 27 minutes in (signoff starts runs in
 row order and the locked rows come first) and its 70 C run ran on alone
-for its last 10 minutes. The run is over both budgets, the on-chip degrees
-issue's 30 minutes and this issue's 40: listed in signoff/pending
+for its last 10 minutes. The run is over both budgets, the on-chip converter's
+30 minutes and the figures' rows' 40: listed in signoff/pending
 (ci_minutes). The levers left: the noise bench's step count (every hold a
 breakpoint: a source that holds without a breakpoint, or fewer holds a
-period where the issue allows), its place in the run order, and the tempco
+period where the method allows), its place in the run order, and the tempco
 bench at tt.
 
 ## CI's run time: the clean-clone CI runs of 74d66a8 and e7bfe64
@@ -2493,7 +2493,7 @@ place first among its points) and ended a minute before the last run. Then the f
 logic faults rerun the logic bench, whose 70 C d_cosim run took 289 s
 (245 CPU s by hand: 610,301 time points for 5.2 ms, about 30 a reference
 cycle at the analog clock's 1 ns edges); then korro_core's run alone, 1.3
-minutes. Over this issue's 40 minutes by 4.7.
+minutes. Over the 40 minutes set for it by 4.7.
 
 What changed after it (attempts on the run time):
 
