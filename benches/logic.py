@@ -259,7 +259,8 @@ def icarus():
 
 def ngspice_start(tc, full):
     log = OUT / f"logic_{tc}c.log"
-    return start(["ngspice", "-b", "-D", f"tcv={tc}", "-D", f"fullv={full}", DECK], log), log
+    return start(["ngspice", "-b", "-D", f"tcv={tc}", "-D", f"fullv={full}",
+                  "-D", f"clkendv={CLK_CYCLES * 250e-9:.6g}", DECK], log), log
 
 
 def ngspice(tc, full, proc, log):

@@ -100,8 +100,8 @@ vlog vlog 0 {vddd}
 vdd vdd 0 {vdd}
 
 * ---- reference: 4 MHz, digital ------------------------------------------
-* XSPICE d_source from build/logic/clk_4mhz.src (20 ms of edges, written by
-* benches/logic.py before the runs): rises at k x 250 ns + 0.501 ns, falls
+* XSPICE d_source from build/logic/clk_4mhz.src (written by benches/logic.py
+* before the runs, which gives its last edge's time as clkendv): rises at k x 250 ns + 0.501 ns, falls
 * 125 ns later, where the analog pulse (0 to vddd, 1 ns edges) crossed vddd/2
 * through the bridge's 1 ps. The analog pulse's edges cost some 30 time
 * points a cycle: 245 CPU s at 70 C against 29 with the digital reference.
@@ -332,7 +332,7 @@ btflags tflags 0 v = v(vtbusy) + 2*v(vtdone) + 4*v(vterr)
 .control
 pre_osdi build/model/korro_osc.osdi
 set num_threads=1
-* the driver (benches/logic.py) gives tcv and fullv with -D
+* the driver (benches/logic.py) gives tcv, fullv and clkendv with -D
 alterparam tc = $tcv
 alterparam full = $fullv
 reset
@@ -340,8 +340,8 @@ option temp=$tcv
 save v(count) v(trim20) v(trim60) v(flags) v(unk) v(outn) v(outp) v(ven)
 save v(temp) v(tflags) v(c1reg) v(t1reg) v(vdone) v(vtdone)
 let tstop = t_end
-if tstop > 19.9e-3
-  echo "logic bench: error: the run ($&tstop s) outlasts build/logic/clk_4mhz.src (20 ms of reference edges)"
+if tstop > $clkendv
+  echo "logic bench: error: the run ($&tstop s) outlasts build/logic/clk_4mhz.src ($clkendv s of reference edges)"
   quit 1
 end
 tran 20n $&tstop 0 100n

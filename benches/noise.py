@@ -55,7 +55,8 @@ sigma_t_k.
 
 Prints sigma_t_k, sigma_count, count_mean, windows, ts_ns, period_us,
 q_sigma_t_k; sigma_ppm (sigma / mean), nscale, max_step_ns, tab_charge_pct,
-tab_mid_pct, tab_mid_pa, cpu_s (both ngspice processes). The counts are written to
+tab_mid_pct, tab_mid_pa, cpu_s (every ngspice process: the table's sweep and
+both passes), cpu_table_s, cpu_pass1_s, cpu_pass2_s. The counts are written to
 $SIGNOFF_DIR/noise_counts.txt.
 
 Checks, each a non-zero exit with its reason: ngspice failing; a stopped
@@ -303,18 +304,18 @@ def crossings(t, v, level, rising):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def table_check(t, y, irep, idev, t0, t1, vdd):
+def table_check(t, y, itab, idev, t0, t1, vdd):
     """tab_charge_pct, tab_mid_pct, the device's current (A) halfway down
     cell 1's first leak edge: the table's current against its device's,
     from t0 to t1 (the first window)."""
     w = (t >= t0) & (t <= t1)
     if w.sum() < 100:
         raise SystemExit("%s: error: %d points in the first window" % (BENCH, w.sum()))
-    tw, irep, idev = t[w], np.abs(irep[w]), np.abs(idev[w])
+    tw, itab, idev = t[w], np.abs(itab[w]), np.abs(idev[w])
     # while Y1 is over VDD/2: its leak edges (the keeper holds a low Y1 at
     # VSS, where the stack's small reverse current times nothing)
     high = y[w] > 0.5 * vdd
-    q_rep = np.trapezoid(irep * high, tw)
+    q_tab = np.trapezoid(itab * high, tw)
     q_dev = np.trapezoid(idev * high, tw)
     if not q_dev > 0:
         raise SystemExit("%s: error: cell 1's top device carried no charge in the first window" % BENCH)
@@ -323,9 +324,9 @@ def table_check(t, y, irep, idev, t0, t1, vdd):
     if len(fall) != 2:
         raise SystemExit("%s: error: Y1 falls through %.3g V %d times in the first window (2 expected)"
                          % (BENCH, 0.75 * vdd, len(fall)))
-    i_rep = np.interp(fall[0], tw, irep)
+    i_tab = np.interp(fall[0], tw, itab)
     i_dev = np.interp(fall[0], tw, idev)
-    return (q_rep / q_dev - 1) * 100, (i_rep / i_dev - 1) * 100, i_dev
+    return (q_tab / q_dev - 1) * 100, (i_tab / i_dev - 1) * 100, i_dev
 
 
 def main():
@@ -353,7 +354,7 @@ def main():
     sizes = sorted({s["params"] for s in st})
     which = [sizes.index(s["params"]) for s in st]
     tables, cpu_tab = [], 0.0
-    for j, size in enumerate(sizes):
+    for j in range(len(sizes)):
         first = st[which.index(j)]
         deck = os.path.join(work, "noise_table%d.sp" % j)
         ys, nms = write_table_deck(deck, header, first, vdd)
@@ -444,7 +445,7 @@ def main():
                              % (BENCH, j, edges[j], n_in[j], node))
             return 1
     counts = F_REF * win
-    # ngspice names them i(vnzs1) and i(@m...[id]) in the raw file
+    # ngspice names a saved device current i(@m...[id]) in the raw file
     dev = "@%s[id]" % st[0]["dev"]
     dev = dev if dev in d else "i(%s)" % dev
     tab = "v(nzl1)"

@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 vlog vlog 0 {vddd}
 
 * ---- reference clock and host signals, on vddd, through 1 kohm ---------
-* The clock as the logic bench's: 1 kohm and no capacitance (the bridge draws
+* The clock: 1 kohm and no capacitance (the bridge draws
 * nothing). The 10 fF that sat on clka, 10 ps with the 1 kohm, held the step
 * at every reference edge: 2.6 times the CPU at tt, 70 C for the same code
 * (Korro design notes, "korro_conv", bench CPU).
