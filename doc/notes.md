@@ -2562,3 +2562,21 @@ the noise bench alone (39 % less CPU; sigma read some 2 % low against
 whose 30 locked mismatch samples of eight temperatures each are 71
 run-minutes, each temperature a start-up from power-up.
 
+
+### Failures met in this work
+
+- ngspice's KLU solver (`.options klu`, compiled in; the project runs
+  Sparse 1.3) on pass 2 of the noise bench as it then stood (the replica's
+  E-sources and 0 V sources, tt, 27 C, by hand): stopped at 2.93 us with a
+  time step of 1e-18 s at vnzs5's branch, just after EN. On the same deck
+  with the noise sources taken out it ran, 10 % faster (16.7 against 18.7
+  CPU s for 2.6 ms, 20,127 against 20,012 points). Cause not found (the
+  replica's forced nodes are the likely part); not kept: every bench stays
+  on Sparse, and 10 % was not worth a second solver beside the figures.
+- The table's sweep deck run by hand from a folder without signoff's
+  .spiceinit gave a table that differs from the bench's below V(nm) of
+  about 0.25 V (the reverse and near-zero region), by up to 0.16 in ln I;
+  with that .spiceinit (ngbehavior=hsa among its lines) the two tables are
+  byte for byte the same. The bench runs its decks in signoff's run folder,
+  so it always has it; a deck of it run by hand needs the .spiceinit beside
+  it.
