@@ -2577,6 +2577,5 @@ run-minutes, each temperature a start-up from power-up.
   .spiceinit gave a table that differs from the bench's below V(nm) of
   about 0.25 V (the reverse and near-zero region), by up to 0.16 in ln I;
   with that .spiceinit (ngbehavior=hsa among its lines) the two tables are
-  byte for byte the same. The bench runs its decks in signoff's run folder,
-  so it always has it; a deck of it run by hand needs the .spiceinit beside
-  it.
+  byte for byte the same, so the bench's decks under signoff get that
+  .spiceinit; a deck of it run by hand needs it beside it.
