@@ -2563,6 +2563,18 @@ whose 30 locked mismatch samples of eight temperatures each are 71
 run-minutes, each temperature a start-up from power-up.
 
 
+### The run of 1afc39f
+
+.ci/run on a clean clone of commit 1afc39f (the review's mends: the logic
+deck's guard reads the reference file's length from logic.py; names and
+comments) with an empty HOME, 21:38 to 22:21 UTC: 42.3 minutes on 8 cores,
+exit 0. korro.toml SIGNOFF OPEN (spec 32 of 34, 2309 s, idd_all and
+standby open as before; faults 4 of 4, 203 s; fom_core_pj_k2 0.385),
+korro_core.toml SIGNOFF PASS. Every figure as in the run of e7bfe64; the
+noise bench's runs 593, 795 and 1060 CPU s at 0, 27 and 70 C. Still over
+the 40 minutes, by 2.3; the spread between this run and that of e7bfe64
+(44.1) is the machine's, not the change's.
+
 ### Failures met in this work
 
 - ngspice's KLU solver (`.options klu`, compiled in; the project runs
