@@ -22,9 +22,13 @@ xsin zb z VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xsep enb EN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
 xsen enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
 * Isolation NOR on VDD: OUT = not (zb or enb). Its PMOS pair is twice the
-* minimum width to drive the controller's input and a short wire.
-xsop1 on1 zb  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.0882 pd=1.42 ps=0.21
-xsop2 OUT enb on1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.0882 pd=1.42 ps=0.21
+* minimum width to drive the controller's input and a short wire, and hvt:
+* with EN low, zb sits at 0 V (VDDS clamped), so xsop1 is on and xsop2 alone
+* holds off VDD; of standard Vt it leaked 19.8 of the core's 19.9 nA of
+* standby (ff, 70 C, 1.95 V); hvt, 0.04 nA (schematic, transient, 50 to
+* 100 us; Korro design notes, "Standby: the isolation NOR").
+xsop1 on1 zb  VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.0882 pd=1.42 ps=0.21
+xsop2 OUT enb on1 VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.0882 pd=1.42 ps=0.21
 xson1 OUT zb  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
 xson2 OUT enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
 

@@ -272,10 +272,15 @@ whose run does not exist yet says so, and its part stands in signoff/pending.
    * - U2
      - Standby current is not stated.
      - medium
-     - Stated now; the low-leakage switch is the core-power redesign's.
+     - Stated, then fixed where the current was: a breakdown by device
+       (ff_hot, 70 C, 1.95 V) put 19.84 of the 19.86 nA on the squarer's
+       isolation NOR, whose standard-Vt PMOS at OUT alone held off VDD
+       (zb at 0 V turns the other on); the header's switch leaked under
+       2 fA. The NOR's PMOS pair is hvt now (design notes, "Standby: the
+       isolation NOR").
      - benches/standby.sp: mean I(VDD) with EN low over 100 to 300 us of
        a transient, every corner, 0, 27 and 70 C, 1.95 V (rows standby,
-       standby_stretch). CI runs of commits 1833d34 and e7bfe64: 0.0071 to 19.7 nA, over 5 nA at ff_hot and fs at 70 C; in signoff/pending.
+       standby_stretch). CI runs of commits 1833d34 and e7bfe64: 0.0071 to 19.7 nA, over 5 nA at ff_hot and fs at 70 C. With the hvt pair, signoff sim at 70 C, 1.95 V: 0.038, 0.018 and 0.0071 nA at ff_hot, fs and tt; both rows judged at every point in CI.
    * - U3
      - The resolution is stated as one count; the ring's noise is not
        analysed.

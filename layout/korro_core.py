@@ -449,15 +449,15 @@ def cmos(c, xs, yn, yp, ln=0.15, lp=0.15, vtn=None, vtp=None, wn=0.42, wp=0.42, 
     return n, p, (xs - 0.35, py + 0.165)
 
 
-def nor2(c, xn, yn, yp, wp=0.42, dy=0.0):
-    """NOR2: N strip [D] G1 [S] G2 [D], P strip [S] G1 . G2 [D]; gate 1 fed from
-    the left at (xn - 0.35, yn + dy + 0.915), gate 2 from the right at
-    (xn + 1.6, yn + dy + 1.515)."""
+def nor2(c, xn, yn, yp, wp=0.42, dy=0.0, vtp=None):
+    """NOR2: N strip [D] G1 [S] G2 [D], P strip [S] G1 . G2 [D] (vtp: the PMOS
+    pair's implant); gate 1 fed from the left at (xn - 0.35, yn + dy + 0.915),
+    gate 2 from the right at (xn + 1.6, yn + dy + 1.515)."""
     yg = yn + dy
     n = strip(c, xn, yn, 'n', 0.42, [('c',), ('g', 0.15, None, ''), ('c',), ('g', 0.15, None, ''),
                                       ('c',)])
-    p = strip(c, xn, yp, 'p', wp, [('c',), ('g', 0.15, None, ''), ('u', 0.33),
-                                    ('g', 0.15, None, ''), ('c',)])
+    p = strip(c, xn, yp, 'p', wp, [('c',), ('g', 0.15, vtp, ''), ('u', 0.33),
+                                    ('g', 0.15, vtp, ''), ('c',)])
     for k, py in ((0, yg + 0.75), (1, yg + 1.35)):
         gx = xn + 0.405 + 0.48 * k
         c.box('poly', gx - 0.075, yn + 0.42, gx + 0.075, yp)
@@ -666,13 +666,13 @@ def squarer_block(ly):
     hw(c, 'm2', 19.5, 3.3, ip[0], 0.32)
     via1(c, ip[0], 19.5)
     vw(c, 'm1', ip[0], 19.5, ip[1], 0.32)
-    # VDD: EN restore (hvt, L = 1) and the NOR (PMOS pair 0.84 wide)
+    # VDD: EN restore (hvt, L = 1) and the NOR (hvt PMOS pair 0.84 wide)
     c.box('nwell', 6.4, 14.9, WS - 0.5, 19.6)
     tap(c, 7.0, 18.8, WS - 1.1, 19.21, 'n')
     ptap_bus(c, 6.6, WS - 0.6, 12.4, WS - 0.15)
     xn, xr = 8.4, 11.2                                          # NOR, restore
     ne, pe, ie = cmos(c, xr, 13.2, 15.8, lp=1.0, vtp='hvt', py=14.05)
-    nn, pn = nor2(c, xn, 13.2, 15.8, 0.84)
+    nn, pn = nor2(c, xn, 13.2, 15.8, 0.84, vtp='hvt')
     hw(c, 'm1', 14.115, xzb - 0.16, xn - 0.19, 0.32)            # zb gate
     vw(c, 'm1', xzb, 13.8, 14.27, 0.32)
     for b in (ne.sd[0], nn.sd[1]):                              # VSS

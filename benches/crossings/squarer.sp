@@ -1,4 +1,4 @@
-Korro squarer bench: korro_squarer's input trip levels, hysteresis and supply current
+Korro squarer bench: korro_squarer's input trip levels, hysteresis, supply current and OUT's edges
 .include $ROOT/cells/korro_squarer.spice
 vdd vdd 0 {vdd}
 vdds vdds 0 {vdd}
@@ -29,5 +29,15 @@ echo "trip_dn_v = $&trip_dn_v"
 echo "hyst_mv = $&hyst_mv"
 echo "iq_na = $&iq_na"
 echo "iramp_na = $&iramp_na"
+* OUT's edges into the inverter load, 10 to 90 % of VDD: the isolation NOR's
+* hvt PMOS pair sets the rise
+let v10 = 0.1 * v(vdd)[0]
+let v90 = 0.9 * v(vdd)[0]
+meas tran trr trig v(out) val=v10 rise=1 td=10u targ v(out) val=v90 rise=1 td=10u
+meas tran tff trig v(out) val=v90 fall=1 td=10u targ v(out) val=v10 fall=1 td=10u
+let out_rise_ns = trr * 1e9
+let out_fall_ns = tff * 1e9
+echo "out_rise_ns = $&out_rise_ns"
+echo "out_fall_ns = $&out_fall_ns"
 .endc
 .end

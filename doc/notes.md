@@ -2111,8 +2111,9 @@ ff_hot and fs at 27 C. The circuit was not changed: both stand in
 signoff/pending. Cause, as the design review gives it: the header's
 standard-Vt switch and the VDD-side gates leak when off, about sevenfold
 from 27 to 70 C at the fast-P corners (not broken down by device here).
-Fix, not made: a switch and VDD-side gates that leak little, the header's
-droop, drop and filter rows held.
+Fix, not made then: a switch and VDD-side gates that leak little, the
+header's droop, drop and filter rows held. The breakdown made later found
+one device, not the header ("Standby: the isolation NOR").
 
 Energy, `signoff sim signoff/korro.toml energy --corner tt` at commit
 1a43849 (tt, 1.8 V, extracted core; one run, the three temperatures in
@@ -2591,3 +2592,53 @@ the 40 minutes, by 2.3; the spread between this run and that of e7bfe64
   with that .spiceinit (ngbehavior=hsa among its lines) the two tables are
   byte for byte the same, so the bench's decks under signoff get that
   .spiceinit; a deck of it run by hand needs it beside it.
+
+## Standby: the isolation NOR (design review U2)
+
+### Where the standby current went
+
+The standby bench's deck at ff_hot, 70 C, 1.95 V on the schematic
+(`signoff sim ... standby --schematic`, 19.653 nA as on the extracted core),
+copied by hand with the channel current of every transistor of the header
+and the squarer saved and averaged over 50 to 100 us of the same transient
+(a diagnostic; the row stays on the transient's I(VDD)):
+
+| Device | Role with EN low | Current |
+|---|---|---|
+| xsq.xsop2 (standard-Vt PMOS, W 0.84, L 0.15) | the NOR's PMOS at OUT, gate enb at VDD: off, V_DS = 1.95 V | 19.84 nA |
+| xsq.xsop1 (standard-Vt PMOS) | in series above it, gate zb at 0 V (VDDS clamped): on | the same 19.84 nA |
+| xsq.xson2 | the NOR's NMOS, gate enb: on, sinks it from OUT | 19.85 nA |
+| xhdr.xhrp, xhdr.xhrn, xsq.xsep, xsq.xsen | the two EN restores | about 6 pA each |
+| xhdr.xhcl | the clamp | 1.1 pA |
+| xhdr.xhsw (standard-Vt PMOS, W 1.26, L 0.6) | the switch | under 2 fA |
+
+I(VDD) was 19.86 nA: the isolation NOR's PMOS pair is all of it. With
+VDDS clamped, zb is at 0 V and turns xsop1 fully on, so no stack holds
+off VDD: xsop2 alone does, a minimum-length standard-Vt device at V_GS = 0.
+The switch is six times longer and leaks under 2 fA. The design review laid
+the standby current to the header's switch and the VDD-side gates; the
+breakdown puts it on the squarer's VDD-side NOR alone.
+
+### The fix
+
+Both PMOS of the NOR hvt (sky130_fd_pr__pfet_01v8_hvt, the same W 0.84 and
+L 0.15; the layout's nor2 takes the implant, hvtp drawn over the pair like
+the EN restores'; DRC, LVS, pex and lef of korro_core.toml passed). Standby
+on the extracted core, `signoff sim signoff/korro.toml standby --corner
+ff_hot,fs,tt --at temp=70 --at vdd=1.95`: 0.0378, 0.0181 and 0.0071 nA
+(19.65, 12.93 and 3.13 before). Both rows, standby (5 nA) and
+standby_stretch (1 nA), are met at these points; every corner at 0, 27 and
+70 C is judged in the CI run that follows.
+
+OUT's edges into the inverter load: the squarer crossing bench
+(benches/crossings/squarer.sp) now prints out_rise_ns and out_fall_ns, 10
+to 90 % of VDD. At the 14 crossing corners (`benches/crossings/run.py ...
+squarer:...`, 2 CPU s a run): rise 0.12 to 0.39 ns, fall 0.05 to 0.11 ns;
+hysteresis 575 to 971 mV and iq_na, iramp_na as before (the NOR is on VDD,
+the bench's supply current is VDDS's). At ss, 0 C, 1.5 V the same run
+with the standard-Vt pair put back by hand in its run folder: rise 0.3916
+against 0.3921 ns, fall 0.0956 against 0.0927 ns, into the bench's load
+of one inverter's gates (the controller's input and its wire are not
+modelled in this bench; the system bench drives korro_ctrl's synchroniser
+through OUT at every corner in CI).
+
