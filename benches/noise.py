@@ -16,7 +16,12 @@ and NLEAK high) on the core the run is given, two ngspice processes:
    trrandom held for T_S, s the density's multiple (1: the stack's 2qI, one
    sided; SIGNOFF_NSCALE sets it, 0 leaves the sources in at zero amplitude).
    Step bound T_S. It runs on to the start of the counted periods plus 30
-   two-period windows, back to back.
+   two-period windows, back to back. Its reltol is 3e-4, three times the
+   project's: 27 to 39 % less CPU (the 70 C run ends CI's spec phase) for a
+   sigma within about 1 % of the project's reltol (0.988 of it at tt, 27 C,
+   1.005 at tt, 70 C: the same seeded deck run both ways; the design notes,
+   "The solver's share of sigma"), against the 13 % to which 30 windows
+   know it.
 
 I_stack is the channel current of the stack's top device, quasi-static,
 from a table: a DC sweep of the kit's device with the netlist's own sizes,
@@ -53,7 +58,7 @@ q_sigma_t_k = sqrt(1/6) / count_mean / (|a_T| / T^2), the 1/6 count^2 of a
 start phase that the jitter before the count randomises, never added into
 sigma_t_k.
 
-Prints sigma_t_k, sigma_count, count_mean, windows, ts_ns, period_us,
+Prints sigma_t_k, sigma_count, count_mean, windows, ts_ns, period_us, reltol_pass2,
 q_sigma_t_k; sigma_ppm (sigma / mean), nscale, max_step_ns, tab_charge_pct,
 tab_mid_pct, tab_mid_pa, cpu_s (every ngspice process: the table's sweep and
 both passes), cpu_table_s, cpu_pass1_s, cpu_pass2_s. The counts are written to
@@ -92,6 +97,8 @@ F_REF = 4e6
 WINDOWS = 30
 # hold time of the noise: T_S = period / TS_DIV, under the 1/1000 of U3
 TS_DIV = 1050.0
+# pass 2's reltol (the project's is 1e-4): see the docstring
+PASS2_RELTOL = 3e-4
 # a_T (K) of ln F = a_T/T + b_T at each corner: the tempco bench of the
 # clean-clone CI run of commit 9d95ce6
 A_T_K = {"tt": -5984.3403, "ss_cold": -6364.5528, "ff_hot": -5590.5395,
@@ -239,6 +246,7 @@ def write_pass2(path, header, netlist, st, ts, amp, tstop, which, tables):
     vecs = "v(out) v(xdut.vdds) %s %s v(nzl1) @%s[id]" % (
         " ".join(LEAK_NODES), " ".join("v(%s)" % s["nm"] for s in st), st[0]["dev"])
     out = ["set num_threads=1",
+           "option reltol=%g" % PASS2_RELTOL,
            "save " + vecs,
            "tran 100n %.9g 0 %.6g uic" % (tstop, ts),
            "set filetype=binary",
@@ -499,6 +507,7 @@ def main():
     print("sigma_ppm = %.6g" % (sigma / mean * 1e6))
     print("nscale = %g" % nscale)
     print("max_step_ns = %.6g" % (max_step * 1e9))
+    print("reltol_pass2 = %g" % PASS2_RELTOL)
     print("tab_charge_pct = %.4f" % tab_q)
     print("tab_mid_pct = %.4f" % tab_mid)
     print("tab_mid_pa = %.6g" % (i_mid * 1e12))

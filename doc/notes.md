@@ -2396,6 +2396,28 @@ the project's options: reltol 3e-4 would save 39 % of its CPU for a bias
 three times larger, and shorten CI by only the few minutes by which the
 noise runs outlast the rest (next section).
 
+Later, at tt, 70 C (the run that ends CI's spec phase), on the core with
+the squarer's hvt NOR: `signoff sim signoff/korro.toml noise --corner tt
+--at temp=70 --at vdd=1.8` with pass 2 at reltol 3e-4 (sigma_count 0.3291,
+count_mean 595.53, sigma_t_k 0.010874 K, pass 2 753 CPU s), and the same
+pass-2 deck by hand in a copy of its run folder with the option line taken
+out (the project's 1e-4; 1,367,325 time points): sigma_count 0.3274,
+count_mean 595.54. Window by window the 3e-4 run against the 1e-4 run:
+slope 1.004, correlation 0.9987, sigma ratio 1.005. So the bias is -1.2 %
+at 27 C and +0.5 % at 70 C, under a tenth of the 13 % that 30 windows
+leave. The bench's pass 2 runs at reltol 3e-4 since (benches/noise.py,
+PASS2_RELTOL; printed as reltol_pass2): the 70 C run's pass 2 took 753
+against 1028 CPU s (the CI run of 1afc39f).
+
+The same run is also a second draw of the noise: the sigma_t_k of 0.0109 K
+against 0.0097 K before is not the solver. The windows of the two runs are
+uncorrelated (-0.20): the hvt NOR changed the netlist, and the seeded
+sources' sequence with it (the kit's model cards draw from the same
+generator when the netlist is read, even with mismatch off, and the hvt
+cards' draws differ in number: an inference, not traced in ngspice's
+source). 0.0097 and 0.0109 K are two estimates of one sigma, each known to
+about 13 %.
+
 ## Figures as a temperature sensor in CI: the clean-clone CI run of 1833d34
 
 .ci/run on a clean clone of commit 1833d34 with an empty HOME, 15:30 to
