@@ -14,25 +14,35 @@
 * alike at 0 and 70 C: the trip's supply ratio S(1.95 V)/S(1.5 V) sets each
 * edge's supply change (edges bench; Korro design notes, "The ring's supply
 * balance over temperature"). The NAND's Y5 branch is a copy of this stage.
-* Head: gate VSS, L = 1. Short: a long head's drop grows with supply more at
-* 0 C than at 70 C (the former stage, head L = 8 over a footer L = 19: the
-* trip's ratio 1.35 at 0 C, 1.17 at 70 C, tt; stage-1 DC runs).
-xmph  ph VSS VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
-* Pair: minimum lvt (L = 0.35, the kit's least): a small swing (R1), small
-* gates on the previous cell's Y.
-xmp1a p1 A ph   VDDS sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0441 as=0.0441 pd=0.21 ps=0.21
-xmp1b X  A p1   VDDS sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
-* Input NMOS L = 0.5: the trip's ratio alike at fs and sf (stage-1 DC runs:
-* 0.03 to 0.04 apart; at L = 0.15, 0.10 to 0.16).
-xmn1a X  A n1   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
-xmn1b n1 A n2   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.0441 as=0.0441 pd=0.21 ps=0.21
-* Footer: gate VDDS, L = 6. It lets about 1.9 uA through at the trip (tt,
-* 27 C, 1.8 V, DC), so the lvt pair runs in strong inversion, where its VSG
-* grows with supply alike over temperature: the trip's ratio moves 0.05 to
-* 0.07 from 0 to 70 C at every corner, against 0.10 to 0.25 for the former
-* stage (stage-1 DC runs). The price is the crowbar (R8): about twice the
-* supply current, and a header sized for its sag (korro_header).
-xmnf  n2 VDDS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.0441 as=0.1218 pd=0.21 ps=1.0
+* The present sizes cut the crowbar through each leak edge (R8, design review
+* U1) to about half with the ratio kept: the DC figure of merit, the stage's
+* mean current while A falls from VDDS to the trip, 0.28 uA at tt, 27 C,
+* 1.8 V and 0.51 uA at ff, 70 C, 1.95 V, against 0.49 and 0.90 uA with the
+* former thin footer of L = 6 (stage-1 DC runs, Korro design notes, "The
+* core's current: stage 1 with a thick-oxide footer").
+* Head: lvt, gate VSS, L = 1.75. Its drop lifts S more at the slow-N corners
+* than at fs, 70 C, which closes the ratio's spread over corners that the
+* thick footer opens. (The former standard-Vt head of L = 8 over a footer of
+* L = 19 moved the ratio 1.35 to 1.17 from 0 to 70 C, tt.)
+xmph  ph VSS VDDS VDDS sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.75 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
+* Pair: lvt, L = 0.45: at the footers' smaller current it stays near the
+* former pair's inversion level (the ratio holds), small gates on the
+* previous cell's Y (3.75 fF on A at A = 1.8 V, tt, 27 C, against 4.23).
+xmp1a p1 A ph   VDDS sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.45 ad=0.0441 as=0.0441 pd=0.21 ps=0.21
+xmp1b X  A p1   VDDS sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.45 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
+* Input NMOS L = 0.4: the trip's ratio alike at fs and sf (at L = 0.15 the
+* two corners' ratios were 0.10 to 0.16 apart).
+xmn1a X  A n1   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
+xmn1b n1 A n2   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.0441 as=0.1218 pd=0.21 ps=1.0
+* Footer, gates VDDS: a thick-oxide NMOS (L = 3) over a standard-Vt one
+* (L = 3.5). The thick device's current climbs more steeply with VDDS, so S
+* grows with supply as the leak stack's DIBL asks, at about half the former
+* current (the trip's ratio within -0.005 to +0.027 of the former stage's
+* at every corner, 0 to 70 C; its change from 0 to 70 C no larger); the thin
+* one holds the corners together (a thick footer alone spreads the ratio
+* 0.05 to 0.3 over corners). Each its own strip: the thick one in its hvi.
+xmnf0 n2 VDDS nf VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
+xmnf1 nf VDDS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
 
 * ---- Stage 2, X -> Y: pull-up ------------------------------------------
 * P-leak section next to VDDS (not on Y): two cut-off lvt PMOS, gates tied

@@ -17,14 +17,15 @@ xc5 y4 x5 y5 a1 nbyp ntie pbypb VDDS VSS korro_cell
 * so Y5 sees the same gate load and trip as Y1 to Y4 (design review S3).
 * The layout draws it with the cell's stage-1 code.
 * EN's devices sit in parallel (PMOS) and in series (NMOS) with the branch.
-xnh  nh  VSS VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
-xnp1 np1 y5  nh   VDDS sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0441 as=0.0441 pd=0.21 ps=0.21
-xnp2 a1  y5  np1  VDDS sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
+xnh  nh  VSS VDDS VDDS sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.75 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
+xnp1 np1 y5  nh   VDDS sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.45 ad=0.0441 as=0.0441 pd=0.21 ps=0.21
+xnp2 a1  y5  np1  VDDS sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.45 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
 xnpe a1  EN  VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
-xnn1 a1  y5  nn1  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
-xnn2 nn1 y5  nn2  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.0441 as=0.0441 pd=0.21 ps=0.21
-xnne nn2 EN  nn3  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.0441 pd=0.21 ps=0.21
-xnnf nn3 VDDS VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.0441 as=0.1218 pd=0.21 ps=1.0
+xnn1 a1  y5  nn1  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
+xnn2 nn1 y5  nn2  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.0441 as=0.0441 pd=0.21 ps=0.21
+xnne nn2 EN  nn3  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.1218 pd=0.21 ps=1.0
+xnnf0 nn3 VDDS nnf VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
+xnnf1 nnf VDDS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
 
 * ---- decoder on VDDS: NBYP = not NLEAK, PBYPB = PLEAK restored ---------
 * Minimum inverters; the two for PBYPB restore a logic-supply high to VDDS

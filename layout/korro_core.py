@@ -6,7 +6,8 @@ import klayout.db as db
 LY = {'nwell': (64, 20), 'diff': (65, 20), 'tap': (65, 44), 'poly': (66, 20), 'licon': (66, 44),
       'npc': (95, 20), 'nsdm': (93, 44), 'psdm': (94, 20), 'lvtn': (125, 44), 'hvtp': (78, 44),
       'li': (67, 20), 'mcon': (67, 44), 'm1': (68, 20), 'via': (68, 44), 'm2': (69, 20),
-      'via2': (69, 44), 'm3': (70, 20), 'via3': (70, 44), 'm4': (71, 20), 'capm': (89, 44)}
+      'via2': (69, 44), 'm3': (70, 20), 'via3': (70, 44), 'm4': (71, 20), 'capm': (89, 44),
+      'hvi': (75, 20)}
 TXT = {'li': (67, 5), 'm1': (68, 5), 'm2': (69, 5), 'm4': (71, 5)}
 PIN = {'li': (67, 16), 'm1': (68, 16), 'm2': (69, 16), 'm4': (71, 16)}
 
@@ -215,13 +216,15 @@ W1, W2 = 11.2, 19.2
 DY = W1 - 7 + W2 - 12 + 1.0
 LIFT, LIFT_B = 22.1, 22.9     # lift from here up: cells, dummies, row; NAND, header, squarer
 
-# Stage 1 of the cell (xmph, xmp1a, xmp1b, xmn1a, xmn1b, xmnf), which the NAND's
-# Y5 branch copies (xnh, xnp1, xnp2, xnn1, xnn2, xnnf): both drawn by stage1()
-HEAD_L = 1                    # head, standard-Vt PMOS
-P_L, P_VT = 0.35, ('lvt', 'lvt')  # PMOS pair: the one next to X, the one next to the head
+# Stage 1 of the cell (xmph, xmp1a, xmp1b, xmn1a, xmn1b, xmnf0, xmnf1), which the
+# NAND's Y5 branch copies (xnh, xnp1, xnp2, xnn1, xnn2, xnnf0, xnnf1): both drawn
+# by stage1()
+HEAD_L, HEAD_VT = 1.75, 'lvt'  # head, lvt PMOS
+P_L, P_VT = 0.45, ('lvt', 'lvt')  # PMOS pair: the one next to X, the one next to the head
 P_GAP = 0.3                   # between the pair (one lvtn over both gates)
-N_L = 0.5                     # NMOS pair, standard-Vt
-FOOT_L = 6                    # footer, standard-Vt NMOS
+N_L = 0.4                     # NMOS pair, standard-Vt
+THICK_L = 3                   # footer's thick-oxide NMOS (g5v0d10v5), its own strip in hvi
+FOOT_L = 3.5                  # footer's standard-Vt NMOS, below it
 
 
 def well_top(c, x0, x1):
@@ -288,31 +291,42 @@ def leak_block(c, x, y):
 
 
 def stage1(c, xa, xo, foot=FOOT_L, en=False):
-    """Stage 1 as two vertical strips at x = 1.95: the NMOS strip (footer, then
-    EN's series gate if en, then the input pair) from y = 1.0, the PMOS strip
-    (the pair, then the head) from 23.3, the output li between them out to the
-    line at xo; the input line at xa. Not lifted: the PMOS stand in a VDDS
-    n-well column down from the band, so the input line (a leak node) ends
-    low whatever the stack's height. Returns both strips; EN's pad is
-    sn.pad[1]['n']."""
+    """Stage 1 as vertical strips at x = 1.95: from y = 1.0 the thin footer's
+    NMOS strip (VSS, gate, nf), the thick footer's strip in its hvi (nf, gate,
+    n2), the input strip (n2, EN's series gate if en, the input pair, X),
+    joined by li on their contacts; the PMOS strip (the pair, then the head)
+    from 23.3, the output li between them out to the line at xo; the input
+    line at xa. Not lifted: the PMOS stand in a VDDS n-well column down from
+    the band, so the input line (a leak node) ends low whatever the stack's
+    height. Returns the input and PMOS strips; EN's pad is sn.pad[0]['n']."""
     c.lift, lift = None, c.lift
     c.box('nwell', 0, NW0, 4.3, NW0 + DY)
     tap(c, 0.25, 27.0, 0.85, 27.41, 'n')                          # LU.3
     mcon(c, 0.55, 27.205)
     vw(c, 'm1', 0.5, 27.05, 33.6 + DY, 0.32)
     x1 = 1.95
-    seq = [('c',), ('g', foot, None, 'n', foot - 0.3), ('u', 0.3)]
+    sf = strip(c, x1, 1.0, 'n', 0.42, [('c',), ('g', foot, None, 'n', max(foot - 0.3, foot / 2)), ('c',)], vert=True)
+    yt = sf.sd[1].top + 0.85                                    # thick strip: hvi 0.4 round its diff
+    st = strip(c, x1, yt, 'n', 0.42, [('c',), ('u', 0.1), ('g', THICK_L, None, 'n', THICK_L - 0.3),
+                                       ('u', 0.1), ('c',)], vert=True)
+    yd = yt + 0.33 + 0.1 + THICK_L + 0.1 + 0.33
+    c.box('hvi', x1 - 0.4, yt - 0.4, x1 + 0.42 + 0.4, yd + 0.4)
+    seq = [('c',)]
     if en:
         seq += [('g', 0.15, None, 'n'), ('u', 0.3)]
-    sn = strip(c, x1, 1.0, 'n', 0.42, seq + [('g', N_L, None, 'S'), ('u', 0.3),
-                                             ('g', N_L, None, 'S'), ('c',)], vert=True)
+    sn = strip(c, x1, yd + 0.85, 'n', 0.42, seq + [('g', N_L, None, 'S'), ('u', 0.3),
+                                                  ('g', N_L, None, 'S'), ('c',)], vert=True)
     sp = strip(c, x1, 23.3, 'p', 0.42, [('c',), ('g', P_L, P_VT[0], 'S'), ('u', P_GAP),
                                          ('g', P_L, P_VT[1], 'S'), ('u', 0.5),
-                                         ('g', HEAD_L, None, 's', 0.4), ('c',)], vert=True)
-    vw(c, 'li', 2.155, 0.32, sn.sd[0].top, 0.17)               # footer source to tap
-    x, y = mid(sn.pad[0]['n'])                                  # footer gate: VDDS
+                                         ('g', HEAD_L, HEAD_VT, 's', 0.4), ('c',)], vert=True)
+    vw(c, 'li', 2.155, 0.32, sf.sd[0].top, 0.17)               # thin footer's source to tap
+    vw(c, 'li', 2.155, sf.sd[1].bottom, st.sd[0].top, 0.17)    # nf
+    vw(c, 'li', 2.155, st.sd[1].bottom, sn.sd[0].top, 0.17)    # n2
+    xg, yg = mid(sf.pad[0]['n'])                                # footers' gates: VDDS
+    mcon(c, xg, yg)
+    x, y = mid(st.pad[0]['n'])
     mcon(c, x, y)
-    vw(c, 'm1', x, y, 33.6 + DY, 0.32)
+    vw(c, 'm1', xg, yg, 33.6 + DY, 0.32)
     vw(c, 'm1', xa, RISE - 0.16, mid(sp.bar['S'])[1], 0.14)    # input
     for b in (sn.bar['S'], sp.bar['S']):                        # input gates
         y = mid(b)[1]
@@ -495,7 +509,7 @@ def nand_block(ly):
     vw(c, 'm1', XN['a1'], RISE - 0.16, 25.0)
     # the Y5 branch: stage 1 of the cell, with EN in series (N) and parallel (P)
     sn, sp = stage1(c, XN['y5'], XN['a1'], en=True)
-    x, y = mid(sn.pad[1]['n'])                                  # EN, series
+    x, y = mid(sn.pad[0]['n'])                                  # EN, series
     hw(c, 'li', y, x, 3.985, 0.17)
     mcon(c, 3.9, y)
     vw(c, 'm1', 3.9, y, Y_EN)
