@@ -264,11 +264,14 @@ whose run does not exist yet says so, and its part stands in signoff/pending.
        over it at ff and fs, 1.54 uA at ff, 70 C, 1.95 V (the stage-1
        crowbar through every leak edge).
      - high
-     - Not fixed here: the core-power redesign (a stage 1 at a fraction of
-       the current, the supply ratio kept) closes it. Until then idd_all
-       is a stretch row listed in signoff/pending.
+     - Fixed: stage 1 with a thick-oxide footer (L 3) over a thin one
+       (L 3.5), an lvt head of L 1.75, the lvt pair at L 0.45 and the input
+       NMOS at L 0.4, in every cell and the NAND's copy, drawn: half the
+       crowbar with the trip's supply ratio kept (design notes, "The core's
+       current: stage 1 with a thick-oxide footer"; attempts 6 and 7 there
+       missed vsupply and f27_tt).
      - The current bench at every corner, 0, 27 and 70 C, 1.5, 1.8 and
-       1.95 V, extracted (row idd_all). CI runs of commits 1833d34 and e7bfe64: 0.108 to 1.54 uA, 9 of 45 points over 1.0 uA (ff and fs); in signoff/pending.
+       1.95 V, extracted (row idd_all). CI runs of commits 1833d34 and e7bfe64: 0.108 to 1.54 uA, 9 of 45 points over 1.0 uA (ff and fs). New stage 1, signoff sim on commit f9e3cc2: 0.057 to 0.950 uA, none over; 0.367 uA at tt, 27 C, 1.8 V (0.618 before).
    * - U2
      - Standby current is not stated.
      - medium

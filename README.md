@@ -27,11 +27,13 @@ ends each timed edge once the next stage has tripped. The stack's current
 grows nearly in proportion to its drain voltage at every corner, so a
 first stage whose trip makes the timed swing grow nearly in proportion to
 the supply holds the leak time from 1.5 to 1.95 V. It must do so at every
-temperature: the first stage's lvt pair runs in strong inversion at its
-trip (a short footer and head), where the swing's growth with supply hardly
-moves from 0 to 70 C (Korro design notes, "vsupply: the trip's slope
-against the stack's shape" and "The ring's supply balance over
-temperature").
+temperature: the first stage's lvt pair runs near strong inversion at its
+trip, fed through a footer of a thick-oxide NMOS over a thin one whose
+current climbs steeply with the supply, so the swing's growth with supply
+hardly moves from 0 to 70 C at about half the crowbar current of a thin
+footer alone (Korro design notes, "vsupply: the trip's slope against the
+stack's shape", "The ring's supply balance over temperature" and "The
+core's current: stage 1 with a thick-oxide footer").
 
 ## Blocks, ports and modes
 

@@ -214,11 +214,15 @@ C, every corner) 1.87 to 5.80 %, worst at ff, 0 C; terr_supply (error from
 -0.64 to +0.76 C, which meets its ±1.0 C stretch row as well. The 3 %
 stretch row over 0, 27 and 70 C is missed at ff, fs and sf (it gates
 nothing). The balance over temperature took a first stage whose lvt pair
-runs in strong inversion at its trip (footer L 6, head L 1, input NMOS L
-0.5): about twice the crowbar current of the stage it replaced, so the
-header's switch and C_VDDS are 1.5 times what they were, keeping VDDS's
-droop within the project's 50 mV (Korro design notes, "The ring's supply
-balance over temperature").
+runs in strong inversion at its trip (then a thin footer of L 6, head L 1,
+input NMOS L 0.5): about twice the crowbar current of the stage it
+replaced, so the header's switch and C_VDDS are 1.5 times what they were,
+keeping VDDS's droop within the project's 50 mV (Korro design notes, "The
+ring's supply balance over temperature"). The first stage now holds that
+balance at about half that crowbar: a thick-oxide footer (L 3) over a thin
+one (L 3.5), an lvt head (L 1.75), the lvt pair at L 0.45 and the input
+NMOS at L 0.4 (Korro design notes, "The core's current: stage 1 with a
+thick-oxide footer").
 
 ## Trim and conversion
 

@@ -2664,3 +2664,88 @@ of one inverter's gates (the controller's input and its wire are not
 modelled in this bench; the system bench drives korro_ctrl's synchroniser
 through OUT at every corner in CI).
 
+
+## The core's current: stage 1 with a thick-oxide footer (design review U1)
+
+The row idd_all (1.0 uA at every corner, 0 to 70 C, 1.5 to 1.95 V) missed
+at 9 of 45 points, 1.54 uA at ff_hot, 70 C, 1.95 V: nearly all of it the
+crowbar of each cell's stage 1 while its input falls slowly through the
+trip, through the thin footer of L = 6 that bought the supply balance over
+temperature (T1, "The ring's supply balance over temperature").
+
+### The quick tool: stage 1 alone, DC
+
+A scratch deck of stage 1 alone (not committed, as before): VDDS at 1.5,
+1.8 and 1.95 V, A swept from VDDS down, every corner at 0, 27 and 70 C,
+the project's solver options. The trip is taken where X passes 0.2 V
+(where the edges bench ends a leak edge); at X = VDDS/2 the deck gives a
+swing 0.07 V larger. On the cell as it stood it gives S = 0.728 V and 1.89
+uA through the footer at the trip (tt, 27 C, 1.8 V), the trip's ratio
+S(1.95 V)/S(1.5 V) 1.269, 1.241 and 1.203 at 0, 27 and 70 C (tt), its
+change from 0 to 70 C 0.053 to 0.066 over the corners: the notes' figures
+above. Figure of merit for the crowbar: the stage's mean supply current as
+A falls from VDDS to the trip (a linear leak edge weights each volt alike):
+0.489 uA at tt, 27 C, 1.8 V and 0.895 uA at ff, 70 C, 1.95 V. Some 400
+variants in two rounds (the pair's L, the input NMOS's L and count, the
+footer's L, type and split, the head's L and type), each at five corners
+and three temperatures: a longer thin footer alone lowers the current and
+the swing and the ratio together (footer L = 12: 0.308 and 0.538 uA, S
+0.626 V, the ratio 0.05 to 0.10 low); a longer pair holds the pair's
+inversion level at less current but lowers the ratio by 0.04 to 0.06; a
+thick-oxide footer (sky130_fd_pr__nfet_g5v0d10v5, its current steeper in
+VDDS) lifts the ratio and halves its fall with temperature at ff and fs,
+but alone spreads it 0.05 to 0.3 over the corners; a footer gated from X
+latches (nothing pulls X down once the footer is off).
+
+### Attempts in the ring (drawn and extracted unless said)
+
+- Attempt 6: lvt pair L 0.5, input NMOS 2 x L 0.35, thin footer L 12, head
+  L 0.5 (the cell and the NAND's copy; the layout's stage-1 constants).
+  DRC and LVS clean. Ring at tt, 27 C, 1.8 V 1069.5 Hz; core current 0.815
+  uA at ff_hot, 70 C, 1.95 V and 0.323 uA at tt, 27 C, 1.8 V; header and
+  start-up at ff_hot and fs met (droop 36.2 mV, drop 6.4 mV, filter -22.96
+  dB, start-up within 0.975 periods). But the supply change (1.5 to 1.95 V,
+  the supply bench at every corner, 0, 27 and 70 C) rose everywhere, the
+  ratio's drop showing: 0 C 2.8 to 6.0 %, 27 C 3.4 to 8.2 %, 70 C 4.4 to
+  11.4 % (sf, 70 C: 32144 to 36044 Hz), over 8 % at sf 27 C, tt 70 C, ss 70
+  C and sf 70 C. Not kept.
+- Attempt 7: lvt pair L 0.6, input NMOS 2 x L 0.4, thin footer L 12, head
+  L 0.5: 0.750 and 0.291 uA, but 996.4 Hz at tt, 27 C, 1.8 V, under
+  f27_tt's 1000 Hz (the larger swing). Not kept.
+- Attempt 8 (kept): lvt head L 1.75, lvt pair L 0.45, input NMOS 2 x L
+  0.4, a thick-oxide footer L 3 over a thin one L 3.5, gates at VDDS, all
+  W 0.42; the NAND's Y5 branch a copy. DC: S 0.751 V; the ratio within
+  -0.005 to +0.027 of the former stage's at every corner and temperature,
+  its change from 0 to 70 C no larger at any corner (0.061 at worst);
+  0.282 and 0.509 uA of mean crowbar; 3.75 fF on A at A = 1.8 V (4.23
+  before). First on the extracted netlist with the devices edited in (the
+  supply and current benches at every corner, 0, 27 and 70 C, 1.95 V:
+  vsupply within 5.81 %, 0.950 uA at worst), then drawn: stage1() lays the
+  thin footer, the thick footer (its own strip, hvi 0.4 um round its
+  diffusion, 0.1 um more between its gate and contacts) and the input strip
+  one above the other, joined by li; DRC, LVS, pex and lef of
+  korro_core.toml passed at once, the block's outline unchanged (191 x
+  154.8 um).
+
+The drawn core, `signoff sim -j 7 signoff/korro.toml supply current ring
+header startup standby` (each row's own corners and points; commit
+f9e3cc2): every row met. idd_all 0.057 to 0.950 uA (ff_hot, 70 C, 1.95 V;
+1.54 before), no point over 1.0 uA; idd 0.367 uA at tt, 27 C, 1.8 V
+(0.618 before); f27_tt 1067.1 Hz (1105.7); vsupply 2.50 to 4.08 % at 27
+C; vsupply_temp 1.45 to 5.80 % at 0 and 70 C (sf, 70 C); start-up within
+0.91 periods; vdds_droop 36.4 mV at ff_hot, 0 C, 1.95 V (44.3), drop 7.4
+mV, filter -22.93 dB; out_high and out_low 5.03 and 9.37 us at least;
+standby 0.0378 nA at most. Core current at tt, 27 C: 0.176, 0.367 and
+0.466 uA at 1.5, 1.8 and 1.95 V.
+
+The planted footer_short fault followed the cell: the thin footer 0.35 um
+in place of 3.5 um in the cell (not the NAND), drawn and extracted on a
+copy: supply changes 2.86, 2.51, 8.56, 1.06 and 7.59 % at tt, ss_cold,
+ff_hot, sf and fs, 27 C, caught by vsupply at ff_hot. Replacing the thick
+footer by a thin one of the same length (the netlist edited) gave at most
+7.90 % (ff_hot): not caught, not used. The stage-1 layout's footer pad now
+sits at max(L - 0.3, L / 2) along the gate, so that a short footer draws
+clean (the same place as before for the kept sizes).
+
+Left for the core-power redesign: idd_typ's 0.3 uA (0.367 now), C_VDDS
+sized to the smaller droop, the crossings on the new cell.
