@@ -271,7 +271,7 @@ whose run does not exist yet says so, and its part stands in signoff/pending.
        current: stage 1 with a thick-oxide footer"; attempts 6 and 7 there
        missed vsupply and f27_tt).
      - The current bench at every corner, 0, 27 and 70 C, 1.5, 1.8 and
-       1.95 V, extracted (row idd_all). CI runs of commits 1833d34 and e7bfe64: 0.108 to 1.54 uA, 9 of 45 points over 1.0 uA (ff and fs). New stage 1, signoff sim on commit f9e3cc2: 0.057 to 0.950 uA, none over; 0.367 uA at tt, 27 C, 1.8 V (0.618 before).
+       1.95 V, extracted (row idd_all). CI runs of commits 1833d34 and e7bfe64: 0.108 to 1.54 uA, 9 of 45 points over 1.0 uA (ff and fs). New stage 1, signoff sim on commit f9e3cc2 and the clean-clone CI run of 6e0cdc4: 0.057 to 0.950 uA, none over (ff_hot, 70 C, 1.95 V); 0.367 uA at tt, 27 C, 1.8 V (0.618 before); row met.
    * - U2
      - Standby current is not stated.
      - medium
@@ -283,7 +283,7 @@ whose run does not exist yet says so, and its part stands in signoff/pending.
        isolation NOR").
      - benches/standby.sp: mean I(VDD) with EN low over 100 to 300 us of
        a transient, every corner, 0, 27 and 70 C, 1.95 V (rows standby,
-       standby_stretch). CI runs of commits 1833d34 and e7bfe64: 0.0071 to 19.7 nA, over 5 nA at ff_hot and fs at 70 C. With the hvt pair, signoff sim at 70 C, 1.95 V: 0.038, 0.018 and 0.0071 nA at ff_hot, fs and tt; both rows judged at every point in CI.
+       standby_stretch). CI runs of commits 1833d34 and e7bfe64: 0.0071 to 19.7 nA, over 5 nA at ff_hot and fs at 70 C. With the hvt pair, CI run of commit 6e0cdc4: 0.0046 to 0.038 nA (ff_hot, 70 C); both rows met.
    * - U3
      - The resolution is stated as one count; the ring's noise is not
        analysed.
@@ -297,7 +297,7 @@ whose run does not exist yet says so, and its part stands in signoff/pending.
        resolution, resolution_stretch, resolution_27; ff_hot by make
        noise-ff);
        the runs without sources and at four times the density in the
-       design notes. CI run of commit e7bfe64 (the top device's current from a table): 0.0064, 0.0080 and 0.0097 K at 0, 27 and 70 C (the 0.005 K stretch row missed at all three; 0.0061, 0.0079 and 0.0095 K with the first cut's replica, CI run of 1833d34). tt, 27 C, signoff sim on commit de6052e: 0.011 counts without sources, 2.04 times the sigma at four times the density. tt, 27 C, signoff sim on commit 9716f52: 0.012 counts without sources, 1.96 times the sigma at four times the density. ff_hot, 70 C, 1.95 V: make noise-ff, outside CI (signoff sim on commit de6052e, the top device's current from a table): 0.0104 K, quantization 0.076 K.
+       design notes. CI run of commit e7bfe64 (the top device's current from a table): 0.0064, 0.0080 and 0.0097 K at 0, 27 and 70 C (the 0.005 K stretch row missed at all three; 0.0061, 0.0079 and 0.0095 K with the first cut's replica, CI run of 1833d34). CI run of commit 6e0cdc4 (the new stage 1; pass 2 at reltol 3e-4, within 1 % of 1e-4 on the same deck): 0.0056, 0.0068 and 0.0092 K. tt, 27 C, signoff sim on commit de6052e: 0.011 counts without sources, 2.04 times the sigma at four times the density. tt, 27 C, signoff sim on commit 9716f52: 0.012 counts without sources, 1.96 times the sigma at four times the density. ff_hot, 70 C, 1.95 V: make noise-ff, outside CI (signoff sim on commit de6052e, the top device's current from a table): 0.0104 K, quantization 0.076 K.
    * - U4
      - Two-thirds of each conversion's energy goes to settling.
      - opportunity
@@ -307,7 +307,7 @@ whose run does not exist yet says so, and its part stands in signoff/pending.
      - benches/energy.py: the integral of VDD I(VDD) from start to done as
        korro_ctrl runs a conversion, C_VDDS's charge included, tt, 0, 27
        and 70 C (rows energy_core, energy_core_stretch; the goal fom_core
-       with resolution_27). CI runs of commits 1833d34 and e7bfe64: 39.1, 6.09 and 0.70 nJ at 0, 27 and 70 C, two-thirds of each before the count; goal fom_core_pj_k2 0.38 pJ K^2 (e7bfe64: 0.385).
+       with resolution_27). CI runs of commits 1833d34 and e7bfe64: 39.1, 6.09 and 0.70 nJ at 0, 27 and 70 C, two-thirds of each before the count; goal fom_core_pj_k2 0.38 pJ K^2 (e7bfe64: 0.385). CI run of commit 6e0cdc4 (the new stage 1): 24.1, 3.80 and 0.48 nJ, 2.56 nJ of 3.80 before the count; fom_core_pj_k2 0.178 pJ K^2.
    * - U5
      - korro_core has no view an SoC can place, and its leak nodes have
        nothing above them.
@@ -315,7 +315,7 @@ whose run does not exist yet says so, and its part stands in signoff/pending.
      - A LEF written from the drawn layout with obstructions on li1 and
        met1 to met5 over the whole block except the pins' access, a
        Verilog stub (cells/korro_core.v), the keep-out in the datasheet.
-     - signoff run signoff/korro_core.toml: lef. CI runs of commits 1833d34 and e7bfe64: lef passed, with DRC, LVS and pex; make lef-route in .ci/run.
+     - signoff run signoff/korro_core.toml: lef. CI runs of commits 1833d34 and e7bfe64: lef passed, with DRC, LVS and pex; make lef-route in .ci/run. CI run of commit 6e0cdc4 (the new stage 1, the block's outline unchanged): lef, DRC, LVS (152 devices) and pex passed.
    * - U6
      - The controller's clock costs thirty times the core, idle too.
      - high

@@ -2747,5 +2747,73 @@ footer by a thin one of the same length (the netlist edited) gave at most
 sits at max(L - 0.3, L / 2) along the gate, so that a short footer draws
 clean (the same place as before for the kept sizes).
 
+The accuracy on the drawn core before CI, `signoff sim -j 4
+signoff/korro.toml tempco model ripple system --corner
+ss_cold,ff_hot,sf,fs` (stopped once the nominal runs were done: with the
+corner given, the 30 mismatch samples of tt's row ran at ss_cold too):
+error after the two-point trim -0.128 to +0.063 C over the four corners;
+at 1.5 and 1.95 V through the 1.8 V trim -0.76 to +0.69 C (sf, ff_hot);
+after the one-point trim at 40 C -1.05 to +0.96 C (sf and fs, both at 70 C);
+a_T -6365.2, -5571.4, -5500.2 and -6483.6 K (ss_cold, ff_hot, sf, fs;
+-6364.6, -5590.5, -5510.9 and -6477.4 in the noise bench's table); the
+system bench converted at 70 C at each with terr = 0; ripple's frequency
+shift 0.004 to 0.024 %. tt and its mismatch samples are CI's.
+
 Left for the core-power redesign: idd_typ's 0.3 uA (0.367 now), C_VDDS
 sized to the smaller droop, the crossings on the new cell.
+
+## The new stage 1 and the hvt NOR in CI: the clean-clone CI run of 6e0cdc4
+
+.ci/run on a clean clone of commit 6e0cdc4 with an empty HOME, 01:00 to
+01:42 UTC on 2026-12-26 (42.1 minutes on 8 cores, exit 0; nothing else ran
+on the machine): `signoff run signoff/korro.toml` SIGNOFF PASS (spec 34 of
+34 items, 2271 s; goals 1 of 1, fom_core_pj_k2 0.178 pJ K^2; faults 4 of 4,
+226 s: nleak_svt f27_tt 33.2 Hz, footer_short vsupply 8.56 % at ff_hot,
+live_cfg 8 and conv_lut_entry 40 logic failures), and beside it `signoff
+run -j 2 signoff/korro_core.toml` SIGNOFF PASS (lef 3 of 3, DRC, LVS 152
+devices and 6 ports, pex 2441 fF of wiring, its ring rows 25.5 Hz to 68.1
+kHz, y_via). The rows the redesign was for: idd_all 0.057 to 0.950 uA (ff_hot,
+70 C, 1.95 V), idd 0.367 uA; standby 0.0046 to 0.0378 nA, standby_stretch
+met; energy_core 3.80 nJ at 27 C (24.1 and 0.48 nJ at 0 and 70 C; 2.56 nJ
+before the count; 5.55 ms); resolution 0.00561, 0.00684 and 0.00921 K at
+0, 27 and 70 C (sigma 450, 454 and 468 ppm of counts 53944, 7500 and 618);
+fom_core 0.178 pJ K^2, under the design review's 0.2. Held: f27_tt 1067.1
+Hz, vsupply 2.50 to 4.08 %, vsupply_temp 1.45 to 5.80 % (sf, 70 C), terr
+-0.128 to +0.063 C, terr_mismatch -0.036 to +0.016 C, terr_supply -0.76 to
++0.69 C, onepoint -1.05 to +0.96 C (the ±1.0 C stretch missed at sf, 70
+C), onepoint_mismatch -0.18 to +0.10 C, model_fit -0.16 to +0.15 %,
+code_70c -0.07 to +0.69 LSB, ripple 0.024 % at most, startup 0.91 periods
+at most, vdds_droop 36.4 mV, vdds_drop 7.4 mV, vdds_filter -22.9 dB,
+out_high and out_low 5.0 and 9.4 us at least; the logic bench's figures
+unchanged (14332 checks, conv_err 0.00258 C). The datasheet's tables and
+curves are from this run (make plots).
+
+Seconds from each run's deck to its log, summed over a bench's runs at a
+corner (runs a corner in brackets):
+
+| Bench | tt | ss_cold | ff_hot | sf | fs |
+|---|---|---|---|---|---|
+| tempco | 5004 (31) | 411 | 395 | 413 | 386 |
+| noise (70, 27, 0 C) | 2254 (3) | | | | |
+| ripple | 282 | 857 | 118 | 148 | 469 |
+| current (9) | 168 | 242 | 305 | 325 | 206 |
+| supply (3) | 220 | 226 | 227 | 233 | 197 |
+| header (2) | 162 | 181 | 209 | 196 | 188 |
+| system | 133 | 330 | 103 | 116 | 206 |
+| startup (4) | 101 | 143 | 179 | 192 | 120 |
+| model | 134 | 144 | 156 | 157 | 141 |
+| ring (tt 3, others 2) | 61 | 54 | 69 | 71 | 43 |
+| standby (3) | 3 | 3 | 3 | 3 | 3 |
+| energy | 170 | | | | |
+| logic (no corner) | 38 | | | | |
+| flow (no corner, 2 threads) | 555 | | | | |
+
+291.4 run-minutes against 274.7 in the run of e7bfe64: the noise bench
+2254 s against 2840 (pass 2 at reltol 3e-4: 546, 693 and 868 CPU s at 0,
+27 and 70 C), but every other ring bench 10 to 20 % slower on the new
+stage 1 (tempco at tt 5004 against 4258 s), which has six more devices,
+the thick footers on a model card of their own (the cause of the time not
+traced further). The noise bench's 70 C run started 22.4 minutes in (20.2 before:
+the locked rows' runs ahead of it are slower) and ran 15.4 minutes, ending
+the spec phase at 37.8; the faults took 3.8. Still over the 40 minutes, by
+2.1 (signoff/pending, ci_minutes).
