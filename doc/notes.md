@@ -2759,8 +2759,21 @@ a_T -6365.2, -5571.4, -5500.2 and -6483.6 K (ss_cold, ff_hot, sf, fs;
 system bench converted at 70 C at each with terr = 0; ripple's frequency
 shift 0.004 to 0.024 %. tt and its mismatch samples are CI's.
 
+`make crossings JOBS=4` on commit a4a1c1b (the new stage 1 and the hvt NOR;
+the crossing configuration's schematic netlists): 57 runs, none failed,
+1049 CPU s (the runs' own), 4.8 minutes. Against the rows and budgets: f
+at 0 C at least 34.76 Hz (ss 0 C 1.5 V; 8 Hz); OUT's shortest high and low
+3.43 and 6.72 us (ff 70 C 1.5 V; 500 ns); VDDS settled within 4.24 us (sf
+0 C 1.5 V; 20 us), mean drop at most 6.34 mV (ff 70 C 1.5 V; 30 mV); droop
+15.3 to 32.5 mV (ff 0 C 1.95 V, cap low: 32.5 mV against 39.6 before; 50
+mV), the header's filter there -22.4 dB (-20 dB); start-up 0.94 periods at
+most (ff 70 C 1.5 V, cap high); C_VDDS 32.72, 36.72 and 28.94 pF; squarer
+hysteresis 575 to 971 mV and OUT's 10-90 % rise 0.12 to 0.39 ns. The cell
+bench's leak time changes by -13.2 % (fs 0 C) to +6.4 % (ff 0 C) from 1.5
+to 1.95 V (-13.7 to +6.6 % before).
+
 Left for the core-power redesign: idd_typ's 0.3 uA (0.367 now), C_VDDS
-sized to the smaller droop, the crossings on the new cell.
+sized to the smaller droop.
 
 ## The new stage 1 and the hvt NOR in CI: the clean-clone CI run of 6e0cdc4
 
