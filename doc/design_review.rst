@@ -330,8 +330,9 @@ whose run does not exist yet says so, and its part stands in signoff/pending.
        periods closes it. The noise bench states the quantization apart
        (q_sigma_t_k) and sigma_T at ff_hot, 70 C.
      - make noise-ff (outside CI; signoff sim on commit de6052e): 0.0104 K
-       of noise against 0.076 K of quantization at ff_hot, 70 C; the
-       logic-power work's rows.
+       of noise against 0.076 K of quantization at ff_hot, 70 C; on commit
+       f164984 (the new stage 1): 0.0113 K against 0.073 K (117.5 counts);
+       the logic-power work's rows.
    * - U8
      - P_leak is timed by the stage-1 trip, not by the P-leak stack.
      - medium

@@ -155,7 +155,7 @@ logic-power work gates it).
 | Standby (EN low) | 0.0046 to 0.038 nA; 0.038 nA at ff_hot, 70 C | 1.95 V, every corner, 0 to 70 C (standby: 5 nA; standby_stretch: 1 nA) |
 | Energy per conversion | 24.1 / 3.80 / 0.48 nJ, of which 16.1 / 2.56 / 0.36 nJ before the count starts | tt, 1.8 V, 0 / 27 / 70 C (energy_core at 27 C) |
 | Conversion time | 39.9 / 5.55 / 0.46 ms | tt, 1.8 V, 0 / 27 / 70 C |
-| sigma_T, one conversion | 0.0056 / 0.0068 / 0.0092 K rms; 0.0104 K at ff_hot, 70 C, 1.95 V (make noise-ff, outside CI: signoff sim on commit de6052e, the former stage 1) | tt, 1.8 V, 0 / 27 / 70 C (resolution) |
+| sigma_T, one conversion | 0.0056 / 0.0068 / 0.0092 K rms; 0.0113 K at ff_hot, 70 C, 1.95 V (make noise-ff, outside CI, on commit f164984) | tt, 1.8 V, 0 / 27 / 70 C (resolution) |
 | FoM_core = E sigma_T^2 | 0.178 pJ K^2 | tt, 27 C (goal fom_core: 1 pJ K^2; the design review's 0.2 met) |
 
 korro_core alone (`signoff run signoff/korro_core.toml`, same CI run): DRC

@@ -304,8 +304,8 @@ follows gates that clock. Figures from the clean-clone CI run of commit 6e0cdc4 
 | Energy per conversion E_core | 24.1 / 3.80 / 0.48 nJ, of which 16.1 / 2.56 / 0.36 nJ before the count starts | tt, 1.8 V, 0 / 27 / 70 C (row energy_core at 27 C: 8 nJ) |
 | Conversion time | 39.9 / 5.55 / 0.46 ms | tt, 1.8 V, 0 / 27 / 70 C: 128 reference cycles of power-up, four ring rises to settle, two ring periods counted |
 | Resolution sigma_T, one conversion | 0.0056 / 0.0068 / 0.0092 K rms | tt, 1.8 V, 0 / 27 / 70 C (rows resolution: 0.02 K; resolution_stretch: 0.005 K) |
-| Resolution at the fast corner | 0.0104 K rms of noise, 0.076 K of quantization (113 counts) | ff_hot, 70 C, 1.95 V: make noise-ff, outside CI (signoff sim noise on commit de6052e, the former stage 1; signoff/pending, resolution_ff_hot) |
-| Quantization, apart | 0.0001 / 0.0008 / 0.0130 K at 0 / 27 / 70 C | one count's 1/6 count^2 where the start phase is random; at ff, 70 C it is not (design review U7): a deterministic +-1 count, 0.19 K |
+| Resolution at the fast corner | 0.0113 K rms of noise, 0.073 K of quantization (117.5 counts) | ff_hot, 70 C, 1.95 V: make noise-ff, outside CI (on commit f164984; signoff/pending, resolution_ff_hot) |
+| Quantization, apart | 0.0001 / 0.0008 / 0.0130 K at 0 / 27 / 70 C | one count's 1/6 count^2 where the start phase is random; at ff, 70 C it is not (design review U7): a deterministic +-1 count, 0.18 K (117.5 counts) |
 | FoM_core = E_core sigma_T^2 | 0.178 pJ K^2 | tt, 27 C (goal fom_core_pj_k2: at most 1 pJ K^2; the design review's 0.2 met) |
 
 Beside published leakage and ring-oscillator temperature sensors (their own

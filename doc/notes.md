@@ -2830,3 +2830,10 @@ traced further). The noise bench's 70 C run started 22.4 minutes in (20.2 before
 the locked rows' runs ahead of it are slower) and ran 15.4 minutes, ending
 the spec phase at 37.8; the faults took 3.8. Still over the 40 minutes, by
 2.1 (signoff/pending, ci_minutes).
+
+`make noise-ff` on commit f164984 (the new stage 1; pass 2 at reltol 3e-4),
+ff_hot, 70 C, 1.95 V: sigma_T 0.0113 K (sigma_count 0.0631 of 117.49
+counts, 537 ppm), quantization 0.073 K apart, the table within 0.04 % of
+the device's charge; 897 CPU s (0.0104 K and 1097 CPU s on commit de6052e
+with the former stage 1 and reltol 1e-4; another draw of the noise, as the
+netlist changed). Within the resolution row's 0.02 K.
