@@ -17,11 +17,11 @@ and NLEAK high) on the core the run is given, two ngspice processes:
    sided; SIGNOFF_NSCALE sets it, 0 leaves the sources in at zero amplitude).
    Step bound T_S. It runs on to the start of the counted periods plus 30
    two-period windows, back to back. Its reltol is 3e-4, three times the
-   project's: 27 to 39 % less CPU (the 70 C run ends CI's spec phase) for a
-   sigma within about 1 % of the project's reltol (0.988 of it at tt, 27 C,
-   1.005 at tt, 70 C: the same seeded deck run both ways; the design notes,
-   "The solver's share of sigma"), against the 13 % to which 30 windows
-   know it.
+   project's: 39 % less CPU at tt, 27 C (the same deck by hand, 590 against
+   964 s; the 70 C run ends CI's spec phase) for a sigma within about 1 % of
+   the project's reltol (0.988 of it at tt, 27 C, 1.005 at tt, 70 C: the
+   same seeded deck run both ways; the design notes, "The solver's share of
+   sigma"), against the 13 % to which 30 windows know it.
 
 I_stack is the channel current of the stack's top device, quasi-static,
 from a table: a DC sweep of the kit's device with the netlist's own sizes,

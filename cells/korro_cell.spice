@@ -25,13 +25,14 @@
 * thick footer opens. (The former standard-Vt head of L = 8 over a footer of
 * L = 19 moved the ratio 1.35 to 1.17 from 0 to 70 C, tt.)
 xmph  ph VSS VDDS VDDS sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.75 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
-* Pair: lvt, L = 0.45: at the footers' smaller current it stays near the
-* former pair's inversion level (the ratio holds), small gates on the
-* previous cell's Y (3.75 fF on A at A = 1.8 V, tt, 27 C, against 4.23).
+* Pair: lvt, L = 0.45: longer, for the footers' smaller current (in the
+* DC study a longer pair kept its inversion level at less current), small
+* gates on the previous cell's Y (3.75 fF on A at A = 1.8 V, tt, 27 C,
+* against 4.23).
 xmp1a p1 A ph   VDDS sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.45 ad=0.0441 as=0.0441 pd=0.21 ps=0.21
 xmp1b X  A p1   VDDS sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.45 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
-* Input NMOS L = 0.4: the trip's ratio alike at fs and sf (at L = 0.15 the
-* two corners' ratios were 0.10 to 0.16 apart).
+* Input NMOS L = 0.4, the DC study's choice with the pair and footers here
+* (at L = 0.15 fs's and sf's ratios were 0.10 to 0.16 apart).
 xmn1a X  A n1   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.0441 pd=1.0 ps=0.21
 xmn1b n1 A n2   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.0441 as=0.1218 pd=0.21 ps=1.0
 * Footer, gates VDDS: a thick-oxide NMOS (L = 3) over a standard-Vt one

@@ -309,7 +309,7 @@ def stage1(c, xa, xo, foot=FOOT_L, en=False):
     yt = sf.sd[1].top + 0.85                                    # thick strip: hvi 0.4 round its diff
     st = strip(c, x1, yt, 'n', 0.42, [('c',), ('u', 0.1), ('g', THICK_L, None, 'n', THICK_L - 0.3),
                                        ('u', 0.1), ('c',)], vert=True)
-    yd = yt + 0.33 + 0.1 + THICK_L + 0.1 + 0.33
+    yd = st.sd[1].top + 0.08                                    # its diffusion's end: 0.08 past the last li
     c.box('hvi', x1 - 0.4, yt - 0.4, x1 + 0.42 + 0.4, yd + 0.4)
     seq = [('c',)]
     if en:

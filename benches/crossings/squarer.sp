@@ -29,8 +29,7 @@ echo "trip_dn_v = $&trip_dn_v"
 echo "hyst_mv = $&hyst_mv"
 echo "iq_na = $&iq_na"
 echo "iramp_na = $&iramp_na"
-* OUT's edges into the inverter load, 10 to 90 % of VDD: the isolation NOR's
-* hvt PMOS pair sets the rise
+* OUT's edges into the inverter load, 10 to 90 % of VDD
 let v10 = 0.1 * v(vdd)[0]
 let v90 = 0.9 * v(vdd)[0]
 meas tran trr trig v(out) val=v10 rise=1 td=10u targ v(out) val=v90 rise=1 td=10u

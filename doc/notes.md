@@ -2407,7 +2407,8 @@ slope 1.004, correlation 0.9987, sigma ratio 1.005. So the bias is -1.2 %
 at 27 C and +0.5 % at 70 C, under a tenth of the 13 % that 30 windows
 leave. The bench's pass 2 runs at reltol 3e-4 since (benches/noise.py,
 PASS2_RELTOL; printed as reltol_pass2): the 70 C run's pass 2 took 753
-against 1028 CPU s (the CI run of 1afc39f).
+CPU s here against 1028 in the CI run of 1afc39f (a loaded machine then,
+so not a like-for-like measure of the saving).
 
 The same run is also a second draw of the noise: the sigma_t_k of 0.0109 K
 against 0.0097 K before is not the solver. The windows of the two runs are
