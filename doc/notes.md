@@ -2838,3 +2838,9 @@ counts, 537 ppm), quantization 0.073 K apart, the table within 0.04 % of
 the device's charge; 897 CPU s (0.0104 K and 1097 CPU s on commit de6052e
 with the former stage 1 and reltol 1e-4; another draw of the noise, as the
 netlist changed). Within the resolution row's 0.02 K.
+
+The review's mends (commit afa75ab: stage1() takes the thick strip's end
+from its last contact, the same GDS layer by layer; comments) in a second
+clean-clone CI run, 02:04 to 02:46 UTC: 42.0 minutes, exit 0; SIGNOFF PASS
+on both configurations (spec 34 of 34, 2275 s; faults 4 of 4, 222 s;
+fom_core_pj_k2 0.178), the same figures.
