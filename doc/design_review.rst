@@ -5,9 +5,11 @@ One round of review of the plan, before design work, found R1 to R10; a
 second reading of the plan found cases 1 and 2; a review of the first cut as
 built found S1 to S6; a third round, on the extracted core beyond the
 specification's points, found T1 to T3; a fourth, on what a temperature
-sensor's datasheet states beside accuracy, found U1 to U8. The plan was fixed accordingly. This table keeps each finding, its failing
-case, the fix and the test or run of this project that covers it. A finding
-whose run does not exist yet says so, and its part stands in signoff/pending.
+sensor's datasheet states beside accuracy, found U1 to U8, and a later
+reading of the datasheet U9. The plan was fixed accordingly. This table
+keeps each finding, its failing case, the fix and the test or run of this
+project that covers it. A finding whose run does not exist yet says so, and
+its part stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -338,3 +340,10 @@ whose run does not exist yet says so, and its part stands in signoff/pending.
      - medium
      - Not fixed here: the P_leak rework closes it.
      - None yet: the P_leak rework's ring and tempco runs.
+   * - U9
+     - idd_all with vddd below VDD: EN and NLEAK hold PMOS gates partly
+       on.
+     - medium
+     - None (row idd holds); the datasheet states it.
+     - Current bench, ff_hot, vddd 1.6 V (signoff sim, commit 15cbd21):
+       1.22 uA at 70 C, 1.95 V.

@@ -151,7 +151,7 @@ logic-power work gates it).
 
 | Quantity | Value | Where |
 |---|---|---|
-| Core current | 0.367 uA typical; at most 0.950 uA, at ff_hot, 70 C, 1.95 V | tt, 27 C, 1.8 V (idd); every corner, 0 to 70 C, 1.5 to 1.95 V (idd_all: 1.0 uA) |
+| Core current | 0.367 uA typical; at most 0.950 uA, at ff_hot, 70 C, 1.95 V | tt, 27 C, 1.8 V (idd); every corner, 0 to 70 C, 1.5 to 1.95 V, with vddd at each corner's value (idd_all: 1.0 uA) |
 | Standby (EN low) | 0.0046 to 0.038 nA; 0.038 nA at ff_hot, 70 C | 1.95 V, every corner, 0 to 70 C (standby: 5 nA; standby_stretch: 1 nA) |
 | Energy per conversion | 24.1 / 3.80 / 0.48 nJ, of which 16.1 / 2.56 / 0.36 nJ before the count starts | tt, 1.8 V, 0 / 27 / 70 C (energy_core at 27 C) |
 | Conversion time | 39.9 / 5.55 / 0.46 ms | tt, 1.8 V, 0 / 27 / 70 C |

@@ -2,7 +2,9 @@
 
 Engineering note and datasheet. Every figure names the run that made it;
 the results table below is generated from one `signoff run
-signoff/korro.toml` by doc/plots.py, which also draws the curves.
+signoff/korro.toml` by doc/plots.py, which also draws the curves. A figure
+given with its row alone, (row idd) say, is that row's in the results
+table, from the clean-clone CI run of commit 6e0cdc4.
 
 ## What Korro is
 
@@ -15,7 +17,7 @@ leakage of stacks of cut-off NMOS whose gates are tied to VSS, so that
 A controller counts a 4 MHz reference over two ring periods (code = 2 f_ref
 / F); the host trims the law at 20 and 60 C and converts each later code to
 degrees. The sensor core (korro_core: power-gating header with a 32.7 pF MIM
-low-pass, the ring, a starved Schmitt squarer) draws about 0.62 uA while it
+low-pass, the ring, a starved Schmitt squarer) draws about 0.37 uA while it
 runs at 27 C (row idd) and is switched off between conversions. The controller (korro_ctrl,
 SystemVerilog) runs on the logic supply vddd, and with it the converter
 (korro_conv), which turns each count into degrees on chip: signed Q8.8,
@@ -27,10 +29,10 @@ temperature with the law's intercept b_T held at the design's value.
 | Technology | SKY130 (sky130A), 1.8 V devices; MIM capacitor (cap_mim_m3_1) |
 | Core area | 191 x 155 um (29567 um2): one row over three rows of MIM, drawn by layout/korro_core.py |
 | Logic (korro_digital: korro_ctrl and korro_conv) | 48178 um2 of standard cells, 6203 instances, in a 103792 um2 core; setup slack 9.27 ns and hold 0.095 ns at the slow and fast corners with a 5% derate, no routing violation (flow bench, CI run of commit 9d95ce6) |
-| Range | 0 to 70 C, VDD 1.5 to 1.95 V; over that supply the frequency moves at most 5.8 % at 0, 27 and 70 C and the error after the 1.8 V trim stays within ±0.76 C (rows vsupply, vsupply_temp, terr_supply; CI run of commit 9d95ce6) |
-| Accuracy | within ±2.0 C after a two-point trim at 20 and 60 C (specification); within ±2.0 C after a one-point trim at 40 C (the project's row onepoint; -1.10 to +0.95 C at the five corners, CI run of commit 9d95ce6) |
+| Range | 0 to 70 C, VDD 1.5 to 1.95 V; over that supply the frequency moves at most 5.8 % at 0, 27 and 70 C and the error after the 1.8 V trim stays within ±0.76 C (rows vsupply, vsupply_temp, terr_supply; clean-clone CI run of commit 6e0cdc4) |
+| Accuracy | within ±2.0 C after a two-point trim at 20 and 60 C (specification); within ±2.0 C after a one-point trim at 40 C (the project's row onepoint; -1.05 to +0.96 C at the five corners, clean-clone CI run of commit 6e0cdc4) |
 | Degrees on chip | Q8.8 (LSB 1/256 C), within 0.02 C of the product code's double-precision conversion (rows conv_err, degrees_err), 77 reference cycles (19.25 us) after done |
-| Conversion | 128 reference cycles of power-up, four ring rises to settle, two ring periods counted: about six ring periods, 5 ms at 27 C, typical |
+| Conversion | 128 reference cycles of power-up, four ring rises to settle, two ring periods counted: about six ring periods, 5.55 ms at 27 C, typical (energy bench, tt, 1.8 V, clean-clone CI run of commit 6e0cdc4) |
 
 ## Pins
 
@@ -115,16 +117,19 @@ count is below 32 (a ring too fast to count).
   to 1.95 V, the korro_digital outputs en, nleak, pleak); OUT swings to VDD
   (1.5 to 1.95 V) and feeds a standard-cell input on vddd (the benches load
   it with sky130_fd_sc_hd__inv_1). The benches run VDD from 1.5 to 1.95 V
-  with vddd at each corner's value (1.6, 1.8 or 1.95 V); other pairings are
-  not characterised.
+  with vddd at each corner's value (1.6, 1.8 or 1.95 V). With vddd below
+  VDD, EN and NLEAK hold PMOS gates on VDD and VDDS partly on, so the core
+  draws more: at ff, 70 C with VDD 1.95 V and vddd 1.6 V it exceeds the 1.0
+  uA of row idd_all (1.22 uA: the current bench at ff_hot with vddd 1.6 V,
+  signoff sim on commit 15cbd21).
 - **OUT's synchroniser.** OUT is asynchronous to the reference: korro_ctrl
   takes it through two flops (ring input). Its high and low times are at
-  least 4.8 and 9.1 us at every corner (rows out_high, out_low, 70 C, 1.5
+  least 5.0 and 9.4 us at every corner (rows out_high, out_low, 70 C, 1.5
   V), against 250 ns a reference cycle.
 - **Supply.** VDD is the sensor's own supply (quiet analog domain
   preferred): the header and C_VDDS inside filter it (-22.9 dB at 10 MHz at
-  worst, row vdds_filter) and a 50 mVpp 10 MHz ripple moves F by at most
-  0.058 % (row ripple). With EN low the header is off; see the standby row
+  worst, row vdds_filter) and a 50 mVpp 10 MHz ripple moves F well within
+  the 1 % of row ripple. With EN low the header is off; see the standby row
   below for what VDD still draws.
 
 ## Operating conditions
@@ -207,15 +212,15 @@ controller's benches and routed flow); out_high, out_low, vdds_* (the
 project's own: OUT's high and low time against the synchroniser, the
 header's filter, DC drop and droop).
 
-Every row of that run is met, the project's own rows over supply and
-temperature too: vsupply_temp (at most 8 % from 1.5 to 1.95 V at 0 and 70
-C, every corner) 1.87 to 5.80 %, worst at ff, 0 C; terr_supply (error from
-0 to 70 C at 1.5, 1.8 and 1.95 V through the 1.8 V trim, within ±2.0 C)
--0.64 to +0.76 C, which meets its ±1.0 C stretch row as well. The 3 %
-stretch row over 0, 27 and 70 C is missed at ff, fs and sf (it gates
-nothing). The balance over temperature took a first stage whose lvt pair
-runs in strong inversion at its trip (then a thin footer of L 6, head L 1,
-input NMOS L 0.5): about twice the crowbar current of the stage it
+Every gating row of that run is met, the project's own rows over supply
+and temperature too: vsupply_temp (at most 8 % from 1.5 to 1.95 V at 0 and
+70 C, every corner) 1.45 to 5.80 %, worst at sf, 70 C; terr_supply (error
+from 0 to 70 C at 1.5, 1.8 and 1.95 V through the 1.8 V trim, within ±2.0
+C) -0.76 to +0.69 C, which meets its ±1.0 C stretch row as well. The 3 %
+stretch row over 0, 27 and 70 C is missed (it gates nothing). The balance
+over temperature took a first stage whose lvt pair runs in strong
+inversion at its trip (then a thin footer of L 6, head L 1, input NMOS L
+0.5): about twice the crowbar current of the stage it
 replaced, so the header's switch and C_VDDS are 1.5 times what they were,
 keeping VDDS's droop within the project's 50 mV (Korro design notes, "The
 ring's supply balance over temperature"). The first stage now holds that
@@ -267,21 +272,22 @@ terr. Format: two's complement Q8.8 degrees C, LSB 1/256 C (0.0039 C),
   of the logic bench in d_cosim (row degrees_err, CI run of commit 9d95ce6). At tt, 70 C on the
   extracted core (system bench, `make demo`): code 596, 69.9844 C on chip against the product code's 69.9824 C (+0.0020 C, CI run of commit 9d95ce6).
 
-A one-point trim reads within -1.10 to +0.95 C from 0 to 70 C at 1.8 V at the five
-corners, and within -0.106 to +0.052 C for the 30 mismatch samples at tt, each
+A one-point trim reads within -1.05 to +0.96 C from 0 to 70 C at 1.8 V at the five
+corners, and within -0.18 to +0.10 C for the 30 mismatch samples at tt, each
 trimmed at its own 40 C point (rows onepoint and onepoint_mismatch,
-CI run of commit 9d95ce6); the ±1.0 C stretch row is missed at ff_hot. 40 C gives the
+clean-clone CI run of commit 6e0cdc4); the ±1.0 C stretch row is missed at sf. 40 C gave the
 smallest worst error over the corners of the trim temperatures the tempco
-bench tries (1.22 C at 30 C, 1.35 C at 50 C; Korro design notes, "Choice of
-T1").
+bench tried, with the former stage 1 (1.22 C at 30 C, 1.35 C at 50 C; tempco
+bench on commit 05e9ab6; Korro design notes, "Choice of T1").
 
 The law's curvature left after this two-point trim is the error of the
 terr rows, shown against temperature below; the model gives it in 1 C
 steps at every corner (doc/linearity.md, `make linearity`).
 
 A count's resolution is one reference cycle: 1/count of F. At 27 C
-(typical, count about 7250) that is 0.014% of F, 0.002 C; at 70 C (count
-about 604) 0.17% of F, 0.03 C.
+(typical, count about 7500) that is 0.013% of F, 0.002 C; at 70 C (count
+about 618) 0.16% of F, 0.03 C (counts: noise bench, tt, 1.8 V, clean-clone
+CI run of commit 6e0cdc4).
 
 ## Power, energy and resolution
 
@@ -292,14 +298,14 @@ resolution of one conversion from the ring's noise, and the figure of merit
 FoM = E sigma_T^2. **The controller's clock is not yet in Korro's energy**:
 korro_ctrl and korro_conv clock their registers at 4 MHz whether counting or
 idle, about 200 nJ a conversion at 27 C by the flow's own power report
-(design review U6), some thirty times the core's; the logic-power work that
+(design review U6), some fifty times the core's 3.80 nJ; the logic-power work that
 follows gates that clock. Figures from the clean-clone CI run of commit 6e0cdc4 unless said
 (stage 1 with the thick-oxide footer, the squarer's hvt NOR).
 
 | Quantity | Value | Where |
 |---|---|---|
 | Core current, typical | 0.367 uA | tt, 27 C, 1.8 V (row idd) |
-| Core current, maximum | 0.950 uA at ff_hot, 70 C, 1.95 V; 0.057 uA least (ss_cold, 0 C, 1.5 V) | every corner, 0, 27 and 70 C, 1.5 to 1.95 V (row idd_all: 1.0 uA) |
+| Core current, maximum | 0.950 uA at ff_hot, 70 C, 1.95 V; 0.057 uA least (ss_cold, 0 C, 1.5 V) | every corner, 0, 27 and 70 C, 1.5 to 1.95 V, with vddd at each corner's value (row idd_all: 1.0 uA) |
 | Standby (EN low), 1.95 V | 0.0046 to 0.038 nA; 0.038 nA at ff_hot, 70 C | every corner, 0, 27 and 70 C (rows standby: 5 nA, standby_stretch: 1 nA) |
 | Energy per conversion E_core | 24.1 / 3.80 / 0.48 nJ, of which 16.1 / 2.56 / 0.36 nJ before the count starts | tt, 1.8 V, 0 / 27 / 70 C (row energy_core at 27 C: 8 nJ) |
 | Conversion time | 39.9 / 5.55 / 0.46 ms | tt, 1.8 V, 0 / 27 / 70 C: 128 reference cycles of power-up, four ring rises to settle, two ring periods counted |
