@@ -2849,6 +2849,7 @@ Commit 0abdfe2 (documents only: the datasheet, README and design review,
 issue 25) in a clean-clone CI run, 11:50 to 12:41 UTC on 2026-12-26, empty
 HOME: 50.6 minutes, exit 0; SIGNOFF PASS on both configurations (spec 34 of
 34, 2727 s; faults 4 of 4, 273 s), every row's figure as in the run of
-6e0cdc4. The same netlist and benches took 358 user-minutes against about
-291 run-minutes before; the cause of the longer time on the day was not
-traced (nothing else ran on the machine).
+6e0cdc4. The same netlist and benches took 2727 s of spec phase against
+2271 s in that run (358 CPU-minutes for the whole .ci/run, by time); the
+cause of the longer time on the day was not traced (nothing else ran on the
+machine).
