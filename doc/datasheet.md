@@ -32,7 +32,7 @@ temperature with the law's intercept b_T held at the design's value.
 | Range | 0 to 70 C, VDD 1.5 to 1.95 V; over that supply the frequency moves at most 5.8 % at 0, 27 and 70 C and the error after the 1.8 V trim stays within ±0.76 C (rows vsupply, vsupply_temp, terr_supply; clean-clone CI run of commit 6e0cdc4) |
 | Accuracy | within ±2.0 C after a two-point trim at 20 and 60 C (specification); within ±2.0 C after a one-point trim at 40 C (the project's row onepoint; -1.05 to +0.96 C at the five corners, clean-clone CI run of commit 6e0cdc4) |
 | Degrees on chip | Q8.8 (LSB 1/256 C), within 0.02 C of the product code's double-precision conversion (rows conv_err, degrees_err), 77 reference cycles (19.25 us) after done |
-| Conversion | 128 reference cycles of power-up, four ring rises to settle, two ring periods counted: about six ring periods, 5.55 ms at 27 C, typical (energy bench, tt, 1.8 V, clean-clone CI run of commit 6e0cdc4) |
+| Conversion | 128 reference cycles of power-up, four ring rises to settle, two ring periods counted: about six ring periods, 5.55 ms at 27 C, typical (Power, energy and resolution, below) |
 
 ## Pins
 

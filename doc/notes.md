@@ -2845,11 +2845,10 @@ clean-clone CI run, 02:04 to 02:46 UTC: 42.0 minutes, exit 0; SIGNOFF PASS
 on both configurations (spec 34 of 34, 2275 s; faults 4 of 4, 222 s;
 fom_core_pj_k2 0.178), the same figures.
 
-Commit 0abdfe2 (documents only: the datasheet, README and design review,
-issue 25) in a clean-clone CI run, 11:50 to 12:41 UTC on 2026-12-26, empty
-HOME: 50.6 minutes, exit 0; SIGNOFF PASS on both configurations (spec 34 of
-34, 2727 s; faults 4 of 4, 273 s), every row's figure as in the run of
-6e0cdc4. The same netlist and benches took 2727 s of spec phase against
-2271 s in that run (358 CPU-minutes for the whole .ci/run, by time); the
-cause of the longer time on the day was not traced (nothing else ran on the
-machine).
+Commit 0abdfe2 (documents only: the datasheet, README and design review)
+in a clean-clone CI run, 11:50 to 12:41 UTC on 2026-12-26, empty HOME: 50.6
+minutes, exit 0; SIGNOFF PASS on both configurations (spec 34 of 34, 2727 s
+against 2271 s in the run of 6e0cdc4 on the same netlist and benches;
+faults 4 of 4, 273 s), every row's figure as in that run; 358 CPU-minutes
+for the whole .ci/run, by time. The cause of the longer time on the day was
+not traced (nothing else ran on the machine).
